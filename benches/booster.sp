@@ -1,0 +1,23 @@
+Truss clock booster in the running macro
+
+.include circuits/truss.spice
+
+* GENERATOR AND INDUCTOR
+vgen gen 0 pwl(0 0 10u 0 11u {vdd})
+rgen gen vin 5
+lind vin lx 82u
+rind lx sw 1
+
+* MACRO
+xtruss vin 0 sw vint dis truss
+rdis vint dis 1meg
+
+.control
+set num_threads=1
+save v(vin) v(xtruss.ck) v(xtruss.ckb) v(xtruss.ck2) v(xtruss.ckb2)
+tran 100n 100m 0 5u
+set wr_singlescale
+set wr_vecnames
+wrdata booster.dat v(vin) v(xtruss.ck) v(xtruss.ckb) v(xtruss.ck2) v(xtruss.ckb2)
+.endc
+.end

@@ -1,0 +1,23 @@
+Truss cold start from a generator step
+
+.include circuits/truss.spice
+
+* GENERATOR AND INDUCTOR
+vgen gen 0 pwl(0 0 10u 0 11u {vdd})
+rgen gen vin 5
+lind vin lx 82u
+rind lx sw 1
+
+* MACRO
+xtruss vin 0 sw vint dis truss
+rdis vint dis 1meg ; VINT-domain driver of DIS, its worst case before the strobe
+
+.control
+set num_threads=1
+save v(vin) v(sw) v(vint) v(xtruss.ck) v(xtruss.vcp) v(xtruss.vpulse) i(vgen)
+tran 100n 8m 0 2u
+set wr_singlescale
+set wr_vecnames
+wrdata coldstart.dat v(vin) v(sw) v(vint) v(xtruss.ck) v(xtruss.vcp) v(xtruss.vpulse) i(vgen)
+.endc
+.end

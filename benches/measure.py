@@ -1,0 +1,245 @@
+#!/usr/bin/env python3
+import os
+import sys
+
+import numpy as np
+
+STEP_S = 10e-6              # generator step of coldstart, disabled and booster
+STROBE_LEVEL_V = 0.25       # VPULSE threshold for a strobe
+VINT_DELAY_S = 20e-6        # vint_v after VPULSE falls
+VINT_HOLD_S = 100e-6        # vint_hold_v after VPULSE falls
+
+
+class MeasureError(Exception):
+    pass
+
+
+# WAVEFORM FILE
+
+def read_waveforms(path):
+    """Read a wrdata table written with wr_singlescale and wr_vecnames."""
+    if not os.path.isfile(path):
+        raise MeasureError(f"no waveform file {path}")
+    with open(path) as handle:
+        header = handle.readline().split()
+        if len(header) < 2:
+            raise MeasureError(f"{path}: no vector names on the first line")
+        rows = []
+        for number, line in enumerate(handle, start=2):
+            fields = line.split()
+            if not fields:
+                continue
+            if len(fields) != len(header):
+                raise MeasureError(f"{path}:{number}: {len(fields)} fields, expected {len(header)}")
+            try:
+                rows.append([float(field) for field in fields])
+            except ValueError:
+                raise MeasureError(f"{path}:{number}: not a number: {line.strip()}")
+    if len(rows) < 2:
+        raise MeasureError(f"{path}: fewer than two samples")
+    table = np.array(rows)
+    if not np.all(np.isfinite(table)):
+        raise MeasureError(f"{path}: a value is not finite")
+    names = [name.lower() for name in header]
+    waves = {name: table[:, column] for column, name in enumerate(names)}
+    if np.any(np.diff(waves[names[0]]) < 0):
+        raise MeasureError(f"{path}: time is not monotonic")
+    waves["time"] = waves[names[0]]
+    return waves
+
+
+def wave(waves, name):
+    key = name.lower()
+    if key not in waves:
+        raise MeasureError(f"no vector {name} in the waveform file")
+    return waves[key]
+
+
+# PRIMITIVES
+
+def crossings(time, value, level, rising=True):
+    """Times where value crosses level in one direction, linearly interpolated."""
+    above = value >= level
+    if rising:
+        index = np.nonzero(~above[:-1] & above[1:])[0]
+    else:
+        index = np.nonzero(above[:-1] & ~above[1:])[0]
+    t0, t1 = time[index], time[index + 1]
+    v0, v1 = value[index], value[index + 1]
+    return t0 + (level - v0) * (t1 - t0) / (v1 - v0)
+
+
+def rising_edges(time, value, low, high):
+    """Times of low-to-high transitions with hysteresis: a rise counts once value has been below low."""
+    low = np.broadcast_to(low, value.shape)
+    high = np.broadcast_to(high, value.shape)
+    edges = []
+    armed = value[0] < low[0]
+    for k in range(1, len(value)):
+        if armed and value[k] >= high[k]:
+            edges.append(time[k])
+            armed = False
+        elif value[k] < low[k]:
+            armed = True
+    return np.array(edges)
+
+
+def value_at(time, value, when):
+    if when < time[0] or when > time[-1]:
+        raise MeasureError(f"time {when:.6g} s lies outside the run ({time[0]:.6g} to {time[-1]:.6g} s)")
+    return float(np.interp(when, time, value))
+
+
+def mean_between(time, value, start, stop):
+    if not (time[0] <= start < stop <= time[-1]):
+        raise MeasureError(f"window {start:.6g} to {stop:.6g} s lies outside the run")
+    inside = (time > start) & (time < stop)
+    t = np.concatenate(([start], time[inside], [stop]))
+    v = np.concatenate(([value_at(time, value, start)], value[inside], [value_at(time, value, stop)]))
+    return float(np.sum((v[1:] + v[:-1]) * np.diff(t)) / 2 / (stop - start))
+
+
+def pulses(time, vpulse, level=STROBE_LEVEL_V):
+    """Rise and fall times of every VPULSE pulse through level."""
+    rises = crossings(time, vpulse, level, rising=True)
+    falls = crossings(time, vpulse, level, rising=False)
+    if vpulse[0] >= level:
+        raise MeasureError("VPULSE is high at the start of the run")
+    return [(rise, falls[falls > rise][0] if np.any(falls > rise) else None) for rise in rises]
+
+
+def settled_swing(time, value, rises, falls, lead):
+    """Mean of |value before each fall - value before the next rise|, read lead seconds ahead of each edge."""
+    swings = []
+    for rise, following in zip(rises[:-1], rises[1:]):
+        fall = falls[(falls > rise) & (falls < following)]
+        if len(fall) != 1:
+            raise MeasureError(f"no single falling edge between the rises at {rise:.6g} and {following:.6g} s")
+        high = value_at(time, value, fall[0] - lead)
+        low = value_at(time, value, following - lead)
+        swings.append(abs(high - low))
+    return float(np.mean(swings))
+
+
+# BENCHES
+
+def coldstart(waves, step=STEP_S):
+    time = waves["time"]
+    vin, ck = wave(waves, "v(vin)"), wave(waves, "v(xtruss.ck)")
+    vpulse, vcp = wave(waves, "v(xtruss.vpulse)"), wave(waves, "v(xtruss.vcp)")
+    sw, vint = wave(waves, "v(sw)"), wave(waves, "v(vint)")
+    igen = -wave(waves, "i(vgen)")
+
+    figures = {"vmax_v": float(max(vcp.max(), sw.max(), vint.max()))}
+    found = pulses(time, vpulse)
+    figures["strobe_count"] = len(found)
+    if not found:
+        return figures
+    rise, fall = found[0]
+    figures["strobe_ms"] = (rise - step) * 1e3
+    relative = ck - vin / 2
+    edges = rising_edges(time, relative, -0.2 * vin, 0.2 * vin)
+    figures["strobe_periods"] = int(np.sum((edges > step) & (edges < rise)))
+    figures["iin_ua"] = mean_between(time, igen, step, rise) * 1e6
+    if fall is None:
+        return figures
+    figures["pulse_us"] = (fall - rise) * 1e6
+    during = (time >= rise) & (time <= fall)
+    before = (time >= rise - 5e-6) & (time <= rise)
+    level = max(vcp[before].max(), value_at(time, vcp, rise))
+    figures["droop_mv"] = (level - min(vcp[during].min(), value_at(time, vcp, fall))) * 1e3
+    figures["vint_v"] = value_at(time, vint, fall + VINT_DELAY_S)
+    figures["vint_hold_v"] = value_at(time, vint, fall + VINT_HOLD_S)
+    return figures
+
+
+def strobe(waves):
+    time = waves["time"]
+    vpulse, vint, inductor = wave(waves, "v(xtruss.vpulse)"), wave(waves, "v(vint)"), wave(waves, "i(lind)")
+    found = pulses(time, vpulse)
+    if not found or found[0][1] is None:
+        return {}
+    fall = found[0][1]
+    return {"vint_v": value_at(time, vint, fall + VINT_DELAY_S), "il_ma": value_at(time, inductor, fall) * 1e3}
+
+
+def ramp(waves):
+    return {key: value for key, value in coldstart(waves, step=0.0).items() if key == "vint_v"}
+
+
+def detector(waves):
+    time = waves["time"]
+    vcp, stop = wave(waves, "v(vcp)"), wave(waves, "v(stop)")
+    trips = crossings(time, stop - vcp / 2, 0.0, rising=True)
+    trips = trips[trips > time[0]]
+    if len(trips) == 0:
+        return {}
+    return {"trip_v": value_at(time, vcp, trips[0])}
+
+
+def booster(waves, first=10, count=10):
+    time = waves["time"]
+    vin = wave(waves, "v(vin)")
+    clocks = {name: wave(waves, f"v(xtruss.{name})") for name in ("ck", "ckb", "ck2", "ckb2")}
+    relative = clocks["ck"] - vin / 2
+    edges = rising_edges(time, relative, -0.2 * vin, 0.2 * vin)
+    if len(edges) < first + count + 1:
+        raise MeasureError(f"{len(edges)} CK periods, {first + count + 1} edges needed")
+    window = edges[first:first + count + 1]
+    falls = crossings(time, relative, 0.0, rising=False)
+    lead = 0.02 * (window[-1] - window[0]) / count
+    swing = {name: settled_swing(time, value, window, falls, lead) for name, value in clocks.items()}
+    vin_mean = mean_between(time, vin, window[0], window[-1])
+    return {
+        "ratio": min(swing["ck2"] / swing["ck"], swing["ckb2"] / swing["ckb"]),
+        "ck2_over_vin": min(swing["ck2"], swing["ckb2"]) / vin_mean,
+    }
+
+
+def disabled(waves, start=1.0e-3, stop=1.5e-3, step=STEP_S, switching=1.6e-3):
+    time = waves["time"]
+    vin, ck, vpulse = wave(waves, "v(vin)"), wave(waves, "v(xtruss.ck)"), wave(waves, "v(xtruss.vpulse)")
+    igen, ivint = -wave(waves, "i(vgen)"), -wave(waves, "i(vvint)")
+    after = time >= step
+    edges = rising_edges(time[after], (ck - vin / 2)[after], -0.2 * vin[after], 0.2 * vin[after])
+    figures = {
+        "iin_ua": mean_between(time, igen, start, stop) * 1e6,
+        "vint_ua": mean_between(time, ivint, start, stop) * 1e6,
+        "pulse_count": len(pulses(time, vpulse)),
+        "ck_edges": len(edges),
+    }
+    running = time >= switching
+    if not np.any(running):
+        raise MeasureError("the run ends before the main converter switches")
+    figures["vpulse_peak_mv"] = float(vpulse[running].max()) * 1e3
+    return figures
+
+
+BENCHES = {
+    "coldstart": coldstart,
+    "strobe": strobe,
+    "ramp": ramp,
+    "detector": detector,
+    "booster": booster,
+    "disabled": disabled,
+}
+
+
+def main(argv):
+    if len(argv) != 2 or argv[1] not in BENCHES:
+        print(f"usage: measure.py {{{','.join(BENCHES)}}}", file=sys.stderr)
+        return 2
+    bench = argv[1]
+    folder = os.environ.get("SIGNOFF_DIR", ".")
+    try:
+        figures = BENCHES[bench](read_waveforms(os.path.join(folder, f"{bench}.dat")))
+    except MeasureError as error:
+        print(f"measure {bench}: {error}", file=sys.stderr)
+        return 1
+    for name, value in figures.items():
+        print(f"{name} = {value:.6g}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main(sys.argv))

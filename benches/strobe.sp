@@ -1,0 +1,26 @@
+Truss strobe from a precharged storage capacitor
+
+.include circuits/truss.spice
+
+* GENERATOR AND INDUCTOR
+vgen gen 0 pwl(0 0 10u 0 11u {vdd})
+rgen gen vin 5
+lind vin lx 82u
+rind lx sw 1
+
+* MACRO
+xtruss vin 0 sw vint dis truss
+rdis vint dis 1meg
+
+* CS starts at 0.45 V, below the lowest trip, so no sample starts with its latch fired
+.ic v(xtruss.vcp)=0.45
+
+.control
+set num_threads=1
+save v(vint) v(xtruss.vpulse) i(lind)
+tran 100n 3m 0 2u
+set wr_singlescale
+set wr_vecnames
+wrdata strobe.dat v(vint) v(xtruss.vpulse) i(lind)
+.endc
+.end

@@ -1,0 +1,114 @@
+Design review
+=============
+
+The plan was reviewed before any design work by reviewers who had no part in it and worked from the
+requirements and the plan alone. Each row below is a failing case they showed, with its fix and the bench
+figure or row that covers it. Rows 15 to 18 come from a second reading of the plan and the specification.
+Row names are those of signoff/truss.toml and its included limits.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 32 8 34 26
+
+   * - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - A leakage comparison has no hysteresis and little gain, so at 200 mV STOP halts the pump while the
+       detector output sits mid-rail, VCP sags, the ring restarts and VCP parks with no clean strobe
+     - serious
+     - A Schmitt stage in the VCP domain squares the detector output, with hysteresis above the CS droop
+       over the pulse, and drives STOP, M5, M8, M9 and the NOR
+     - coldstart at every corner and generator voltage (strobe_time, vint_after_strobe, strobe_count)
+   * - MN0's gate charge and the SGU load pull VCP back through the trip, STOP releases and a second strobe
+       follows while DIS is low
+     - serious
+     - STOP is the OR of the squared detector output and the fired thyristor latch, which holds until VCP
+       collapses
+     - strobe_count (exactly 1, counted to the end of the 8 ms run)
+   * - A flying capacitor of 4 times the pump load gives a boost ratio of 1.60 at best and 1.56 with a
+       subthreshold precharge, below the row
+     - serious
+     - CF is at least 10 times the per-phase load (4 Cp plus plate parasitics), with Cp and CS made smaller;
+       the booster bench also prints CK2 swing over VIN
+     - booster_ratio, booster_ratio_mismatch, booster.ck2_over_vin
+   * - The ring is far slower at ss_cold than planned, so 150 periods take 10 ms or more
+     - serious
+     - The pump strobes in about 25 periods, the ring is balanced for ss_cold, and a devices bench measures
+       subthreshold currents at every corner first. That bench showed the nfet, not the pfet, to be the weak
+       device on this kit (Design notes, Devices)
+     - strobe_time and strobe_periods at ss_cold; devices bench
+   * - An inductor current floor of 1.3 mA leaves VINT at 0.51 V at ss_cold, 0.2 V, because MP1 drops its
+       threshold plus overdrive and CINT is 167 pF at cap high
+     - serious
+     - The floor is 1.6 mA at ss_cold, cap high, 150 mV, on the weakest sample
+     - vint_after_strobe at ss_cold, vint_mismatch, strobe.il_ma
+   * - The cold-start run ended before vint_v existed, and a leakage-timed pulse cannot hold a fixed 2 to 200 us
+       window over corners
+     - serious
+     - The runs last 8 ms whatever the strobe time; the pulse must last 2 us or more with a CS droop under
+       30 mV over the whole pulse
+     - pulse_width and cs_droop at every corner
+   * - MP1 sized near its threshold at ss_cold leaks 1 to 20 uA backwards at ff_hot, draining CINT before
+       vint_v is read and hiding the macro's draw in the disabled bench
+     - serious
+     - MP1 is sized for its threshold plus 0.1 V at ss_cold with L above minimum; its reverse leakage is
+       budgeted at 0.2 uA at ff_hot
+     - disabled_vint_current, vint_hold
+   * - No trip of 0.5 to 0.7 V comes from lvt devices of one type, and a pfet threshold moves 0.32 V over
+       corners
+     - serious
+     - The trip is an nfet_01v8_lvt threshold at long L plus a leakage-comparison term n Vt ln(ratio), so
+       MN0's overdrive at the strobe tracks it
+     - detector_trip at every corner, detector_trip_mismatch over 20 samples
+   * - The model applied the detector spread in the favourable direction and came out 15 to 30 mV optimistic
+     - serious
+     - Reachability is tested against the trip plus 3 sigma less half the ripple, VINT at the trip less
+       3 sigma
+     - the model's own test with a known answer (the model is not built yet and is listed in
+       signoff/pending)
+   * - Before the generator step VPULSE and VCP/2 are both 0 V, so a relative strobe threshold fires at once
+     - minor
+     - The strobe is VPULSE rising through a fixed 0.25 V
+     - tests/test_measure.py (test_strobe_level_is_fixed_not_relative)
+   * - A strobe bench precharged close to the trip starts some samples with the latch already fired
+     - minor
+     - CS is precharged to 0.45 V, below the lowest trip, from an operating point
+     - strobe bench, vint_mismatch
+   * - DIS is not at 0 V before the strobe, because MP1 conducts forward and VINT rests near VIN
+     - minor
+     - DIS has no effect at 0.4 V or less and stops the ring at 0.6 V or more; coldstart and ramp tie DIS to
+       VINT through 1 Mohm
+     - coldstart and ramp benches
+   * - Charging CS through the pump and booster takes about nine times the charge stored, leaving the 3 uA
+       budget nothing for overheads
+     - minor
+     - Smaller Cp and CS, and a budget of 4 uA against the 6 uA row
+     - coldstart_current
+   * - The CPU estimate left out the ramp runs, the model's slow corners, the analog configurations and
+       the fault reruns
+     - minor
+     - The estimate is about 160 CPU minutes, and the model searches four generator voltages at most
+     - CI run time recorded in the README
+   * - A generator that rises over seconds lets VCP follow the pump's open-circuit voltage, so on ff_hot the
+       strobe fires near 60 mV and VINT stays near 0.5 V, while the latch blocks any later strobe
+     - serious
+     - Not fixed yet. The fix needs the latch to re-arm after each pulse, which is the later brown-out work;
+       a slow-ramp bench comes with it
+     - listed in signoff/pending (slow_ramp_restart)
+   * - Once the main converter runs, VPULSE is held low only by a buffer supplied from a collapsed VCP, and
+       each 1.8 V rise of SW couples through MN0's gate-drain capacitance
+     - serious
+     - An nfet gated by DIS holds VPULSE to VSS; the disabled bench switches SW from 0 V to above VINT with
+       a real switch and bounds the VPULSE peak
+     - disabled_switch_hold
+   * - With DIS asserted only after the ring has run, a dead DIS device still passes the disabled current:
+       the SGU fires, STOP halts the ring and the averaging window sees an idle macro
+     - serious
+     - The disabled bench asserts DIS before the generator step and counts CK edges and VPULSE pulses from
+       the step on; the planted fault that removes the DIS device is aimed at those rows
+     - disabled_no_clock, disabled_no_strobe, fault ring_without_dis
+   * - The booster ratio averaged over both branches hides one branch below 1.6
+     - serious
+     - The ratio is the lower of CK2 over CK and CKB2 over CKB
+     - booster_ratio, booster_ratio_mismatch; tests/test_measure.py with unequal branches in both orders

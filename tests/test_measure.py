@@ -1,0 +1,223 @@
+import os
+import subprocess
+import sys
+
+import numpy as np
+import pytest
+
+sys.path.insert(0, os.path.join(os.path.dirname(__file__), "..", "benches"))
+import measure  # noqa: E402
+
+MEASURE = os.path.join(os.path.dirname(__file__), "..", "benches", "measure.py")
+
+
+def write_table(path, waves):
+    names = list(waves)
+    with open(path, "w") as handle:
+        handle.write(" ".join(names) + "\n")
+        for row in zip(*waves.values()):
+            handle.write(" ".join(f"{value:.12e}" for value in row) + "\n")
+
+
+def square(time, period, start, high, low=0.0, duty=0.5):
+    phase = np.mod(time - start, period) / period
+    return np.where((time >= start) & (phase < duty), high, low)
+
+
+def pulse(time, rise, fall, high):
+    return np.where((time >= rise) & (time < fall), high, 0.0)
+
+
+# COLD START WAVEFORMS
+
+def coldstart_waves(step=10e-6, strobe=1.01e-3, width=5e-6, droop=0.020, iin=3e-6, vint=1.0, hold=0.9):
+    time = np.arange(0, 2e-3, 0.1e-6)
+    vin = np.where(time >= step, 0.2, 0.0)
+    ck = square(time, 100e-6, step + 5e-6, 0.2) * (time < strobe)
+    vcp = np.clip((time - step) / (strobe - step) * 0.55, 0, 0.55)
+    vcp = np.where((time >= strobe) & (time < strobe + width), 0.55 - droop, vcp)
+    vpulse = pulse(time, strobe, strobe + width, 0.55)
+    fall = strobe + width
+    vint_wave = np.where(time < fall, 0.2, np.where(time < fall + 50e-6, vint, hold))
+    return {
+        "time": time,
+        "v(vin)": vin,
+        "v(xtruss.ck)": ck,
+        "v(xtruss.vcp)": vcp,
+        "v(xtruss.vpulse)": vpulse,
+        "v(sw)": 0.2 + 1.2 * pulse(time, fall, fall + 1e-6, 1.0),
+        "v(vint)": vint_wave,
+        "i(vgen)": np.where(time >= step, -iin, 0.0),
+    }
+
+
+def test_coldstart_known_answer():
+    figures = measure.coldstart(coldstart_waves())
+    assert figures["strobe_ms"] == pytest.approx(1.0, abs=1e-4)
+    assert figures["strobe_periods"] == 10
+    assert figures["strobe_count"] == 1
+    assert figures["pulse_us"] == pytest.approx(5.0, abs=0.2)
+    assert figures["droop_mv"] == pytest.approx(20.0, abs=0.5)
+    assert figures["vint_v"] == pytest.approx(1.0, abs=1e-6)
+    assert figures["vint_hold_v"] == pytest.approx(0.9, abs=1e-6)
+    assert figures["iin_ua"] == pytest.approx(3.0, rel=0.01)
+    assert figures["vmax_v"] == pytest.approx(1.4, abs=1e-6)
+
+
+def test_coldstart_current_sign_and_scale():
+    low = measure.coldstart(coldstart_waves(iin=2e-6))["iin_ua"]
+    high = measure.coldstart(coldstart_waves(iin=4e-6))["iin_ua"]
+    assert low == pytest.approx(2.0, rel=0.01)
+    assert high == pytest.approx(4.0, rel=0.01)
+
+
+def test_coldstart_counts_a_second_strobe():
+    waves = coldstart_waves()
+    waves["v(xtruss.vpulse)"] = waves["v(xtruss.vpulse)"] + pulse(waves["time"], 1.5e-3, 1.505e-3, 0.5)
+    assert measure.coldstart(waves)["strobe_count"] == 2
+
+
+def test_coldstart_without_strobe_gives_no_time():
+    waves = coldstart_waves()
+    waves["v(xtruss.vpulse)"] = np.zeros_like(waves["time"])
+    figures = measure.coldstart(waves)
+    assert figures["strobe_count"] == 0
+    assert "strobe_ms" not in figures and "vint_v" not in figures
+
+
+def test_strobe_level_is_fixed_not_relative():
+    waves = coldstart_waves()
+    waves["v(xtruss.vpulse)"] = 0.03 * np.ones_like(waves["time"]) * (waves["time"] > 20e-6)
+    assert measure.coldstart(waves)["strobe_count"] == 0
+
+
+def test_edge_count_is_not_doubled_by_slow_edges():
+    time = np.arange(0, 1e-3, 0.05e-6)
+    clock = 0.1 - 0.1 * np.cos(2 * np.pi * 20e3 * time)
+    edges = measure.rising_edges(time, clock - 0.1, -0.04, 0.04)
+    assert len(edges) == 20
+
+
+# BOOSTER
+
+def booster_waves(ratio_ck2, ratio_ckb2):
+    time = np.arange(0, 2e-3, 0.2e-6)
+    vin = 0.15 * np.ones_like(time)
+    ck = square(time, 50e-6, 10e-6, 0.15)
+    ckb = 0.15 - ck
+    return {
+        "time": time,
+        "v(vin)": vin,
+        "v(xtruss.ck)": ck,
+        "v(xtruss.ckb)": ckb,
+        "v(xtruss.ck2)": ck * ratio_ck2,
+        "v(xtruss.ckb2)": ckb * ratio_ckb2,
+    }
+
+
+@pytest.mark.parametrize("first, second", [(1.75, 1.46), (1.46, 1.75)])
+def test_booster_ratio_takes_the_weaker_branch(first, second):
+    figures = measure.booster(booster_waves(first, second))
+    assert figures["ratio"] == pytest.approx(1.46, rel=1e-3)
+    assert figures["ck2_over_vin"] == pytest.approx(1.46, rel=1e-3)
+
+
+def test_booster_ignores_edge_spikes():
+    waves = booster_waves(1.7, 1.7)
+    time = waves["time"]
+    spikes = np.zeros_like(time)
+    for edge in np.arange(10e-6, 2e-3, 25e-6):
+        spikes -= 0.05 * ((time >= edge) & (time < edge + 1e-6))
+    waves["v(xtruss.ck2)"] = waves["v(xtruss.ck2)"] + spikes
+    assert measure.booster(waves)["ratio"] == pytest.approx(1.7, rel=1e-3)
+
+
+def test_booster_needs_twenty_periods():
+    waves = booster_waves(1.7, 1.7)
+    short = {name: value[waves["time"] < 0.5e-3] for name, value in waves.items()}
+    with pytest.raises(measure.MeasureError):
+        measure.booster(short)
+
+
+# DETECTOR AND DISABLED
+
+def test_detector_trip():
+    time = np.arange(0, 1e-3, 0.1e-6)
+    vcp = time / 1e-3
+    stop = np.where(vcp >= 0.55, vcp, 0.0)
+    figures = measure.detector({"time": time, "v(vcp)": vcp, "v(stop)": stop})
+    assert figures["trip_v"] == pytest.approx(0.55, abs=2e-4)
+
+
+def test_disabled_currents_and_counts():
+    time = np.arange(0, 2e-3, 0.5e-6)
+    vin = np.where(time >= 10e-6, 0.4, 0.0)
+    waves = {
+        "time": time,
+        "v(vin)": vin,
+        "v(xtruss.ck)": square(time, 100e-6, 20e-6, 0.4) * (time < 0.52e-3),
+        "v(xtruss.vpulse)": pulse(time, 0.6e-3, 0.61e-3, 0.6) + pulse(time, 1.7e-3, 1.701e-3, 0.08),
+        "i(vgen)": -0.5e-6 * np.ones_like(time),
+        "i(vvint)": -2e-6 * np.ones_like(time),
+    }
+    figures = measure.disabled(waves)
+    assert figures["iin_ua"] == pytest.approx(0.5, rel=1e-6)
+    assert figures["vint_ua"] == pytest.approx(2.0, rel=1e-6)
+    assert figures["ck_edges"] == 5
+    assert figures["pulse_count"] == 1
+    assert figures["vpulse_peak_mv"] == pytest.approx(80.0, abs=1e-6)
+
+
+def test_disabled_needs_the_switching_window():
+    time = np.arange(0, 1.55e-3, 0.5e-6)
+    waves = {
+        "time": time,
+        "v(vin)": 0.4 * np.ones_like(time),
+        "v(xtruss.ck)": np.zeros_like(time),
+        "v(xtruss.vpulse)": np.zeros_like(time),
+        "i(vgen)": np.zeros_like(time),
+        "i(vvint)": np.zeros_like(time),
+    }
+    with pytest.raises(measure.MeasureError):
+        measure.disabled(waves)
+
+
+# BAD INPUT
+
+def test_missing_file_fails(tmp_path):
+    with pytest.raises(measure.MeasureError):
+        measure.read_waveforms(str(tmp_path / "none.dat"))
+
+
+def test_garbled_line_fails(tmp_path):
+    path = tmp_path / "coldstart.dat"
+    path.write_text("time v(vin)\n0 0.1\n1e-6 abc\n")
+    with pytest.raises(measure.MeasureError):
+        measure.read_waveforms(str(path))
+
+
+def test_short_line_fails(tmp_path):
+    path = tmp_path / "coldstart.dat"
+    path.write_text("time v(vin) v(sw)\n0 0.1 0\n1e-6 0.2\n")
+    with pytest.raises(measure.MeasureError):
+        measure.read_waveforms(str(path))
+
+
+def test_missing_vector_fails():
+    waves = coldstart_waves()
+    del waves["v(vint)"]
+    with pytest.raises(measure.MeasureError):
+        measure.coldstart(waves)
+
+
+def test_command_prints_figures_and_fails_without_data(tmp_path):
+    write_table(tmp_path / "coldstart.dat", coldstart_waves())
+    environment = dict(os.environ, SIGNOFF_DIR=str(tmp_path))
+    done = subprocess.run([sys.executable, MEASURE, "coldstart"], env=environment, capture_output=True, text=True)
+    assert done.returncode == 0
+    assert "strobe_ms = 0.9999" in done.stdout
+    empty = tmp_path / "empty"
+    empty.mkdir()
+    environment["SIGNOFF_DIR"] = str(empty)
+    done = subprocess.run([sys.executable, MEASURE, "coldstart"], env=environment, capture_output=True, text=True)
+    assert done.returncode != 0

@@ -1,0 +1,69 @@
+# Truss design notes
+
+## Devices
+
+The devices bench (benches/devices.sp, run by `signoff sim signoff/truss.toml devices --corner CORNER`)
+biases one device of each kind at 150 and 200 mV and prints its current per um of width. The figures below
+are that bench's, on single devices (W = 10 um, one finger), in nA per um, at |Vgs| = |Vds| unless marked off.
+
+| Device | tt 150 mV | tt 200 mV | ss_cold 150 mV | ss_cold 200 mV | ff_hot 150 mV | ff_hot 200 mV |
+|---|---|---|---|---|---|---|
+| nfet_01v8_lvt L 0.15 | 0.037 | 0.14 | 0.0018 | 0.008 | 0.98 | 3.1 |
+| nfet_01v8_lvt L 0.5 | 0.039 | 0.17 | 0.0042 | 0.021 | 0.46 | 1.6 |
+| nfet_01v8_lvt L 0.35, body at the supply | 0.10 | 0.58 | 0.011 | 0.080 | 1.09 | 4.8 |
+| pfet_01v8_lvt L 0.35, well at source | 6.7 | 23 | 0.072 | 0.36 | 225 | 500 |
+| pfet_01v8_lvt L 0.35, well at VSS | 14 | 56 | 0.22 | 1.45 | 345 | 800 |
+| pfet_01v8_lvt L 0.5 | 0.60 | 2.3 | 0.0056 | 0.028 | 35 | 89 |
+| pfet_01v8_lvt L 1 | 0.12 | 0.43 | 0.0013 | 0.006 | 6.4 | 16.5 |
+| pfet_01v8_lvt L 0.35, off (Vgs = 0) | 0.16 | 0.19 | 0.0008 | 0.001 | 18.7 | 22 |
+| nfet_01v8_lvt L 0.5, off (Vgs = 0) | 0.0006 | 0.0006 | 0.00005 | 0.00006 | 0.011 | 0.012 |
+
+The plan assumed that the pfet is the weak device at low voltage. On this kit it is the other way round:
+
+- An on pfet_01v8_lvt at L = 0.35 um carries 20 to 300 times the current of an on nfet_01v8_lvt of the same
+  width, and an off pfet of equal width leaks about as much as an on nfet at tt.
+- The nfet pull-down therefore sets every delay, and every gate needs W_n of tens of times W_p.
+- From tt to ss_cold at 200 mV the nfet loses 8 (L = 0.5 um) to 17 times (L = 0.15 um) its current, the pfet
+  about 60 times.
+- pfet_01v8_lvt loses about ten times its current from L = 0.35 to 0.5 um, where the model changes bin.
+- Tying an nfet's body to VIN (forward body bias) gives about four times the current. It needs an isolated
+  p-well in layout.
+
+At the strobe level MN0 carries, per um at Vgs = 0.55 V and Vds = 0.19 V: 0.55 (tt), 0.11 (ss_cold) and
+2.7 uA (ff_hot) at L = 0.15 um, and 1.2, 0.52 and 2.6 uA at L = 0.5 um.
+
+## Design failures
+
+Each entry gives what was seen, its cause and the fix. All were seen on the schematic at the corner named.
+
+### Ring oscillator
+
+- **Plain inverter rings stuck at their DC point** at ss_cold and ff_hot. Stage gain at 150 to 200 mV was too
+  low with the nfet so much weaker than the pfet. The delay cell became a Schmitt trigger on the pull-up side
+  (two pfets in series with a feedback pfet) over a single nfet with forward body bias, because stacking the
+  weak nfet would halve the slowest edge.
+- **The ring ran at about 120 kHz unloaded and the driver could not follow**, so CK stayed static. A 5 by
+  5 um MIM on each ring node sets the period.
+- **The first disabled run drew 20 uA at ff_hot and 0.4 V**, through the off pfets of the driver stages that
+  rest low. A header gated by DX cuts them. Its 3.5 pF gate then coupled the VIN step onto DX, which a
+  30 pF MIM on DX fixed.
+- **Driver nfets with their well at VIN draw about 7.7 nA per um of junction current at 0.4 V, ff_hot.** The
+  driver nfets sit in their own p-well, which DX releases once the ring is disabled.
+- **The DIS threshold moved from 0.3 V (ss_cold) to above 0.7 V (ff_hot)** with a short-channel leakage
+  source, and never switched with a matched source in the substrate because of body effect. A matched long
+  source in its own p-well works, and removing a VIN-gated pull-down on DX made the threshold independent of
+  VIN.
+
+### Clock booster and pump
+
+- **Precharge too weak (ratio 1.31).** With their body at VSS the precharge nfets left the flying plates far
+  below VIN, because VIN of gate drive under reverse body bias gives almost no current. Their body is tied to
+  the gate and they are 1 mm wide at L = 0.15 um.
+- **The two output cells latched (ratio 0.86 at tt)** with both Schmitt inputs taken from the opposite output.
+  The nfet inputs now come from the opposite flying plate, which always flips with the clock.
+- **P0 leaked from the flying plate while it recharged (ratio 1.50 at ff_hot)** with P0 gated by CKB. P0 is
+  now gated by the opposite output, which holds it hard off.
+- **A pfet precharge assist drained the plate into VIN at each edge (ratio 1.45).** It was removed.
+- **Pump open-circuit voltage of 0.56 V at ff_hot, 150 mV**, with 40 um, L = 0.15 nfets and short pfets.
+  Node parasitics and pfets conducting backwards while both clocks are low at each edge cost the charge.
+  Nfets of 10/0.5 um and pfets of 2/1 um give 0.91 V, at the cost of 25 rather than 24 periods to the trip.
