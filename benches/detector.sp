@@ -17,6 +17,10 @@ lind vin lx 82u
 rind lx sw 1
 rdis vint dis 1meg
 
+* Trapezoidal integration with microsecond steps loses much of the inductor's energy at the VPULSE
+* fall (VINT 0.27 to 1.16 V for the same circuit). Gear integration holds VINT within 0.1% from 2 us to 0.1 us.
+.options method=gear
+
 .control
 set num_threads=1
 save v(vcp) v(stop)

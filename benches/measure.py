@@ -108,17 +108,12 @@ def pulses(time, vpulse, level=STROBE_LEVEL_V):
     return [(rise, falls[falls > rise][0] if np.any(falls > rise) else None) for rise in rises]
 
 
-def settled_swing(time, value, rises, falls, lead):
-    """Mean of |value before each fall - value before the next rise|, read lead seconds ahead of each edge."""
-    swings = []
-    for rise, following in zip(rises[:-1], rises[1:]):
-        fall = falls[(falls > rise) & (falls < following)]
-        if len(fall) != 1:
-            raise MeasureError(f"no single falling edge between the rises at {rise:.6g} and {following:.6g} s")
-        high = value_at(time, value, fall[0] - lead)
-        low = value_at(time, value, following - lead)
-        swings.append(abs(high - low))
-    return float(np.mean(swings))
+def plateau_swing(time, value, start, stop, points=4000):
+    """High plateau less low plateau: the 90th less the 10th percentile over time, so that edge spikes
+    shorter than a tenth of the window and slow edges do not count."""
+    grid = np.linspace(start, stop, points)
+    sampled = np.interp(grid, time, value)
+    return float(np.percentile(sampled, 90) - np.percentile(sampled, 10))
 
 
 # BENCHES
@@ -159,8 +154,9 @@ def strobe(waves):
     found = pulses(time, vpulse)
     if not found or found[0][1] is None:
         return {}
-    fall = found[0][1]
-    return {"vint_v": value_at(time, vint, fall + VINT_DELAY_S), "il_ma": value_at(time, inductor, fall) * 1e3}
+    rise, fall = found[0]
+    during = (time >= rise) & (time <= fall)
+    return {"vint_v": value_at(time, vint, fall + VINT_DELAY_S), "il_ma": float(inductor[during].max()) * 1e3}
 
 
 def ramp(waves):
@@ -181,14 +177,11 @@ def booster(waves, first=10, count=10):
     time = waves["time"]
     vin = wave(waves, "v(vin)")
     clocks = {name: wave(waves, f"v(xtruss.{name})") for name in ("ck", "ckb", "ck2", "ckb2")}
-    relative = clocks["ck"] - vin / 2
-    edges = rising_edges(time, relative, -0.2 * vin, 0.2 * vin)
+    edges = rising_edges(time, clocks["ck"] - vin / 2, -0.2 * vin, 0.2 * vin)
     if len(edges) < first + count + 1:
         raise MeasureError(f"{len(edges)} CK periods, {first + count + 1} edges needed")
     window = edges[first:first + count + 1]
-    falls = crossings(time, relative, 0.0, rising=False)
-    lead = 0.02 * (window[-1] - window[0]) / count
-    swing = {name: settled_swing(time, value, window, falls, lead) for name, value in clocks.items()}
+    swing = {name: plateau_swing(time, value, window[0], window[-1]) for name, value in clocks.items()}
     vin_mean = mean_between(time, vin, window[0], window[-1])
     return {
         "ratio": min(swing["ck2"] / swing["ck"], swing["ckb2"] / swing["ckb"]),

@@ -15,6 +15,10 @@ rdis vint dis 1meg
 * CS starts at 0.45 V, below the lowest trip, so no sample starts with its latch fired
 .ic v(xtruss.vcp)=0.45
 
+* Trapezoidal integration with microsecond steps loses much of the inductor's energy at the VPULSE
+* fall (VINT 0.27 to 1.16 V for the same circuit). Gear integration holds VINT within 0.1% from 2 us to 0.1 us.
+.options method=gear
+
 .control
 set num_threads=1
 save v(vint) v(xtruss.vpulse) i(lind)

@@ -1,5 +1,5 @@
-.subckt truss_pump VIN VSS CK2 CKB2 VCP cpw=22 csm=8
-* cpw sets each Cp (22 um square is 1 pF), csm the number of 30 um CS plates (8 is 15 pF, 16 is 30 pF).
+.subckt truss_pump VIN VSS CK2 CKB2 VCP cpw=22 csm=12
+* cpw sets each Cp (22 um square is 1 pF), csm the number of 30 um CS plates (12 is 22 pF).
 * Every nfet body is tied to its gate, which needs an isolated p-well. Every pfet well sits at its stage output.
 
 * STAGE 1

@@ -62,7 +62,7 @@ xbuffer2p buffer2 buffer1 VCP VCP sky130_fd_pr__pfet_01v8_lvt w=2 l=4 ad=0.58 as
 xbuffer2n buffer2 buffer1 VSS VSS sky130_fd_pr__nfet_01v8_lvt w=6 l=0.5 ad=1.74 as=1.74 pd=12.58 ps=12.58 ; fall path, 6x the input stage
 xbuffer3p buffer3 buffer2 VCP VCP sky130_fd_pr__pfet_01v8_lvt w=24 l=1 ad=6.96 as=6.96 pd=48.58 ps=48.58 ; fall path, 0.25 pF final gate in 10 ns at ss_cold
 xbuffer3n buffer3 buffer2 VSS VSS sky130_fd_pr__nfet_01v8_lvt w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58 ; starts the pulse, kept small to limit crowbar
-xbuffer4p VPULSE buffer3 VCP VCP sky130_fd_pr__pfet_01v8_lvt w=16 l=4 ad=4.64 as=4.64 pd=32.58 ps=32.58 ; off while waiting, L=4 for leakage, rise about 1 us
+xbuffer4p VPULSE buffer3 VCP VCP sky130_fd_pr__pfet_01v8_lvt w=8 l=2 ad=2.32 as=2.32 pd=16.58 ps=16.58 ; small gate, its charge comes out of CS
 xbuffer4n VPULSE buffer3 VSS VSS sky130_fd_pr__nfet_01v8_lvt w=10 l=0.25 m=8 ad=2.9 as=2.9 pd=20.58 ps=20.58 ; 80 um, discharges MN0 in under 20 ns
 
 * ESTIMATED WIRE LOADS

@@ -1,7 +1,7 @@
 .subckt truss_switch SW VINT VPULSE VSS DIS
 
 * LOW-SIDE SWITCH
-xmn0 SW VPULSE VSS VSS sky130_fd_pr__nfet_01v8_lvt w=10 l=0.25 m=70 ad=2.9 as=2.9 pd=20.58 ps=20.58 ; 700 um, saturates near 1.6 mA at the ss_cold trip
+xmn0 SW VPULSE VSS VSS sky130_fd_pr__nfet_01v8_lvt w=10 l=0.15 m=24 ad=2.9 as=2.9 pd=20.58 ps=20.58 ; 240 um, L=0.15 has the least gate charge per mA, saturates near 2 mA at the tt trip
 xhold VPULSE DIS VSS VSS sky130_fd_pr__nfet_01v8_lvt w=0.42 l=2 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 ; weak at DIS = 0.4 V so the pulse is not loaded
 
 * RECTIFIER

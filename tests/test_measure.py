@@ -141,6 +141,21 @@ def test_booster_needs_twenty_periods():
 
 # DETECTOR AND DISABLED
 
+def test_strobe_current_and_vint():
+    time = np.arange(0, 1e-3, 0.1e-6)
+    rise, fall = 0.5e-3, 0.505e-3
+    ramp = np.clip((time - rise) / 2e-6, 0, 1) * 2e-3 * (time < fall)
+    waves = {
+        "time": time,
+        "v(xtruss.vpulse)": pulse(time, rise, fall, 0.6),
+        "v(vint)": np.where(time > fall + 1e-6, 0.9, 0.2),
+        "i(lind)": ramp,
+    }
+    figures = measure.strobe(waves)
+    assert figures["il_ma"] == pytest.approx(2.0, rel=1e-3)
+    assert figures["vint_v"] == pytest.approx(0.9)
+
+
 def test_detector_trip():
     time = np.arange(0, 1e-3, 0.1e-6)
     vcp = time / 1e-3
