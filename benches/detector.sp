@@ -17,9 +17,10 @@ lind vin lx 82u
 rind lx sw 1
 rdis vint dis 1meg
 
-* Trapezoidal integration with microsecond steps loses much of the inductor's energy at the VPULSE
-* fall (VINT 0.27 to 1.16 V for the same circuit). Gear integration holds VINT within 0.1% from 2 us to 0.1 us.
-.options method=gear
+* The inductor hands its energy to CINT within about 200 ns of the VPULSE fall. With the default
+* tolerances and microsecond steps the solver can step across that transfer and lose most of it
+* (VINT 0.28 V where a 0.1 us step limit gives 0.49 V), so the tolerance is tightened tenfold.
+.options method=gear reltol=1e-4
 
 .control
 set num_threads=1

@@ -6,26 +6,30 @@ xr3 VIN VSS R2 R3 truss_st_delay
 xr4 VIN VSS R3 R4 truss_st_delay
 
 * RING TIMING
-xcr0 R0 VSS sky130_fd_pr__cap_mim_m3_1 w=5 l=5 ; sets the period, bottom plate on VSS
+xcr0 R0 VSS sky130_fd_pr__cap_mim_m3_1 w=5 l=5 ; trims the period, bottom plate on VSS
 xcr1 R1 VSS sky130_fd_pr__cap_mim_m3_1 w=5 l=5
 xcr2 R2 VSS sky130_fd_pr__cap_mim_m3_1 w=5 l=5
 xcr3 R3 VSS sky130_fd_pr__cap_mim_m3_1 w=5 l=5
 xcr4 R4 VSS sky130_fd_pr__cap_mim_m3_1 w=5 l=5
 
 * GATED STAGE
-xgstop GS STOP VIN VIN sky130_fd_pr__pfet_01v8_lvt w=1.68 l=0.35 ad=0.4872 as=0.4872 pd=3.94 ps=3.94 ; series cut for STOP, 2x the stack pfets
-xgdx GD DX GS VIN sky130_fd_pr__pfet_01v8_lvt w=1.68 l=0.35 ad=0.4872 as=0.4872 pd=3.94 ps=3.94 ; series cut for DX, same as xgstop
-xg1 GX R4 GD VIN sky130_fd_pr__pfet_01v8_lvt w=0.84 l=0.35 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 ; as in truss_st_delay
-xg2 R0 R4 GX VIN sky130_fd_pr__pfet_01v8_lvt w=0.84 l=0.35 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 ; as in truss_st_delay
-xg3 VSS R0 GX VIN sky130_fd_pr__pfet_01v8_lvt w=0.42 l=0.35 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 ; feedback, as in truss_st_delay
-xgn R0 R4 VSS VIN sky130_fd_pr__nfet_01v8_lvt w=4 l=0.35 ad=1.16 as=1.16 pd=8.58 ps=8.58 ; as in truss_st_delay, isolated p-well at VIN
+xgstop GS STOP VIN VSS sky130_fd_pr__pfet_01v8_lvt w=1.68 l=0.35 ad=0.4872 as=0.4872 pd=3.94 ps=3.94 ; series cut for STOP, 4x the stack pfets
+xgdx GD DX GS VSS sky130_fd_pr__pfet_01v8_lvt w=1.68 l=0.35 ad=0.4872 as=0.4872 pd=3.94 ps=3.94 ; series cut for DX, same as xgstop
+xg1 GX R4 GD VSS sky130_fd_pr__pfet_01v8_lvt w=0.42 l=0.35 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 ; as in truss_st_delay
+xg2 R0 R4 GX VSS sky130_fd_pr__pfet_01v8_lvt w=0.42 l=0.35 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 ; as in truss_st_delay
+xg3 VSS R0 GX VSS sky130_fd_pr__pfet_01v8_lvt w=0.42 l=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 ; feedback, as in truss_st_delay
+xgn R0 R4 VSS VSS sky130_fd_pr__nfet_01v8_lvt w=5 l=0.15 ad=1.45 as=1.45 pd=10.58 ps=10.58 m=30 ; as in truss_st_delay
 xgnstop R0 STOP VSS VSS sky130_fd_pr__nfet_01v8_lvt w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 ; STOP is 0.45 V or more, far above the ring nfets
 xgndx R0 DX VSS VSS sky130_fd_pr__nfet_01v8_lvt w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 ; DX swings to DIS
 
 * CLOCK DRIVER
-xtap VIN VSS R2 T0 truss_st_delay ; squares the ring node before the taper
-xd0p D0 T0 VINH VIN sky130_fd_pr__pfet_01v8_lvt w=0.42 l=0.35 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 ; W_n 20x W_p throughout the driver
-xd0n D0 T0 VSS VBD sky130_fd_pr__nfet_01v8_lvt w=8 l=0.15 ad=2.32 as=2.32 pd=16.58 ps=16.58 ; taper of about 3
+* Three ring cells square the tapped node before the taper. At ff_hot and 150 mV the ring nodes
+* swing only 10 to 90 % of VIN, and a taper stage needs a full swing to beat the off pfet leakage.
+xtap VIN VSS R2 T0 truss_st_delay
+xtap2 VIN VSS T0 T1 truss_st_delay
+xtap3 VIN VSS T1 T2 truss_st_delay
+xd0p D0 T2 VINH VIN sky130_fd_pr__pfet_01v8_lvt w=0.42 l=0.35 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 ; W_n 20x W_p throughout the driver
+xd0n D0 T2 VSS VBD sky130_fd_pr__nfet_01v8_lvt w=8 l=0.15 ad=2.32 as=2.32 pd=16.58 ps=16.58 m=3 ; 57x xd0p, because an off pfet at ff_hot leaks about as much as 20x its width of on nfet
 xd1p D1 D0 VIN VIN sky130_fd_pr__pfet_01v8_lvt w=1.2 l=0.35 ad=0.348 as=0.348 pd=2.98 ps=2.98
 xd1n D1 D0 VSS VBD sky130_fd_pr__nfet_01v8_lvt w=5 l=0.15 ad=1.45 as=1.45 pd=10.58 ps=10.58 m=5
 xd2p D2 D1 VINH VIN sky130_fd_pr__pfet_01v8_lvt w=3.6 l=0.35 ad=1.044 as=1.044 pd=7.78 ps=7.78
@@ -77,6 +81,8 @@ cwgs GS VSS 1f
 cwgd GD VSS 1f
 cwgx GX VSS 1f
 cwt0 T0 VSS 1f
+cwt1 T1 VSS 1f
+cwt2 T2 VSS 1f
 cwd0 D0 VSS 2f
 cwd1 D1 VSS 5f
 cwd2 D2 VSS 8f

@@ -4,6 +4,7 @@
 xdiode1 VCP VCP mid VSS sky130_fd_pr__nfet_01v8_lvt w=0.42 l=4 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 ; long L, sets the nfet threshold part of the trip
 xdiode2 mid mid level VSS sky130_fd_pr__nfet_01v8_lvt w=0.42 l=4 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 ; matched to xdiode1
 xsink level VSS VSS VSS sky130_fd_pr__nfet_01v8_lvt w=20 l=0.5 ad=5.8 as=5.8 pd=40.58 ps=40.58 ; off-state leakage, W/L 380x the diodes, about 20 pA at tt
+xfflevel level VCP sky130_fd_pr__cap_mim_m3_1 w=3.5 l=3.5 ; feed-forward for fast ramps
 xbypass VCP det mid VSS sky130_fd_pr__nfet_01v8_lvt w=8 l=0.5 ad=2.32 as=2.32 pd=16.58 ps=16.58 ; 150x xdiode1 once tripped, about 0.18 V of hysteresis
 
 * LEAKAGE COMPARISON
@@ -12,12 +13,15 @@ xsink2 bias VSS VSS VSS sky130_fd_pr__nfet_01v8_lvt w=8 l=0.5 ad=2.32 as=2.32 pd
 xload sense bias VCP VCP sky130_fd_pr__pfet_01v8_lvt w=1.26 l=2 ad=0.3654 as=0.3654 pd=3.1 ps=3.1 ; 3x the reference, holds sense high from any VCP
 xsense sense level VSS VSS sky130_fd_pr__nfet_01v8_lvt w=1.26 l=4 ad=0.3654 as=0.3654 pd=3.1 ps=3.1 ; long L for gain, trips about 0.15 V above zero level
 
+* Sense must follow a fast VCP ramp by coupling, not by the pA pull-up, or the squaring stage fires early.
+xsensecap sense VCP sky130_fd_pr__cap_mim_m3_1 w=2.5 l=2.5 ; about 12 fF, twice the rest of sense
+
 * SCHMITT STAGE
 * Once trip rises, xhyst adds an 8x copy of xsense, so sense snaps low and the stage holds against droop.
 xhyst sense level hystmid VSS sky130_fd_pr__nfet_01v8_lvt w=2.5 l=1 ad=0.725 as=0.725 pd=5.58 ps=5.58 ; 8x xsense in W/L, small drain junction
 xhystsw hystmid trip VSS VSS sky130_fd_pr__nfet_01v8_lvt w=0.42 l=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 ; enables xhyst
 xsquarep trip sense VCP VCP sky130_fd_pr__pfet_01v8_lvt w=0.42 l=2 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 ; high threshold, trips as soon as sense leaves VCP
-xsquaren trip sense VSS VSS sky130_fd_pr__nfet_01v8_lvt w=0.42 l=4 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 ; long L limits crowbar while sense moves
+xsquaren trip sense VSS VSS sky130_fd_pr__nfet_01v8_lvt w=0.42 l=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 ; small gate, sense must follow VCP
 xtripbp tripb trip VCP VCP sky130_fd_pr__pfet_01v8_lvt w=0.42 l=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 ; long L, low leakage
 xtripbn tripb trip VSS VSS sky130_fd_pr__nfet_01v8_lvt w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58 ; nfet wider
 xdetp det tripb VCP VCP sky130_fd_pr__pfet_01v8_lvt w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.58 ; drives 0.3 pF of gates, mostly xm9
@@ -35,8 +39,8 @@ xstopinvn STOP stopb VSS VSS sky130_fd_pr__nfet_01v8_lvt w=2 l=0.5 ad=0.58 as=0.
 
 * THYRISTOR LATCH DELAY
 * CDEL hangs from VCP, so delay follows VCP as it rises and xm6 cannot fire the latch at power-up.
-xm5 delay det VCP VCP sky130_fd_pr__pfet_01v8_lvt w=0.42 l=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 ; restores delay to VCP while armed
-xm6 fired delay VCP VCP sky130_fd_pr__pfet_01v8_lvt w=0.42 l=4 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 ; L=4 so its ff_hot leakage cannot fire the latch
+xm5 delay STOP VCP VCP sky130_fd_pr__pfet_01v8_lvt w=0.42 l=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 ; gated by STOP, so the latch holds even if det falls
+xm6 fired delay VCP VCP sky130_fd_pr__pfet_01v8_lvt w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 ; fast regeneration, L=1 keeps ff_hot leakage under 1 nA
 xm7 delay fired VSS VSS sky130_fd_pr__nfet_01v8_lvt w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 ; regenerative discharge of CDEL
 xm8 fired stopb VSS VSS sky130_fd_pr__nfet_01v8_lvt w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58 ; holds the latch reset until STOP rises
 xm9a delay det timer1 VSS sky130_fd_pr__nfet_01v8_lvt w=0.42 l=8 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 ; long L in moderate inversion, nearly flat over corners
@@ -47,7 +51,7 @@ xm9e timer4 det timer5 VSS sky130_fd_pr__nfet_01v8_lvt w=0.42 l=8 ad=0.1218 as=0
 xm9f timer5 det timer6 VSS sky130_fd_pr__nfet_01v8_lvt w=0.42 l=8 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 ; timing stack, eight in series
 xm9g timer6 det timer7 VSS sky130_fd_pr__nfet_01v8_lvt w=0.42 l=8 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 ; timing stack, eight in series
 xm9h timer7 det VSS VSS sky130_fd_pr__nfet_01v8_lvt w=0.42 l=8 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 ; timing stack, eight in series
-xcdel delay VCP sky130_fd_pr__cap_mim_m3_1 w=11 l=11 ; about 0.25 pF, sets the pulse with xm9
+xcdel delay VCP sky130_fd_pr__cap_mim_m3_1 w=16 l=16 ; about 0.5 pF, 2 us with xm9 at the 0.8 V trip of a fast ramp
 
 * NOR STROBE
 xm10 normid detb VCP VCP sky130_fd_pr__pfet_01v8_lvt w=0.84 l=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 ; series pair, doubled
@@ -66,7 +70,8 @@ xbuffer4p VPULSE buffer3 VCP VCP sky130_fd_pr__pfet_01v8_lvt w=8 l=2 ad=2.32 as=
 xbuffer4n VPULSE buffer3 VSS VSS sky130_fd_pr__nfet_01v8_lvt w=10 l=0.25 m=8 ad=2.9 as=2.9 pd=20.58 ps=20.58 ; 80 um, discharges MN0 in under 20 ns
 
 * ESTIMATED WIRE LOADS
-cdelplate VCP VSS 3f
+cdelplate VCP VSS 5f
+csenseplate VCP VSS 1f
 cmid mid VSS 1f
 clevel level VSS 1f
 cbias bias VSS 1f

@@ -67,3 +67,44 @@ Each entry gives what was seen, its cause and the fix. All were seen on the sche
 - **Pump open-circuit voltage of 0.56 V at ff_hot, 150 mV**, with 40 um, L = 0.15 nfets and short pfets.
   Node parasitics and pfets conducting backwards while both clocks are low at each edge cost the charge.
   Nfets of 10/0.5 um and pfets of 2/1 um give 0.91 V, at the cost of 25 rather than 24 periods to the trip.
+
+### Strobe generation unit and switch
+
+- **A 6T Schmitt trigger stalled VCP below the trip.** Its feedback path drew several nA from VCP while the
+  detector output moved slowly, more than the pump supplies. A long-L inverter that switches in an 8x copy of
+  the sensing nfet replaced it.
+- **The thyristor latch fired at power-up and STOP followed VCP**, which stopped the ring at VCP of about
+  0.2 V in the first integrated cold start. CDEL on VSS could not follow VCP through a subthreshold pfet, so
+  M6 turned on. CDEL now hangs from VCP.
+- **A pfet across the upper detector diode leaked more than the reference at ff_hot** and moved the trip to
+  0.32 V. An nfet gated by the squared output replaced it.
+- **CS droop of 60 to 82 mV at tt with CS = 15 pF.** MN0's gate took about 1.2 pC at the trip and the final
+  buffer pfet (16/4 um) another few hundred fC. MN0 is now L = 0.15 um, which gives the least gate charge per
+  mA on this kit, the final buffer pfet is 8/2 um, and CS is 22 pF.
+
+- **False trip at VCP = 0.45 V with a 0.4 V generator**, where VCP rises at about 35 mV/us. The sense node is
+  pulled up by tens of pA and lagged VCP, so the squaring stage fired early. A small MIM from sense to VCP
+  carries it along.
+- **STOP released the ring after the pulse and a second strobe followed.** When the squared output fell, M5
+  recharged CDEL and reset the latch. M5 is now gated by STOP, so the fired latch holds.
+- **The trip moved to 1.2 V at 0.4 V** once sense was held up, because the level node lagged behind the long
+  diodes. A feed-forward MIM on the level node brought it to about 0.8 V. The trip now depends on the ramp
+  rate (0.61 V at 0.3 V, about 0.7 V at 0.2 V, 0.8 V at 0.4 V, all at tt).
+- **Pulse of 1.3 us at a 0.8 V trip**, because the timing stack is much stronger there. CDEL went from 0.25
+  to 0.5 pF.
+- **The DIS hold-off nfet let VPULSE reach 300 mV** while the main converter switched SW, and 20 pulses were
+  counted in the disabled bench. It is now 5/0.15 um, which holds VPULSE at 15 mV there.
+- **VINT of 0.48 V at 0.3 V** with MN0 at 240 um. The lower trip at that ramp rate left MN0 only 0.7 mA.
+  MN0 is now 480 um, which gives 0.71 V there, at the cost of droop (41 mV at 0.2 V).
+
+### Simulation
+
+- **VINT after the strobe depended on the time step.** With trapezoidal integration and a 2 us step limit the
+  same circuit gave VINT of 0.27 V, 0.79 V at 0.5 us and 1.16 V at 0.2 us, because the inductor's energy is
+  handed to CINT within about 200 ns of the VPULSE fall. Gear integration alone held one case (1.251 V at
+  2 us against 1.250 V at 0.1 us on the strobe bench) but still stepped across the fall in another (coldstart
+  at 0.3 V: 0.28 V at 2 us against 0.49 V at 0.1 us). Every bench now uses Gear integration with reltol
+  tightened to 1e-4, which gave 0.48 V there, within 2% of the 0.1 us run, at half its CPU time.
+- **The booster ratio read 0.21 at tt** from levels taken just before each CK edge, because the 150 mV edges
+  last about a tenth of the period and the reading fell on the edge. The ratio now takes each clock's swing as
+  its 90th less its 10th percentile over the ten periods, which ignores edge spikes and slow edges alike.
