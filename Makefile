@@ -4,12 +4,17 @@ CONFIG := signoff/truss.toml
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 VG ?= 0.2
 
-.PHONY: coldstart test pytest signoff tools
+.PHONY: coldstart plots test pytest signoff tools
 
 # COLD START AT TYPICAL
 coldstart: tools
 	@$(PYTHON) -c "import sys; v = sys.argv[1]; ok = v.replace('.', '', 1).isdigit() and 0.05 <= float(v) <= 0.5; sys.exit(0 if ok else 'VG must be a generator voltage in volts from 0.05 to 0.5, not ' + repr(v))" '$(VG)'
 	$(SIGNOFF) sim $(CONFIG) coldstart --corner tt --at vdd=$(VG)
+
+# DATASHEET PLOT
+# Takes the waveform file that the last `make coldstart` left at the default VG.
+plots:
+	$(PYTHON) doc/plots.py build/signoff/truss.sim.coldstart/spec/coldstart/tt_vdd_0.2/coldstart.dat doc/coldstart_tt.png
 
 # TESTS
 test: pytest signoff

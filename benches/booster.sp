@@ -8,6 +8,12 @@ rgen gen vin 5
 lind vin lx 82u
 rind lx sw 1
 
+* PERIOD GUARD
+* periods holds CK's travel in thousands of periods, which edge ringing inflates about twice. The run
+* stops after 60 of them, more than the 21 periods the measurement needs, whatever the frequency.
+bperiods 0 periods i = abs(ddt(v(xtruss.ck))) / (2 * {vdd}) / 1000
+cperiods periods 0 1
+
 * MACRO
 xtruss vin 0 sw vint dis truss
 rdis vint dis 1meg
@@ -19,8 +25,9 @@ rdis vint dis 1meg
 
 .control
 set num_threads=1
-save v(vin) v(xtruss.ck) v(xtruss.ckb) v(xtruss.ck2) v(xtruss.ckb2)
-tran 100n 100m 0 5u
+stop when v(periods) > 0.06
+save v(periods) v(vin) v(xtruss.ck) v(xtruss.ckb) v(xtruss.ck2) v(xtruss.ckb2)
+tran 100n 200m 0 5u
 set wr_singlescale
 set wr_vecnames
 wrdata booster.dat v(vin) v(xtruss.ck) v(xtruss.ckb) v(xtruss.ck2) v(xtruss.ckb2)

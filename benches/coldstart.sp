@@ -8,6 +8,13 @@ rgen gen vin 5
 lind vin lx 82u
 rind lx sw 1
 
+* PERIOD GUARD
+* periods holds CK's travel in thousands of periods, which edge ringing inflates about twice. A run
+* with no strobe stops at 1000 of them, past the 300 periods that strobe_periods allows, so that a fast
+* corner does not simulate 8 ms of a MHz ring.
+bperiods 0 periods i = abs(ddt(v(xtruss.ck))) / (2 * {vdd}) / 1000
+cperiods periods 0 1
+
 * MACRO
 xtruss vin 0 sw vint dis truss
 rdis vint dis 1meg ; VINT-domain driver of DIS, its worst case before the strobe
@@ -19,7 +26,8 @@ rdis vint dis 1meg ; VINT-domain driver of DIS, its worst case before the strobe
 
 .control
 set num_threads=1
-save v(vin) v(sw) v(vint) v(xtruss.ck) v(xtruss.vcp) v(xtruss.vpulse) i(vgen)
+stop when v(periods) > 1
+save v(periods) v(vin) v(sw) v(vint) v(xtruss.ck) v(xtruss.vcp) v(xtruss.vpulse) i(vgen)
 tran 100n 8m 0 2u
 set wr_singlescale
 set wr_vecnames

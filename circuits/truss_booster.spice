@@ -1,8 +1,8 @@
 .subckt truss_booster VIN VSS CK CKB CK2 CKB2
 
 * FLYING CAPACITORS
-xcf1 A CK sky130_fd_pr__cap_mim_m3_1 w=30 l=30 m=25 ; 45 pF, ten times the pump load per phase, the ring driver's limit
-xcf2 B CKB sky130_fd_pr__cap_mim_m3_1 w=30 l=30 m=25 ; mirror of xcf1
+xcf1 A CK sky130_fd_pr__cap_mim_m3_1 w=30 l=30 m=30 ; 54 pF, twelve times the pump load per phase, for margin over mismatch
+xcf2 B CKB sky130_fd_pr__cap_mim_m3_1 w=30 l=30 m=30 ; mirror of xcf1
 
 * PRECHARGE
 * The body of xn6 and xn7 is tied to the gate, so they need an isolated p-well. The forward body bias
@@ -37,6 +37,6 @@ cwfa FA VSS 2f
 cwfb FB VSS 2f
 cwck2 CK2 VSS 20f
 cwckb2 CKB2 VSS 20f
-cbpa CK VSS 410f ; xcf1 bottom plate
-cbpb CKB VSS 410f ; xcf2 bottom plate
+cbpa CK VSS 490f ; xcf1 bottom plate
+cbpb CKB VSS 490f ; xcf2 bottom plate
 .ends

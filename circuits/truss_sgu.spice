@@ -11,7 +11,7 @@ xbypass VCP det mid VSS sky130_fd_pr__nfet_01v8_lvt w=8 l=0.5 ad=2.32 as=2.32 pd
 xmirror bias bias VCP VCP sky130_fd_pr__pfet_01v8_lvt w=0.42 l=2 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 ; mirror input, L=2 still conducts at low VCP on ss_cold
 xsink2 bias VSS VSS VSS sky130_fd_pr__nfet_01v8_lvt w=8 l=0.5 ad=2.32 as=2.32 pd=16.58 ps=16.58 ; reference leakage, same type as xsink, above the drain junction floor at ss_cold
 xload sense bias VCP VCP sky130_fd_pr__pfet_01v8_lvt w=1.26 l=2 ad=0.3654 as=0.3654 pd=3.1 ps=3.1 ; 3x the reference, holds sense high from any VCP
-xsense sense level VSS VSS sky130_fd_pr__nfet_01v8_lvt w=1.26 l=4 ad=0.3654 as=0.3654 pd=3.1 ps=3.1 ; long L for gain, trips about 0.15 V above zero level
+xsense sense level VSS VSS sky130_fd_pr__nfet_01v8_lvt w=2.52 l=4 ad=0.7308 as=0.7308 pd=5.62 ps=5.62 ; long L for gain, W sets the trip near 0.66 V at tt
 
 * Sense must follow a fast VCP ramp by coupling, not by the pA pull-up, or the squaring stage fires early.
 xsensecap sense VCP sky130_fd_pr__cap_mim_m3_1 w=2.5 l=2.5 ; about 12 fF, twice the rest of sense

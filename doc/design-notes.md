@@ -54,6 +54,21 @@ Each entry gives what was seen, its cause and the fix. All were seen on the sche
   source in its own p-well works, and removing a VIN-gated pull-down on DX made the threshold independent of
   VIN.
 
+- **The ring rested at its DC point at ff_hot 150 mV**, even with plain inverters, because the pfet
+  outran the L = 0.35 um nfet by a ratio that changed 23 times over the corners. The delay cell's pfets now
+  have their n-well on VSS and the pull-down is one 150 um nfet at L = 0.15 um, whose current follows the
+  pfet's over the corners far better. The ring now starts from rest at 150 mV at every corner and at 100 mV
+  at tt.
+- **Ring nfets with their p-well at VIN drew 2.57 uA at ff_hot and 0.4 V with DIS asserted**, through the
+  forward-biased junctions. Their body is now on VSS (0.97 uA).
+- **The feedback pfet held the ring's high level at 0.18 V at ff_hot and 200 mV** through its leakage. It is
+  now L = 1 um.
+- **A small tap stage (50 um nfet) switched too high at ff_hot 150 mV.** Three full delay cells replaced it;
+  the even count keeps CK high and CKB low when the ring stops.
+- **Driver tapers with nfet-to-pfet width ratios of 100 to 300** let CK toggle at ff_hot 150 mV but dropped
+  the booster ratio at tt to 1.53 to 1.62, and stacked pfets with feedback in every driver stage gave 1.54.
+  Neither was kept, so the driver still does not follow the ring at ff_hot 150 mV (listed in signoff/pending).
+
 ### Clock booster and pump
 
 - **Precharge too weak (ratio 1.31).** With their body at VSS the precharge nfets left the flying plates far
