@@ -14,6 +14,8 @@ rind lx sw 1
 bperiods 0 periods i = abs(ddt(v(xtruss.ck))) / (2 * {vdd}) / 1000
 cperiods periods 0 1
 
+* A run also stops after 150,000 time points, more than three times what the slowest corner takes (44,700).
+
 * MACRO
 xtruss vin 0 sw vint dis truss
 rdis vint dis 1meg
@@ -25,6 +27,7 @@ rdis vint dis 1meg
 
 .control
 set num_threads=1
+stop after 150000
 stop when v(periods) > 0.06
 save v(periods) v(vin) v(xtruss.ck) v(xtruss.ckb) v(xtruss.ck2) v(xtruss.ckb2)
 tran 100n 200m 0 5u

@@ -14,6 +14,9 @@ rind lx sw 1
 bperiods 0 periods i = abs(ddt(v(xtruss.ck))) / (2 * {vdd}) / 1000
 cperiods periods 0 1
 
+* A run also stops after 80,000 time points, more than three times what a cold start with a strobe takes
+* at any corner (24,300), so that a corner stuck in a slow state cannot run for hours.
+
 * MACRO
 xtruss vin 0 sw vint dis truss
 rdis vint dis 1meg
@@ -25,6 +28,7 @@ rdis vint dis 1meg
 
 .control
 set num_threads=1
+stop after 80000
 stop when v(periods) > 1
 save v(periods) v(vin) v(sw) v(vint) v(xtruss.ck) v(xtruss.vcp) v(xtruss.vpulse) i(vgen)
 tran 100n 10m 0 2u

@@ -100,8 +100,9 @@ Row names are those of signoff/truss.toml and its included limits.
        each 1.8 V rise of SW couples through MN0's gate-drain capacitance
      - serious
      - An nfet gated by DIS holds VPULSE to VSS; the disabled bench switches SW from 0 V to above VINT with
-       a real switch and bounds the VPULSE peak
-     - disabled_switch_hold
+       a real switch and bounds the VPULSE peak. It holds at tt and ff_hot, not yet at ss_cold, where DIS
+       is only 0.6 V
+     - disabled_switch_hold, disabled_no_strobe (the ss_cold miss is listed in signoff/pending)
    * - With DIS asserted only after the ring has run, a dead DIS device still passes the disabled current:
        the SGU fires, STOP halts the ring and the averaging window sees an idle macro
      - serious

@@ -83,6 +83,9 @@ Each entry gives what was seen, its cause and the fix. All were seen on the sche
   Node parasitics and pfets conducting backwards while both clocks are low at each edge cost the charge.
   Nfets of 10/0.5 um and pfets of 2/1 um give 0.91 V, at the cost of 25 rather than 24 periods to the trip.
 
+- **Booster ratio of 1.575 on one of 20 mismatch samples at tt** (1.69 nominal). CF went from 45 to 54 pF,
+  twelve times the per-phase pump load, which gave 1.72 nominal and 1.609 on the weakest sample.
+
 ### Strobe generation unit and switch
 
 - **A 6T Schmitt trigger stalled VCP below the trip.** Its feedback path drew several nA from VCP while the
@@ -96,7 +99,6 @@ Each entry gives what was seen, its cause and the fix. All were seen on the sche
 - **CS droop of 60 to 82 mV at tt with CS = 15 pF.** MN0's gate took about 1.2 pC at the trip and the final
   buffer pfet (16/4 um) another few hundred fC. MN0 is now L = 0.15 um, which gives the least gate charge per
   mA on this kit, the final buffer pfet is 8/2 um, and CS is 22 pF.
-
 - **False trip at VCP = 0.45 V with a 0.4 V generator**, where VCP rises at about 35 mV/us. The sense node is
   pulled up by tens of pA and lagged VCP, so the squaring stage fired early. A small MIM from sense to VCP
   carries it along.
@@ -108,9 +110,16 @@ Each entry gives what was seen, its cause and the fix. All were seen on the sche
 - **Pulse of 1.3 us at a 0.8 V trip**, because the timing stack is much stronger there. CDEL went from 0.25
   to 0.5 pF.
 - **The DIS hold-off nfet let VPULSE reach 300 mV** while the main converter switched SW, and 20 pulses were
-  counted in the disabled bench. It is now 5/0.15 um, which holds VPULSE at 15 mV there.
+  counted in the disabled bench. It is now 5/0.15 um, which holds VPULSE near 15 to 30 mV at tt and ff_hot.
+  At ss_cold, where DIS is only 0.6 V, VPULSE still reaches 325 mV (listed in signoff/pending).
 - **VINT of 0.48 V at 0.3 V** with MN0 at 240 um. The lower trip at that ramp rate left MN0 only 0.7 mA.
-  MN0 is now 480 um, which gives 0.71 V there, at the cost of droop (41 mV at 0.2 V).
+  MN0 went to 480 um (0.71 V there) and, once the trip was lowered, to 680 um, at the cost of droop
+  (44 mV at 0.2 V, listed in signoff/pending).
+- **Detector trip above 0.7 V on 3 of 20 mismatch samples at tt** (0.673 to 0.709 V). The sensing nfet was
+  doubled to 2.52/4 um, which moved the trip to 0.668 V at tt and 0.644 to 0.683 V over the samples.
+- **SW reached 2.0 V at 0.4 V, tt**, above the 1.95 V rating, because the fast VCP ramp trips near 0.8 V and
+  MN0 then carries more current than the limiter was sized for. Body effect lifted the upper limiter diodes.
+  Their bodies now sit at their sources (isolated p-wells), which holds SW at 1.86 V.
 
 ### Simulation
 
@@ -120,6 +129,10 @@ Each entry gives what was seen, its cause and the fix. All were seen on the sche
   2 us against 1.250 V at 0.1 us on the strobe bench) but still stepped across the fall in another (coldstart
   at 0.3 V: 0.28 V at 2 us against 0.49 V at 0.1 us). Every bench now uses Gear integration with reltol
   tightened to 1e-4, which gave 0.48 V there, within 2% of the 0.1 us run, at half its CPU time.
+- **The ff_hot cold starts ran for more than 20 minutes each** with no strobe, simulating 8 ms of a ring near
+  1.5 MHz. The coldstart and ramp benches now stop a run once CK has travelled 1000 periods' worth, past the
+  300 periods that strobe_periods allows, and the booster bench once it has 60, more than the 21 it measures.
+  CK's travel overstates its periods about twice (25 counted for 12 real at tt, 150 mV) because of edge ringing.
 - **The booster ratio read 0.21 at tt** from levels taken just before each CK edge, because the 150 mV edges
   last about a tenth of the period and the reading fell on the edge. The ratio now takes each clock's swing as
   its 90th less its 10th percentile over the ten periods, which ignores edge spikes and slow edges alike.
