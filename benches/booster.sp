@@ -8,13 +8,8 @@ rgen gen vin 5
 lind vin lx 82u
 rind lx sw 1
 
-* PERIOD GUARD
-* periods holds CK's travel in thousands of periods, which edge ringing inflates about twice. The run
-* stops after 60 of them, more than the 21 periods the measurement needs, whatever the frequency.
-bperiods 0 periods i = abs(ddt(v(xtruss.ck))) / (2 * {vdd}) / 1000
-cperiods periods 0 1
-
-* A run also stops after 150,000 time points, more than three times what the slowest corner takes (44,700).
+* A run also stops after 150,000 time points, more than three times the 44,700 that the slowest corner
+* (ss_cold) needs for the periods measured.
 
 * MACRO
 xtruss vin 0 sw vint dis truss
@@ -28,8 +23,7 @@ rdis vint dis 1meg
 .control
 set num_threads=1
 stop after 150000
-stop when v(periods) > 0.06
-save v(periods) v(vin) v(xtruss.ck) v(xtruss.ckb) v(xtruss.ck2) v(xtruss.ckb2)
+save v(vin) v(xtruss.ck) v(xtruss.ckb) v(xtruss.ck2) v(xtruss.ckb2)
 tran 100n 200m 0 5u
 set wr_singlescale
 set wr_vecnames

@@ -12,25 +12,67 @@ DIS, driven from the VINT domain, stops the oscillator once the main converter r
 the lowest generator voltage from which the macro starts.
 
 ```
-  generator                 off-core
-  VG --5R--+------ 82 uH, 1 R -----------------------------------+
-           | VIN                                                 | SW
-  +--------+------------------------------------------- truss --+--------------------+
-  |  truss_ro --CK,CKB--> truss_booster --CK2,CKB2--> truss_pump --VCP--> truss_sgu  |
-  |    ^  ^                                                               |   |      |
-  |    |  +------------------------- STOP -------------------------------+   VPULSE |
-  |    |                                                                      v      |
-  |    +---------------------------- DIS ------------------------------- truss_switch --> VINT
-  +----------------------------------------------------------------------------------+
+  generator               off-core
+  VG --5R--+------- 82 uH, 1 R ------------------------------------+
+           | VIN                                                    | SW
+  +--------+--------------------------------------------- truss ---+-----------+
+  |  truss_ro --CK,CKB--> truss_booster --CK2,CKB2--> truss_pump --VCP--+      |
+  |   ^   ^                                                             v      |
+  |   |   +------------------------- STOP -------------------------- truss_sgu |
+  |   |                                                                 |      |
+  |   |                                                          VPULSE v      |
+  |   +------------------------- DIS -------------------------> truss_switch --+--> VINT
+  +---^------------------------------------------------------------------------+
+      DIS, from the VINT domain
 ```
 
-Every block is a hand-written SPICE subcircuit in circuits/ on nfet_01v8_lvt, pfet_01v8_lvt,
-cap_mim_m3_1 and the kit's poly resistors. Nothing is drawn yet, so every figure below is from the
-schematic.
+Every block is a hand-written SPICE subcircuit in circuits/ on nfet_01v8_lvt, pfet_01v8_lvt and
+cap_mim_m3_1 (no block needs a resistor). Nothing is drawn yet, so every figure below is from the schematic.
 
 ## Results
 
-RESULTS_TABLE
+Every figure is from the schematic, from a `signoff run signoff/truss.toml` made here on 2026-12-19 with
+the circuits as committed, except booster_ratio at tt, which is from `signoff sim signoff/truss.toml
+booster --corner tt` after the booster bench's last change. Rows at 0.2 to 0.4 V give
+the range over those generator voltages, and "none" means that no strobe came in the run. The model and
+agreement rows wait for the start-up model.
+
+| Row | Limit | tt | ss_cold | ff_hot | Status |
+|---|---|---|---|---|---|
+| strobe_time_typical (0.2 V) | 3 ms or less | 2.29 ms | | | met |
+| strobe_time (0.2 V) | 5 ms or less | 2.29 ms | none | none | open |
+| strobe_periods (0.2 V) | 300 or fewer | 53 | none | none | open |
+| vint_after_strobe (0.2, 0.3, 0.4 V) | 0.6 to 1.95 V | 1.13 to 1.43 V | none, 0.22, 1.03 V | none, 0.97, 1.04 V | open |
+| vint_mismatch (0.2 V, 20 samples) | 0.6 to 1.95 V | 0.92 to 1.19 V | | | met |
+| booster_ratio (0.15 V) | 1.6 or more | 1.72 | 1.74 | no clock | open |
+| booster_ratio_mismatch (0.15 V, 20 samples) | 1.6 or more | 1.608 to 1.768 | | | met |
+| coldstart_current (0.2 V) | 6 uA or less | 0.58 uA | | | met |
+| disabled_current_typical (0.4 V) | 1 uA or less | 0.082 uA | | | met |
+| disabled_current (0.4 V) | 3 uA or less | 0.082 uA | 0.011 uA | 1.41 uA | met |
+| startup_ramp | 0.6 to 1.95 V | 1.13 V | none | none | open |
+| vmin_model | 150 mV or less | | | | not built |
+| vmin_model_100 (stretch) | 100 mV or less | | | | not built |
+| model_agreement | 25% or less | | | | not built |
+
+The project's own rows:
+
+| Row | Limit | tt | ss_cold | ff_hot | Status |
+|---|---|---|---|---|---|
+| strobe_count (0.2, 0.3, 0.4 V) | exactly 1 | 1, 1, 1 | 0, 1, 1 | 0, 1, 1 | open |
+| pulse_width | 2 us or more | 3.5 to 5.7 us | 11.7 to 25 us | 0.92 to 0.95 us | open |
+| cs_droop | 30 mV or less | 32.6 to 43.7 mV | 26.8 to 29.0 mV | 86 to 116 mV | open |
+| vint_hold | 0.6 V or more | 0.97 to 1.26 V | 0.22, 1.03 V | 0.49, 0.56 V | open |
+| node_voltage | 1.95 V or less | 1.86 V | 1.55 V | 1.46 V | met |
+| detector_trip | 0.45 to 0.7 V | 0.660 V | 0.548 V | 0.001 V | open |
+| detector_trip_mismatch (20 samples) | 0.45 to 0.7 V | 0.644 to 0.680 V | | | met |
+| disabled_vint_current (0.4 V) | 3 uA or less | 0.0065 uA | 0.00006 uA | 1.05 uA | met |
+| disabled_no_strobe (0.4 V) | no pulse | 0 | 20 | 0 | open |
+| disabled_no_clock (0.4 V) | 2 edges or fewer | 1 | 1 | 1 | met |
+| disabled_switch_hold (0.4 V) | 150 mV or less | 59 mV | 336 mV | 32 mV | open |
+
+At tt every row is met except cs_droop. The planted fault (tests/faults/ring_without_dis.patch, the DIS
+gating device left out) is caught by disabled_no_clock. Each open row is listed in signoff/pending with its
+reason, and doc/datasheet.md has the cold-start plot.
 
 ## Set-up
 
@@ -44,8 +86,9 @@ make test               # measurement tests, then signoff run on every configura
 ```
 
 `make coldstart` prints the strobe time (strobe_ms), the oscillator periods to the strobe, the number of
-strobes, the pulse width, VINT after the pulse and the mean generator current. VG must be a number from 0.05
-to 0.5 V.
+strobes (strobe_count), the pulse width, VINT 20 us after the pulse (vint_v) and the mean generator current
+(iin_ua), then the rows they are judged by. It exits non-zero when one of those rows is missed, as cs_droop is
+today. VG must be a number from 0.05 to 0.5 V.
 
 Only SIGNOFF PASS on the last line of `signoff run` is signed off. SIGNOFF OPEN means that every failure
 is on the list of open items, signoff/pending, which CI prints. That list also holds every part of the
@@ -59,8 +102,17 @@ specification that is not built yet.
 | benches/ | Plain ngspice decks, and measure.py, which turns the waveforms a deck writes into figures |
 | signoff/ | truss.limits.toml (the specification's rows, locked), truss.toml (cells, benches, own rows, faults) and pending |
 | tests/ | Tests of the measurement code, and tests/faults/ with the planted faults |
-| doc/ | design-notes.md (device currents and every design failure), design_review.rst |
+| doc/ | datasheet.md with its plot (coldstart_tt.png, drawn by plots.py), design-notes.md (device currents and every design failure), design_review.rst |
 
 ## Run time
 
-RUN_TIME
+Measured on this 8-core machine on 2026-12-19:
+
+| Run | Wall time | CPU time |
+|---|---|---|
+| `make coldstart` (one coldstart run at tt, 0.2 V) | 46 s | 47 s |
+| `signoff run signoff/truss.toml` (all corners, mismatch and the fault) | 13 min 29 s | 63 min |
+
+The signoff run is all of CI but for installing the Python packages and the measurement tests (2 s). Each
+ngspice run uses one thread. The longest runs are the cold starts at ff_hot, which stop once CK has
+travelled 1000 periods or after 80,000 time points.

@@ -45,4 +45,5 @@ one pulse of about 5 us, and VINT jumps to about 1.3 V when the pulse ends.
 
 ## Results
 
-RESULTS_TABLE
+The rows and their figures at every corner are in the Results section of the README, and every row
+not met is listed with its reason in signoff/pending.
