@@ -27,6 +27,8 @@ signoff: tools
 	  echo "== signoff run $$config"; \
 	  $(SIGNOFF) run $$config || exit 1; \
 	done
+	@echo "== open items (signoff/pending)"
+	@cat signoff/pending
 
 tools:
 	@for tool in $(SIGNOFF) ngspice $(PYTHON); do \

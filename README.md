@@ -111,8 +111,8 @@ Measured on this 8-core machine on 2026-12-19:
 | Run | Wall time | CPU time |
 |---|---|---|
 | `make coldstart` (one coldstart run at tt, 0.2 V) | 46 s | 47 s |
-| `signoff run signoff/truss.toml` (all corners, mismatch and the fault) | 13 min 29 s | 63 min |
+| `.ci/run` on a clean clone with an empty HOME (all corners, mismatch and the fault) | 17 min 41 s | 102 min |
 
-The signoff run is all of CI but for installing the Python packages and the measurement tests (2 s). Each
-ngspice run uses one thread. The longest runs are the cold starts at ff_hot, which stop once CK has
-travelled 1000 periods or after 80,000 time points.
+Each ngspice run uses one thread. The longest runs are the cold starts at ff_hot, which stop once CK has
+travelled 1000 periods or after 80,000 time points, and the booster runs, which stop after 200 ms or
+150,000 time points.
