@@ -5,7 +5,7 @@ xmn0 SW VPULSE VSS VSS sky130_fd_pr__nfet_01v8_lvt w=10 l=0.15 m=68 ad=2.9 as=2.
 xhold VPULSE DIS VSS VSS sky130_fd_pr__nfet_01v8_lvt w=5 l=0.15 ad=1.45 as=1.45 pd=10.58 ps=10.58 ; holds VPULSE against SW edges through the gate of MN0 once DIS is high, still weak at DIS = 0.4 V
 
 * RECTIFIER
-xmp1 VINT VINT SW well sky130_fd_pr__pfet_01v8_lvt w=10 l=1 m=200 ad=2.9 as=2.9 pd=20.58 ps=20.58 ; L=1 for reverse leakage, 1600 um for the forward drop
+xmp1 VINT VINT SW well sky130_fd_pr__pfet_01v8_lvt w=10 l=1 m=200 ad=2.9 as=2.9 pd=20.58 ps=20.58 ; L=1 for reverse leakage, 2000 um for the forward drop
 xwellsw well VINT SW well sky130_fd_pr__pfet_01v8_lvt w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58 ; well to SW while SW is higher
 xwellvint well SW VINT well sky130_fd_pr__pfet_01v8_lvt w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58 ; well to VINT while VINT is higher
 

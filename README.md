@@ -31,9 +31,8 @@ cap_mim_m3_1 (no block needs a resistor). Nothing is drawn yet, so every figure 
 
 ## Results
 
-Every figure is from the schematic, from a `signoff run signoff/truss.toml` made here on 2026-12-19 with
-the circuits as committed, except booster_ratio at tt, which is from `signoff sim signoff/truss.toml
-booster --corner tt` after the booster bench's last change. Rows at 0.2 to 0.4 V give
+Every figure is from the schematic, from `signoff run signoff/truss.toml` within `.ci/run` on a clean
+clone on 2026-12-19. Rows at 0.2 to 0.4 V give
 the range over those generator voltages, and "none" means that no strobe came in the run. The model and
 agreement rows wait for the start-up model.
 
@@ -45,7 +44,7 @@ agreement rows wait for the start-up model.
 | vint_after_strobe (0.2, 0.3, 0.4 V) | 0.6 to 1.95 V | 1.13 to 1.43 V | none, 0.22, 1.03 V | none, 0.97, 1.04 V | open |
 | vint_mismatch (0.2 V, 20 samples) | 0.6 to 1.95 V | 0.92 to 1.19 V | | | met |
 | booster_ratio (0.15 V) | 1.6 or more | 1.72 | 1.74 | no clock | open |
-| booster_ratio_mismatch (0.15 V, 20 samples) | 1.6 or more | 1.608 to 1.768 | | | met |
+| booster_ratio_mismatch (0.15 V, 20 samples) | 1.6 or more | 1.605 to 1.767 | | | met |
 | coldstart_current (0.2 V) | 6 uA or less | 0.58 uA | | | met |
 | disabled_current_typical (0.4 V) | 1 uA or less | 0.082 uA | | | met |
 | disabled_current (0.4 V) | 3 uA or less | 0.082 uA | 0.011 uA | 1.41 uA | met |
@@ -111,7 +110,7 @@ Measured on this 8-core machine on 2026-12-19:
 | Run | Wall time | CPU time |
 |---|---|---|
 | `make coldstart` (one coldstart run at tt, 0.2 V) | 46 s | 47 s |
-| `.ci/run` on a clean clone with an empty HOME (all corners, mismatch and the fault) | 17 min 41 s | 102 min |
+| `.ci/run` on a clean clone with an empty HOME (all corners, mismatch and the fault) | 19 min 50 s | 109 min |
 
 Each ngspice run uses one thread. The longest runs are the cold starts at ff_hot, which stop once CK has
 travelled 1000 periods or after 80,000 time points, and the booster runs, which stop after 200 ms or

@@ -84,7 +84,7 @@ Each entry gives what was seen, its cause and the fix. All were seen on the sche
   Nfets of 10/0.5 um and pfets of 2/1 um give 0.91 V, at the cost of 25 rather than 24 periods to the trip.
 
 - **Booster ratio of 1.575 on one of 20 mismatch samples at tt** (1.69 nominal). CF went from 45 to 54 pF,
-  twelve times the per-phase pump load, which gave 1.72 nominal and 1.609 on the weakest sample.
+  twelve times the per-phase pump load, which gave 1.72 nominal and 1.605 on the weakest sample.
 
 ### Strobe generation unit and switch
 
