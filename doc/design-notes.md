@@ -34,7 +34,10 @@ At the strobe level MN0 carries, per um at Vgs = 0.55 V and Vds = 0.19 V: 0.55 (
 
 ## Design failures
 
-Each entry gives what was seen, its cause and the fix. All were seen on the schematic at the corner named.
+Each entry gives what was seen, its cause and the fix. All were seen on the schematic at the corner named,
+in ngspice through `signoff sim`. Entries that name a project bench (coldstart, booster, strobe, detector,
+disabled) come from that bench; the others come from block testbenches used while each block was first
+designed, which are not kept in the project.
 
 ### Ring oscillator
 
