@@ -4,7 +4,7 @@ CONFIG := signoff/truss.toml
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 VG ?= 0.2
 
-.PHONY: coldstart plots test pytest signoff tools
+.PHONY: coldstart plots test pytest signoff tools crossed
 
 # COLD START AT TYPICAL
 coldstart: tools
@@ -15,6 +15,31 @@ coldstart: tools
 # Takes the waveform file that the last `make coldstart` left at the default VG.
 plots:
 	$(PYTHON) doc/plots.py build/signoff/truss.sim.coldstart/spec/coldstart/tt_vdd_0.2/coldstart.dat doc/coldstart_tt.png
+
+# CROSSED CORNERS
+# Each block's shortest bench once at every crossing of sweeps/crossed.toml, outside CI. One bench a
+# job, because runs of one bench share a folder; `make -j6 crossed` runs the benches side by side.
+CROSSED := sf_cold sf_hot fs_cold fs_hot ss_cold_rclow ff_hot_rchigh
+CROSSED_BENCHES := ring:0.15 disabled:0.4 booster:0.15 pump:0.15 detector:0.2 strobe:0.2
+LOW_SUPPLY_BENCHES := ring booster pump
+
+crossed: $(addprefix build/crossed/,$(addsuffix .log,$(foreach run,$(CROSSED_BENCHES),$(firstword $(subst :, ,$(run))))))
+	@cat $^ > build/crossed/crossed.log
+	@grep -h "^row .*, missed" $^ || echo "no row missed at the crossed corners"
+	@! grep -l "^crossed run failed" $^
+
+build/crossed/%.log: tools
+	@mkdir -p build/crossed
+	@volts=$(lastword $(subst :, ,$(filter $*:%,$(CROSSED_BENCHES)))); \
+	corners="$(foreach corner,$(CROSSED),$(corner):$$volts)"; \
+	case " $(LOW_SUPPLY_BENCHES) " in *" $* "*) corners="$$corners ff_hot:0.1";; esac; \
+	: > $@; \
+	for run in $$corners; do \
+	  corner=$${run%%:*}; vdd=$${run##*:}; \
+	  echo "== $* at $$corner, vdd=$$vdd" >> $@; \
+	  $(SIGNOFF) sim sweeps/crossed.toml $* --corner $$corner --samples 0 --at vdd=$$vdd >> $@ 2>&1 \
+	    || echo "crossed run failed: $* at $$corner, vdd=$$vdd" >> $@; \
+	done
 
 # TESTS
 test: pytest signoff

@@ -8,6 +8,11 @@ STEP_S = 10e-6              # generator step of coldstart, disabled and booster
 STROBE_LEVEL_V = 0.25       # VPULSE threshold for a strobe
 VINT_DELAY_S = 20e-6        # vint_v after VPULSE falls
 VINT_HOLD_S = 100e-6        # vint_hold_v after VPULSE falls
+DIS_LEVEL_V = 0.6           # DIS level that stops the ring
+DIS_SETTLE_S = 100e-6       # VINT drop window after DIS crosses DIS_LEVEL_V
+DIS_WINDOW_S = 500e-6       # DIS charge window from the pulse end
+TRANSFER_S = 1e-6           # the inductor's transfer into CINT ends within about 200 ns of the pulse end
+DIS_DRIVER_OHM = 1e6        # VINT-domain driver of DIS in coldstart and ramp
 
 
 class MeasureError(Exception):
@@ -122,7 +127,7 @@ def coldstart(waves, step=STEP_S):
     time = waves["time"]
     vin, ck = wave(waves, "v(vin)"), wave(waves, "v(xtruss.ck)")
     vpulse, vcp = wave(waves, "v(xtruss.vpulse)"), wave(waves, "v(xtruss.vcp)")
-    sw, vint = wave(waves, "v(sw)"), wave(waves, "v(vint)")
+    sw, vint, dis = wave(waves, "v(sw)"), wave(waves, "v(vint)"), wave(waves, "v(dis)")
     igen = -wave(waves, "i(vgen)")
 
     figures = {"vmax_v": float(max(vcp.max(), sw.max(), vint.max()))}
@@ -132,6 +137,7 @@ def coldstart(waves, step=STEP_S):
         return figures
     rise, fall = found[0]
     figures["strobe_ms"] = (rise - step) * 1e3
+    figures["vcp_strobe_v"] = value_at(time, vcp, rise)
     relative = ck - vin / 2
     edges = rising_edges(time, relative, -0.2 * vin, 0.2 * vin)
     figures["strobe_periods"] = int(np.sum((edges > step) & (edges < rise)))
@@ -145,6 +151,23 @@ def coldstart(waves, step=STEP_S):
     figures["droop_mv"] = (level - min(vcp[during].min(), value_at(time, vcp, fall))) * 1e3
     figures["vint_v"] = value_at(time, vint, fall + VINT_DELAY_S)
     figures["vint_hold_v"] = value_at(time, vint, fall + VINT_HOLD_S)
+    figures.update(dis_load(time, vint, dis, fall))
+    return figures
+
+
+def dis_load(time, vint, dis, fall):
+    """Charge that DIS takes from VINT through its driver over DIS_WINDOW_S from the pulse end, and the
+    VINT drop over DIS_SETTLE_S from when DIS crosses DIS_LEVEL_V (not before the inductor's transfer ends)."""
+    stop = fall + DIS_WINDOW_S
+    if stop > time[-1]:
+        return {}
+    current = (vint - dis) / DIS_DRIVER_OHM
+    figures = {"dis_charge_pc": mean_between(time, current, fall, stop) * DIS_WINDOW_S * 1e12}
+    crossing = crossings(time, dis, DIS_LEVEL_V, rising=True)
+    crossing = crossing[crossing > fall]
+    if len(crossing) and crossing[0] + DIS_SETTLE_S <= time[-1]:
+        start = max(crossing[0], fall + TRANSFER_S)
+        figures["dis_vint_drop_mv"] = (value_at(time, vint, start) - value_at(time, vint, start + DIS_SETTLE_S)) * 1e3
     return figures
 
 

@@ -26,14 +26,17 @@ rdis vint dis 1meg
 * (VINT 0.28 V where a 0.1 us step limit gives 0.49 V), so the tolerance is tightened tenfold.
 .options method=gear reltol=1e-4
 
+* A macro with no battery starts with every node at 0 V, so the run starts there (uic) and not from
+* an operating point, which ngspice would reach only through its transient fallback.
+
 .control
 set num_threads=1
 stop after 80000
 stop when v(periods) > 1
-save v(periods) v(vin) v(sw) v(vint) v(xtruss.ck) v(xtruss.vcp) v(xtruss.vpulse) i(vgen)
-tran 100n 10m 0 2u
+save v(periods) v(vin) v(sw) v(vint) v(dis) v(xtruss.ck) v(xtruss.vcp) v(xtruss.vpulse) i(vgen)
+tran 100n 10m 0 2u uic
 set wr_singlescale
 set wr_vecnames
-wrdata ramp.dat v(vin) v(sw) v(vint) v(xtruss.ck) v(xtruss.vcp) v(xtruss.vpulse) i(vgen)
+wrdata ramp.dat v(vin) v(sw) v(vint) v(dis) v(xtruss.ck) v(xtruss.vcp) v(xtruss.vpulse) i(vgen)
 .endc
 .end

@@ -30,13 +30,23 @@ def pulse(time, rise, fall, high):
 
 # COLD START WAVEFORMS
 
-def coldstart_waves(step=10e-6, strobe=1.01e-3, width=5e-6, droop=0.020, iin=3e-6, vint=1.0, hold=0.9):
+def dis_follows(time, vint, farads, ohms=1e6):
+    """DIS charged from VINT through its driver resistance into the DIS input capacitance."""
+    dis = np.empty_like(vint)
+    dis[0] = vint[0]
+    for k in range(1, len(time)):
+        dis[k] = dis[k - 1] + (vint[k - 1] - dis[k - 1]) * (time[k] - time[k - 1]) / (ohms * farads)
+    return dis
+
+
+def coldstart_waves(step=10e-6, strobe=1.01e-3, width=5e-6, droop=0.020, iin=3e-6, vint=1.0, hold=0.9,
+                    dis_farads=5e-12):
     time = np.arange(0, 2e-3, 0.1e-6)
     vin = np.where(time >= step, 0.2, 0.0)
     ck = square(time, 100e-6, step + 5e-6, 0.2) * (time < strobe)
     vcp = np.clip((time - step) / (strobe - step) * 0.55, 0, 0.55)
-    vcp = np.where((time >= strobe) & (time < strobe + width), 0.55 - droop, vcp)
-    vpulse = pulse(time, strobe, strobe + width, 0.55)
+    vcp = np.where((time >= strobe + 0.2e-6) & (time < strobe + width), 0.55 - droop, vcp)
+    vpulse = 0.55 * np.clip((time - strobe) / 0.2e-6, 0, 1) * (time < strobe + width)
     fall = strobe + width
     vint_wave = np.where(time < fall, 0.2, np.where(time < fall + 50e-6, vint, hold))
     return {
@@ -47,6 +57,7 @@ def coldstart_waves(step=10e-6, strobe=1.01e-3, width=5e-6, droop=0.020, iin=3e-
         "v(xtruss.vpulse)": vpulse,
         "v(sw)": 0.2 + 1.2 * pulse(time, fall, fall + 1e-6, 1.0),
         "v(vint)": vint_wave,
+        "v(dis)": dis_follows(time, vint_wave, dis_farads),
         "i(vgen)": np.where(time >= step, -iin, 0.0),
     }
 
@@ -62,6 +73,40 @@ def test_coldstart_known_answer():
     assert figures["vint_hold_v"] == pytest.approx(0.9, abs=1e-6)
     assert figures["iin_ua"] == pytest.approx(3.0, rel=0.01)
     assert figures["vmax_v"] == pytest.approx(1.4, abs=1e-6)
+
+
+def test_vcp_at_the_strobe_is_read_at_the_rise():
+    figures = measure.coldstart(coldstart_waves(droop=0.1))
+    assert figures["vcp_strobe_v"] == pytest.approx(0.55, abs=2e-3)
+
+
+def test_dis_charge_known_answer():
+    figures = measure.coldstart(coldstart_waves(vint=1.0, hold=0.9, dis_farads=5e-12))
+    assert figures["dis_charge_pc"] == pytest.approx(5e-12 * (0.9 - 0.2) * 1e12, rel=0.03)
+    assert figures["dis_vint_drop_mv"] == pytest.approx(100.0, abs=1.0)
+
+
+@pytest.mark.parametrize("farads", [2e-12, 10e-12])
+def test_dis_charge_scales_with_the_input_capacitance(farads):
+    figures = measure.coldstart(coldstart_waves(dis_farads=farads))
+    assert figures["dis_charge_pc"] == pytest.approx(farads * 0.7 * 1e12, rel=0.03)
+
+
+def test_dis_that_never_rises_takes_no_charge():
+    waves = coldstart_waves()
+    waves["v(dis)"] = waves["v(vint)"].copy()
+    figures = measure.coldstart(waves)
+    assert figures["dis_charge_pc"] == pytest.approx(0.0, abs=1e-3)
+    waves["v(dis)"] = 0.2 * np.ones_like(waves["time"])
+    figures = measure.coldstart(waves)
+    assert "dis_vint_drop_mv" not in figures and "vint_v" in figures
+
+
+def test_dis_charge_needs_the_whole_window():
+    waves = coldstart_waves()
+    short = {name: value[waves["time"] < 1.3e-3] for name, value in waves.items()}
+    figures = measure.coldstart(short)
+    assert "dis_charge_pc" not in figures and "vint_hold_v" in figures
 
 
 def test_coldstart_current_sign_and_scale():
@@ -218,9 +263,10 @@ def test_short_line_fails(tmp_path):
         measure.read_waveforms(str(path))
 
 
-def test_missing_vector_fails():
+@pytest.mark.parametrize("name", ["v(vint)", "v(dis)"])
+def test_missing_vector_fails(name):
     waves = coldstart_waves()
-    del waves["v(vint)"]
+    del waves[name]
     with pytest.raises(measure.MeasureError):
         measure.coldstart(waves)
 
@@ -230,7 +276,7 @@ def test_command_prints_figures_and_fails_without_data(tmp_path):
     environment = dict(os.environ, SIGNOFF_DIR=str(tmp_path))
     done = subprocess.run([sys.executable, MEASURE, "coldstart"], env=environment, capture_output=True, text=True)
     assert done.returncode == 0
-    assert "strobe_ms = 0.9999" in done.stdout
+    assert "strobe_ms = 1.0000" in done.stdout
     empty = tmp_path / "empty"
     empty.mkdir()
     environment["SIGNOFF_DIR"] = str(empty)
