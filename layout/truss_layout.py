@@ -1,0 +1,434 @@
+import contextlib
+import math
+import sys
+from pathlib import Path
+
+import klayout.db as db
+
+# LAYERS
+DNWELL, NWELL = (64, 18), (64, 20)
+DIFF, TAP, POLY = (65, 20), (65, 44), (66, 20)
+NSDM, PSDM, LVTN, NPC = (93, 44), (94, 20), (125, 44), (95, 20)
+LICON = (66, 44)
+CAPM = (89, 44)
+METALS = {"li": (67, 20), "met1": (68, 20), "met2": (69, 20), "met3": (70, 20), "met4": (71, 20)}
+STACK = list(METALS)
+
+# Cut between each metal and the one above: layer, size, space, enclosure below, enclosure above
+CUTS = {
+    "li": ((67, 44), 0.17, 0.19, 0.0, 0.06),
+    "met1": ((68, 44), 0.15, 0.17, 0.085, 0.085),
+    "met2": ((69, 44), 0.20, 0.20, 0.085, 0.085),
+    "met3": ((70, 44), 0.20, 0.20, 0.09, 0.09),
+}
+# Least pad on each metal, so that a lone cut meets the minimum area
+PADS = {"li": (0.36, 0.17), "met1": (0.29, 0.29), "met2": (0.29, 0.29), "met3": (0.5, 0.5), "met4": (0.5, 0.5)}
+
+GRID = 0.005
+SOURCE_DRAIN = 0.29  # diffusion beside each gate: a contact and its spacings
+GATE_BAR = (0.17, 0.5)  # gate contact bar above the diffusion, from and to
+
+
+def snap(value):
+    return round(value / GRID) * GRID
+
+
+class Drawing:
+    def __init__(self, layout, name):
+        self.layout = layout
+        self.cell = layout.create_cell(name)
+        self.moves = [db.DCplxTrans()]
+
+    @contextlib.contextmanager
+    def moved(self, x=0.0, y=0.0, mirror=False):
+        """Draw in a frame moved to (x, y); mirror turns x into -x first."""
+        self.moves.append(self.moves[-1] * db.DCplxTrans(1, 180 if mirror else 0, mirror, x, y))
+        try:
+            yield
+        finally:
+            self.moves.pop()
+
+    def rect(self, layer, x1, y1, x2, y2):
+        box = self.moves[-1] * db.DBox(min(x1, x2), min(y1, y2), max(x1, x2), max(y1, y2))
+        box = db.DBox(snap(box.left), snap(box.bottom), snap(box.right), snap(box.top))
+        if box.width() > 0 and box.height() > 0:
+            self.cell.shapes(self.layout.layer(*layer)).insert(box)
+
+    def label(self, metal, text, x, y):
+        point = self.moves[-1] * db.DPoint(x, y)
+        number = METALS[metal][0]
+        self.cell.shapes(self.layout.layer(number, 5)).insert(db.DText(text, snap(point.x), snap(point.y)))
+
+    def cuts(self, layer, x1, y1, x2, y2, size, space):
+        """As many cuts as fit in the box, centred; returns their extent."""
+        columns = max(1, math.floor((x2 - x1 - size) / (size + space) + 1e-9) + 1)
+        rows = max(1, math.floor((y2 - y1 - size) / (size + space) + 1e-9) + 1)
+        pitch = size + space
+        left = snap((x1 + x2 - (columns - 1) * pitch - size) / 2)
+        bottom = snap((y1 + y2 - (rows - 1) * pitch - size) / 2)
+        for i in range(columns):
+            for j in range(rows):
+                self.rect(layer, left + i * pitch, bottom + j * pitch, left + i * pitch + size, bottom + j * pitch + size)
+        return left, bottom, left + (columns - 1) * pitch + size, bottom + (rows - 1) * pitch + size
+
+    def via(self, x, y, lower, upper, width=0.0, height=0.0):
+        """Cuts from metal lower up to metal upper, centred on (x, y), with a pad on every metal between."""
+        spans = {}
+        for metal in STACK[STACK.index(lower):STACK.index(upper)]:
+            layer, size, space, below, above = CUTS[metal]
+            extent = self.cuts(layer, x - width / 2 - size / 2, y - height / 2 - size / 2, x + width / 2 + size / 2, y + height / 2 + size / 2, size, space)
+            for side, enclosure in ((metal, below), (STACK[STACK.index(metal) + 1], above)):
+                box = spans.get(side, extent)
+                spans[side] = (min(box[0], extent[0] - enclosure), min(box[1], extent[1] - enclosure),
+                               max(box[2], extent[2] + enclosure), max(box[3], extent[3] + enclosure))
+        for metal, (x1, y1, x2, y2) in spans.items():
+            least_x, least_y = PADS[metal]
+            grow_x, grow_y = max(0, least_x - (x2 - x1)) / 2, max(0, least_y - (y2 - y1)) / 2
+            self.rect(METALS[metal], x1 - grow_x, y1 - grow_y, x2 + grow_x, y2 + grow_y)
+
+    def wire(self, metal, x1, y1, x2, y2, width):
+        """A straight wire from (x1, y1) to (x2, y2), its ends covering both points."""
+        half = width / 2
+        self.rect(METALS[metal], min(x1, x2) - half, min(y1, y2) - half, max(x1, x2) + half, max(y1, y2) + half)
+
+
+# DEVICES
+
+def mosfet(d, kind, x0, y0, width, length, fingers):
+    """A multi-finger lvt MOSFET with its lower left diffusion corner at (x0, y0).
+
+    Gates run upwards and meet in a poly bar above the diffusion. Returns the x of each source and
+    drain strip (even ones are the source) and the box of the gate's li bar."""
+    pitch = length + SOURCE_DRAIN
+    right = x0 + fingers * pitch + SOURCE_DRAIN
+    top = y0 + width
+    d.rect(DIFF, x0, y0, right, top)
+    d.rect(NSDM if kind == "n" else PSDM, x0 - 0.125, y0 - 0.125, right + 0.125, top + 0.125)
+
+    # GATES
+    gates = [x0 + SOURCE_DRAIN + i * pitch for i in range(fingers)]
+    bar_left, bar_right = gates[0], gates[-1] + length
+    if bar_right - bar_left < 0.33:
+        middle = (bar_left + bar_right) / 2
+        bar_left, bar_right = middle - 0.165, middle + 0.165
+    for gate in gates:
+        d.rect(POLY, gate, y0 - 0.13, gate + length, top + GATE_BAR[1])
+    d.rect(POLY, bar_left, top + GATE_BAR[0], bar_right, top + GATE_BAR[1])
+    d.rect(LVTN, gates[0] - 0.18, y0 - 0.18, gates[-1] + length + 0.18, top + 0.18)
+    extent = d.cuts(LICON, bar_left + 0.05, top + 0.25, bar_right - 0.05, top + 0.42, 0.17, 0.17)
+    d.rect(NPC, extent[0] - 0.1, extent[1] - 0.1, extent[2] + 0.1, extent[3] + 0.1)
+    gate_bar = (extent[0] - 0.08, extent[1], extent[2] + 0.08, extent[3])
+    d.rect(METALS["li"], *gate_bar)
+
+    # SOURCE AND DRAIN STRIPS
+    strips = []
+    for i in range(fingers + 1):
+        middle = x0 + i * pitch + SOURCE_DRAIN / 2
+        strips.append(middle)
+        extent = d.cuts(LICON, middle - 0.085, y0 + 0.06, middle + 0.085, top - 0.06, 0.17, 0.17)
+        d.rect(METALS["li"], extent[0], extent[1] - 0.08, extent[2], extent[3] + 0.08)
+        extent = d.cuts(CUTS["li"][0], middle - 0.085, extent[1] - 0.08, middle + 0.085, extent[3] + 0.08, 0.17, 0.19)
+        d.rect(METALS["met1"], middle - 0.115, extent[1] - 0.06, middle + 0.115, extent[3] + 0.06)
+    return strips, gate_bar
+
+
+def tap(d, kind, x1, y1, x2, y2):
+    """A contacted tap (kind "p" on a p-well, "n" on an n-well) with li over its contacts; returns the li box."""
+    d.rect(TAP, x1, y1, x2, y2)
+    d.rect(PSDM if kind == "p" else NSDM, x1 - 0.125, y1 - 0.125, x2 + 0.125, y2 + 0.125)
+    extent = d.cuts(LICON, x1 + 0.12, y1 + 0.12, x2 - 0.12, y2 - 0.12, 0.17, 0.17)
+    tall = y2 - y1 > x2 - x1
+    li = (extent[0] - 0.08 * (not tall), extent[1] - 0.08 * tall, extent[2] + 0.08 * (not tall), extent[3] + 0.08 * tall)
+    d.rect(METALS["li"], *li)
+    return li
+
+
+def tap_ring(d, kind, x1, y1, x2, y2, width=0.41):
+    """A rectangular ring of tap, its outer edge on the box."""
+    for box in ((x1, y1, x2, y1 + width), (x1, y2 - width, x2, y2), (x1, y1 + width, x1 + width, y2 - width), (x2 - width, y1 + width, x2, y2 - width)):
+        tap(d, kind, *box)
+
+
+def isolated_pwell(d, x1, y1, x2, y2, ring=1.1):
+    """Deep n-well over the box with an n-well ring on its edge; the well inside the ring is an isolated p-well."""
+    d.rect(DNWELL, x1, y1, x2, y2)
+    for box in ((x1 - 0.4, y1 - 0.4, x2 + 0.4, y1 + ring), (x1 - 0.4, y2 - ring, x2 + 0.4, y2 + 0.4),
+                (x1 - 0.4, y1 - 0.4, x1 + ring, y2 + 0.4), (x2 - ring, y1 - 0.4, x2 + 0.4, y2 + 0.4)):
+        d.rect(NWELL, *box)
+
+
+def mim_plate(d, x, y, side, via_pitch=1.6):
+    """One cap_mim_m3_1 plate, lower left corner of its capm at (x, y): bottom plate on met3, top plate on met4."""
+    d.rect(CAPM, x, y, x + side, y + side)
+    d.rect(METALS["met3"], x - 0.2, y - 0.2, x + side + 0.2, y + side + 0.2)
+    d.rect(METALS["met4"], x + 0.2, y + 0.2, x + side - 0.2, y + side - 0.2)
+    d.cuts(CUTS["met3"][0], x + 0.4, y + 0.4, x + side - 0.4, y + side - 0.4, 0.2, via_pitch - 0.2)
+
+
+def tie_down(d, x, y, side, edge):
+    """Cuts from a plate's met4 strap down to its bottom plate, on a met3 ledge outside its capm on one edge."""
+    middle, reach = side / 2, 1.6
+    if edge in ("left", "right"):
+        ledge = x + side if edge == "right" else x - 0.55
+        d.rect(METALS["met3"], ledge, y + middle - reach, ledge + 0.55, y + middle + reach)
+        cut = x + side + 0.22 if edge == "right" else x - 0.42
+        d.cuts(CUTS["met3"][0], cut, y + middle - reach + 0.1, cut + 0.2, y + middle + reach - 0.1, 0.2, 0.2)
+    else:
+        ledge = y + side if edge == "top" else y - 0.55
+        d.rect(METALS["met3"], x + middle - reach, ledge, x + middle + reach, ledge + 0.55)
+        cut = y + side + 0.22 if edge == "top" else y - 0.42
+        d.cuts(CUTS["met3"][0], x + middle - reach + 0.1, cut, x + middle + reach - 0.1, cut + 0.2, 0.2, 0.2)
+
+
+def plate_array(d, left, bottom, side, columns, rows, units, gap=2.0, shared=False, entry=()):
+    """A grid of MIM plates, the lower left capm corner of the grid at (left, bottom).
+
+    units lists the (row, column) places of the unit plates, and every other place is a dummy with
+    both plates on VSS. Units are strapped to their neighbours on met4, and so are dummies, except
+    between the two places in entry, where a wire comes in. shared puts one met3 sheet under every
+    plate (the units' bottom plate is then VSS too); otherwise the units share a sheet of their own and
+    each dummy has its own bottom plate. Returns {(row, column): lower left corner}."""
+    pitch = side + gap
+    places = {(row, column): (left + column * pitch, bottom + row * pitch) for row in range(rows) for column in range(columns)}
+    if shared:
+        d.rect(METALS["met3"], left - 0.5, bottom - 0.5, left + columns * pitch - gap + 0.5, bottom + rows * pitch - gap + 0.5)
+    else:
+        corners = [places[place] for place in units]
+        d.rect(METALS["met3"], min(x for x, _ in corners) - 0.2, min(y for _, y in corners) - 0.2,
+               max(x for x, _ in corners) + side + 0.2, max(y for _, y in corners) + side + 0.2)
+    for x, y in places.values():
+        mim_plate(d, x, y, side)
+    for (row, column), (x, y) in places.items():
+        unit = (row, column) in units
+        for other, edge in (((row, column + 1), "right"), ((row + 1, column), "top")):
+            if other not in places or (other in units) != unit or {(row, column), other} == set(entry):
+                continue
+            if edge == "right":
+                d.rect(METALS["met4"], x + side - 1, y + side / 2 - 2, x + pitch + 1, y + side / 2 + 2)
+            else:
+                d.rect(METALS["met4"], x + side / 2 - 2, y + side - 1, x + side / 2 + 2, y + pitch + 1)
+            if unit:
+                continue
+            if shared:
+                if edge == "right":
+                    d.cuts(CUTS["met3"][0], x + side + 0.3, y + side / 2 - 1.8, x + pitch - 0.3, y + side / 2 + 1.8, 0.2, 0.2)
+                else:
+                    d.cuts(CUTS["met3"][0], x + side / 2 - 1.8, y + side + 0.3, x + side / 2 + 1.8, y + pitch - 0.3, 0.2, 0.2)
+            else:
+                tie_down(d, x, y, side, edge)
+                tie_down(d, *places[other], side, "left" if edge == "right" else "bottom")
+    return places
+
+
+# PUMP
+
+def pump_stage(d, nfet, pfet, reach):
+    """One stage about x = 0: branch x on the left and its mirror image, branch y, on the right.
+
+    y = 0 is the bottom of the stage's deep n-well. The source line (the previous stage's output)
+    runs at y = 1.05 on met1, the output leaves upwards from the n-tap at x = 0, and the X and Y
+    lines run on met2 out to x = -reach and x = reach. Returns the heights of the X and Y lines."""
+    nfet_width, nfet_length, fingers = nfet
+    pfet_width, pfet_length = pfet
+    ring = 1.1
+    strip = 2.3  # half width of the n-well strip between the two p-wells
+    finger = nfet_width / fingers
+    nfet_span = fingers * (nfet_length + SOURCE_DRAIN) + SOURCE_DRAIN
+    nfet_x = -strip - 0.5 - nfet_span
+    tap_x = nfet_x - 0.30 - 0.41
+    nfet_y = ring + 0.5
+    well_top = nfet_y + finger + GATE_BAR[1] + 0.4 + ring
+    well_x = tap_x - 0.35 - ring
+    pfet_span = pfet_length + 2 * SOURCE_DRAIN
+    pfet_y = nfet_y + finger - pfet_width
+    x_line, y_line = well_top + 0.85, well_top + 1.65
+
+    # WELLS
+    # The deep n-well and the n-well strip sit at the stage output. The p-wells (at X and Y) then
+    # rise above them by no more than a pfet drain already does in its own well, so no junction is
+    # forward-biased beyond what the schematic has, and the deep n-well never falls below a p-well.
+    isolated_pwell(d, well_x, 0, -well_x, well_top, ring)
+    d.rect(NWELL, -strip, 0, strip, well_top)
+    output = tap(d, "n", -0.205, ring + 0.9, 0.205, pfet_y + pfet_width)
+    extent = d.cuts(CUTS["li"][0], -0.085, output[1], 0.085, output[3], 0.17, 0.19)
+    d.rect(METALS["met1"], -0.115, extent[1] - 0.06, 0.115, extent[3] + 0.06)
+
+    # SOURCE LINE
+    source = nfet_x + SOURCE_DRAIN / 2
+    d.wire("met1", source, 1.05, -source, 1.05, 0.3)
+
+    gates = []
+    for mirror, drain_line, gate_line in ((False, x_line, y_line), (True, y_line, x_line)):
+        with d.moved(mirror=mirror):
+            # NFET IN ITS OWN P-WELL, BODY TIED TO ITS GATE
+            strips, gate_bar = mosfet(d, "n", nfet_x, nfet_y, finger, nfet_length, fingers)
+            body = tap(d, "p", tap_x, nfet_y, tap_x + 0.41, gate_bar[3])
+            d.rect(METALS["li"], body[0], gate_bar[1], gate_bar[2], gate_bar[3])
+            gate_x = (body[0] + body[2]) / 2
+            d.via(gate_x, (gate_bar[1] + gate_bar[3]) / 2, "li", "met1")
+            d.wire("met1", gate_x, gate_bar[1], gate_x, gate_line, 0.29)
+            d.via(gate_x, gate_line, "met1", "met2")
+            gates.append(gate_x)
+            for strip_x in strips[::2]:
+                d.wire("met1", strip_x, 1.05, strip_x, nfet_y + 0.3, 0.23)
+            for strip_x in strips[1::2]:
+                d.wire("met1", strip_x, nfet_y + 0.3, strip_x, drain_line, 0.23)
+                d.via(strip_x, drain_line, "met1", "met2")
+
+            # PFET IN THE N-WELL STRIP, SOURCE ON THE OUTPUT TAP
+            strips, gate_bar = mosfet(d, "p", -0.505 - pfet_span, pfet_y, pfet_width, pfet_length, 1)
+            d.rect(METALS["li"], strips[1] - 0.085, pfet_y + pfet_width / 2 - 0.085, 0, pfet_y + pfet_width / 2 + 0.085)
+            d.wire("met1", strips[0], pfet_y + 0.3, strips[0], drain_line, 0.23)
+            d.via(strips[0], drain_line, "met1", "met2")
+            gate_x = (gate_bar[0] + gate_bar[2]) / 2
+            d.via(gate_x, (gate_bar[1] + gate_bar[3]) / 2, "li", "met1")
+            d.wire("met1", gate_x, gate_bar[1], gate_x, gate_line, 0.29)
+            d.via(gate_x, gate_line, "met1", "met2")
+
+    # X AND Y LINES
+    far = max(abs(x) for x in gates)
+    d.wire("met2", -reach, x_line, far, x_line, 0.3)
+    d.wire("met2", reach, y_line, -far, y_line, 0.3)
+    return x_line, y_line, well_x
+
+
+def truss_pump(layout):
+    # SIZES
+    cp_side = 22.0  # Cp, 1 pF
+    cs_side = 30.0
+    cs_plates = 12  # CS, 22 pF
+    cs_columns = 3
+    nfet = (10.0, 0.5, 2)  # width, length, fingers
+    pfet = (2.0, 1.0)
+    stages = 4
+
+    # PLACEMENT
+    gap = 2.0  # between plates
+    bus_gap = 4.5  # between the Cp columns and their dummies, for the clock buses
+    inner = 13.0  # from the axis to the inner edge of each Cp column
+    reach = 10.5  # from the axis to the top-plate vias
+    stage_offset = 6.0  # from the bottom of a Cp row to the bottom of its stage's deep n-well
+    pitch = cp_side + gap
+    rows = stages + 2
+    d = Drawing(layout, "truss_pump")
+
+    # CP ARRAY
+    # Row 0 and the last row are dummies, and so are the outer columns. The stages sit in the
+    # middle column, between the plates of their two branches.
+    columns = {"dummy_x": -(inner + cp_side + bus_gap + cp_side), "x": -(inner + cp_side), "middle": -cp_side / 2,
+               "y": inner, "dummy_y": inner + cp_side + bus_gap}
+    dummies = []
+    for row in range(rows):
+        for name, left in columns.items():
+            if name == "middle" and 0 < row < rows - 1:
+                continue
+            mim_plate(d, left, row * pitch, cp_side)
+            if name.startswith("dummy") or row in (0, rows - 1):
+                dummies.append((row, name, left))
+
+    # CP DUMMY RING
+    # Every dummy has both plates on VSS. Neighbours along the ring are strapped on met4, and each
+    # strap is tied down to the bottom plates at both ends.
+    order = list(columns)
+    for row, name, left in dummies:
+        y = row * pitch
+        for other_row, other_name, other_left in dummies:
+            if other_row == row and order.index(other_name) == order.index(name) + 1:
+                d.rect(METALS["met4"], left + cp_side - 1, y + cp_side / 2 - 2, other_left + 1, y + cp_side / 2 + 2)
+                tie_down(d, left, y, cp_side, "right")
+                tie_down(d, other_left, y, cp_side, "left")
+            if other_name == name and other_row == row + 1 and name.startswith("dummy"):
+                d.rect(METALS["met4"], left + cp_side / 2 - 2, y + cp_side - 1, left + cp_side / 2 + 2, y + pitch + 1)
+                tie_down(d, left, y, cp_side, "top")
+                tie_down(d, left, y + pitch, cp_side, "bottom")
+
+    # STAGES
+    for stage in range(1, stages + 1):
+        bottom = stage * pitch + stage_offset
+        with d.moved(0, bottom):
+            x_line, y_line, well_x = pump_stage(d, nfet, pfet, reach)
+
+        # TOP PLATES
+        for mirror, line in ((False, x_line), (True, y_line)):
+            with d.moved(0, bottom, mirror):
+                d.via(-reach, line, "met2", "met4")
+                d.wire("met4", -inner - 0.5, line, -reach, line, 0.5)
+
+        # STAGE OUTPUT
+        # The n-tap column carries the output up to the source line of the next stage.
+        if stage < stages:
+            d.wire("met1", 0, bottom + 2.0, 0, bottom + pitch + 1.05, 0.23)
+    first = pitch + stage_offset
+    last = stages * pitch + stage_offset
+    entry = rows * pitch + 3.0
+    d.wire("met1", 0, -6.0, 0, first + 1.05, 0.3)
+    d.wire("met1", 0, last + 2.0, 0, entry, 0.3)
+
+    # SUBSTRATE TIE
+    ring_bottom, ring_top = pitch + 0.5, last - 0.4 + (y_line + 1.5)
+    tap_ring(d, "p", well_x - 2.2, ring_bottom, -well_x + 2.2, ring_top)
+    d.via(-5.5, ring_bottom + 0.205, "li", "met2")
+    d.wire("met2", -5.5, ring_bottom + 0.205, -5.5, cp_side + 0.5, 0.3)
+    d.rect(METALS["met3"], -6.0, cp_side, -5.0, cp_side + 0.8)
+    d.via(-5.5, cp_side + 0.5, "met2", "met3")
+
+    # CLOCK BUSES
+    # Each side has CKB2 on the inner bus and CK2 on the outer one. X1 and Y2 (and so on) take CK2.
+    buses = {"CKB2": inner + cp_side + 1.5, "CK2": inner + cp_side + 2.7}
+    joins = {"CKB2": -2.5, "CK2": -4.0}
+    bus_top = stages * pitch + cp_side / 2 + 1.5
+    for net, bus in buses.items():
+        d.wire("met2", -bus, joins[net], bus, joins[net], 0.6)
+        for side in (-1, 1):
+            d.wire("met2", side * bus, joins[net], side * bus, bus_top, 0.6)
+    for stage in range(1, stages + 1):
+        middle = stage * pitch + cp_side / 2
+        for side, phase in ((-1, stage % 2), (1, 1 - stage % 2)):
+            bus = buses["CK2" if phase else "CKB2"]
+            with d.moved(mirror=side > 0):
+                d.rect(METALS["met3"], -(inner + cp_side), middle - 1.5, -bus - 0.35, middle + 1.5)
+                d.via(-bus, middle, "met2", "met3", height=2.4)
+
+    # STORAGE CAPACITOR
+    cs_pitch = cs_side + gap
+    cs_rows = -(-cs_plates // cs_columns)
+    grid_columns, grid_rows = cs_columns + 2, cs_rows + 2
+    cs_left = -(grid_columns * cs_pitch - gap) / 2
+    cs_bottom = rows * pitch + 6.0
+    units = [(row, column) for row in range(1, cs_rows + 1) for column in range(1, cs_columns + 1)][:cs_plates]
+    plate_array(d, cs_left, cs_bottom, cs_side, grid_columns, grid_rows, units, gap, True, ((0, 1), (0, 2)))
+    entry_x = cs_left + 2 * cs_pitch - gap / 2
+
+    # VCP INTO THE STORAGE CAPACITOR
+    d.wire("met1", 0, entry, entry_x, entry, 0.3)
+    d.via(entry_x, entry, "met1", "met4")
+    d.wire("met4", entry_x, entry, entry_x, cs_bottom + cs_pitch + cs_side / 2, 0.8)
+
+    # VSS FROM THE CP RING TO THE STORAGE CAPACITOR
+    right = columns["dummy_y"] + cp_side / 2
+    d.rect(METALS["met4"], right - 4, rows * pitch - gap - 1, right + 4, cs_bottom + 1)
+
+    # PORTS
+    d.label("met1", "VIN", 0, -5.8)
+    d.label("met4", "VSS", columns["dummy_x"] + cp_side / 2, cp_side / 2)
+    d.label("met2", "CK2", 0, joins["CK2"])
+    d.label("met2", "CKB2", 0, joins["CKB2"])
+    d.label("met4", "VCP", entry_x, entry + 1.0)
+    return d.cell
+
+
+BLOCKS = {"truss_pump": truss_pump}
+
+
+def main(argv):
+    folder = Path(argv[1]) if len(argv) > 1 else Path("build/gds")
+    folder.mkdir(parents=True, exist_ok=True)
+    for name, draw in BLOCKS.items():
+        layout = db.Layout()
+        layout.dbu = 0.001
+        draw(layout)
+        layout.write(str(folder / f"{name}.gds"))
+
+
+if __name__ == "__main__":
+    main(sys.argv)
