@@ -1,4 +1,6 @@
 .subckt truss_booster VIN VSS CK CKB CK2 CKB2
+* The block is drawn (layout/truss_layout.py), so its wire loads and the CF bottom-plate capacitance come
+* from extraction.
 
 * FLYING CAPACITORS
 xcf1 A CK sky130_fd_pr__cap_mim_m3_1 w=30 l=30 m=30 ; 54 pF, twelve times the pump load per phase, for margin over mismatch
@@ -28,15 +30,4 @@ xn4 CKB2 A FB VSS sky130_fd_pr__nfet_01v8_lvt w=10 l=0.5 ad=2.9 as=2.9 pd=20.58 
 xn3 FB A VSS VSS sky130_fd_pr__nfet_01v8_lvt w=10 l=0.5 ad=2.9 as=2.9 pd=20.58 ps=20.58 m=10 ; mirror of xn0
 xn5 VIN CKB2 FB VSS sky130_fd_pr__nfet_01v8_lvt w=10 l=0.15 ad=2.9 as=2.9 pd=20.58 ps=20.58 ; mirror of xn2
 
-* ESTIMATED WIRE LOADS
-cwa A VSS 10f
-cwb B VSS 10f
-cwga GA VSS 1f
-cwgb GB VSS 1f
-cwfa FA VSS 2f
-cwfb FB VSS 2f
-cwck2 CK2 VSS 20f
-cwckb2 CKB2 VSS 20f
-cbpa CK VSS 490f ; xcf1 bottom plate
-cbpb CKB VSS 490f ; xcf2 bottom plate
 .ends

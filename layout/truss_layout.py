@@ -143,10 +143,39 @@ def tap(d, kind, x1, y1, x2, y2):
     return li
 
 
+def tap_pin(d, kind, x1, y1, x2, y2):
+    """A tall tap with a met1 strip over its contacts; returns the point near the strip's top."""
+    li = tap(d, kind, x1, y1, x2, y2)
+    extent = d.cuts(CUTS["li"][0], li[0], li[1], li[2], li[3], 0.17, 0.19)
+    d.rect(METALS["met1"], li[0] - 0.03, extent[1] - 0.06, li[2] + 0.03, extent[3] + 0.06)
+    return (li[0] + li[2]) / 2, extent[3] - 0.1
+
+
 def tap_ring(d, kind, x1, y1, x2, y2, width=0.41):
     """A rectangular ring of tap, its outer edge on the box."""
     for box in ((x1, y1, x2, y1 + width), (x1, y2 - width, x2, y2), (x1, y1 + width, x1 + width, y2 - width), (x2 - width, y1 + width, x2, y2 - width)):
         tap(d, kind, *box)
+
+
+def wired_mosfet(d, kind, x0, y0, width, length, fingers):
+    """mosfet() with its sources joined on met1 below the diffusion and its drains above the gate bar.
+
+    Returns the points on met1 from which each pin can rise: the gate pad left of the device, the
+    drain bus, and the source bus brought out to the right of the device."""
+    strips, gate_bar = mosfet(d, kind, x0, y0, width, length, fingers)
+    sources, drains = strips[::2], strips[1::2]
+    source_y, drain_y = y0 - 0.45, y0 + width + 0.8
+    right = x0 + fingers * (length + SOURCE_DRAIN) + SOURCE_DRAIN
+    for x in sources:
+        d.wire("met1", x, source_y, x, y0 + 0.3, 0.23)
+    d.wire("met1", sources[0], source_y, right + 0.45, source_y, 0.3)
+    for x in drains:
+        d.wire("met1", x, y0 + width - 0.3, x, drain_y, 0.23)
+    d.wire("met1", drains[0], drain_y, drains[-1], drain_y, 0.3)
+    gate_y = (gate_bar[1] + gate_bar[3]) / 2
+    d.rect(METALS["li"], x0 - 0.53, gate_bar[1], gate_bar[2], gate_bar[3])
+    d.via(x0 - 0.35, gate_y, "li", "met1")
+    return {"gate": (x0 - 0.35, gate_y), "drain": (drains[0], drain_y), "source": (right + 0.45, source_y)}, right
 
 
 def isolated_pwell(d, x1, y1, x2, y2, ring=1.1):
@@ -417,7 +446,201 @@ def truss_pump(layout):
     return d.cell
 
 
-BLOCKS = {"truss_pump": truss_pump}
+# BOOSTER
+
+POCKET_RING = 1.1
+POCKET_DEVICE = (POCKET_RING + 1.06, POCKET_RING + 0.5)  # lower left diffusion corner in its deep n-well
+
+
+def pocket_size(fingers, finger, length):
+    x0, y0 = POCKET_DEVICE
+    span = fingers * (length + SOURCE_DRAIN) + SOURCE_DRAIN
+    return x0 + span + 0.5 + POCKET_RING, y0 + finger + GATE_BAR[1] + 0.4 + POCKET_RING
+
+
+def precharge_pocket(d, fingers, finger, length, reach):
+    """One part of a precharge device in its own isolated p-well, the deep n-well's lower left corner at
+    (0, 0). The body, the deep n-well and the gate are one net, on a met1 strip over the p-tap, and the
+    drain bus runs out to x = width + reach.
+
+    Returns the met1 points of the pins: a source strip's x, the drain bus's y and the gate strip's x."""
+    ring = POCKET_RING
+    x0, y0 = POCKET_DEVICE
+    width, height = pocket_size(fingers, finger, length)
+    isolated_pwell(d, 0, 0, width, height, ring)
+    strips, gate_bar = mosfet(d, "n", x0, y0, finger, length, fingers)
+    body = tap(d, "p", ring + 0.35, y0, ring + 0.76, gate_bar[3])
+    well = tap(d, "n", 0.15, y0, 0.56, gate_bar[3])
+    d.rect(METALS["li"], well[0], gate_bar[1], gate_bar[2], gate_bar[3])
+    gate_x = (body[0] + body[2]) / 2
+    extent = d.cuts(CUTS["li"][0], gate_x - 0.085, body[1], gate_x + 0.085, body[3], 0.17, 0.19)
+    d.rect(METALS["met1"], gate_x - 0.145, extent[1] - 0.06, gate_x + 0.145, extent[3] + 0.06)
+
+    # SOURCE AND DRAIN BUSES
+    sources, drains = strips[::2], strips[1::2]
+    source_y, drain_y = y0 - 0.45, y0 + finger + 0.8
+    for x in sources:
+        d.wire("met1", x, source_y, x, y0 + 0.3, 0.23)
+    d.wire("met1", sources[0], source_y, sources[-1], source_y, 0.3)
+    for x in drains:
+        d.wire("met1", x, y0 + finger - 0.3, x, drain_y, 0.23)
+    d.wire("met1", drains[0], drain_y, width + reach, drain_y, 0.3)
+    return {"source": sources[len(sources) // 2], "drain": drain_y, "gate": gate_x, "bottom": y0}
+
+
+def schmitt_half(d, y0, sizes):
+    """The devices of one Schmitt output cell, left of x = 0 and facing it, on one row from y0 up.
+
+    Nets are named as in the CK2 cell (A, B, CK2, CKB2, CKB, GA, FA); returns [(net, x, y)], the met1
+    points from which each pin rises to its track, and the height of the row's top."""
+    keep, stack, hold, main = sizes["keep"], sizes["stack"], sizes["hold"], sizes["main"]
+    pins = []
+
+    def place(kind, right, size, nets):
+        width, length, fingers = size
+        x0 = right - (fingers * (length + SOURCE_DRAIN) + SOURCE_DRAIN)
+        points, _ = wired_mosfet(d, kind, x0, y0, width / fingers, length, fingers)
+        pins.extend((net, *points[pin]) for pin, net in zip(("gate", "drain", "source"), nets))
+        return x0
+
+    # NFETS ON THE SUBSTRATE
+    x = place("n", -1.5, keep, ("CK2", "VIN", "FA"))
+    pins.append(("VSS", *tap_pin(d, "p", x - 1.305, y0, x - 0.895, y0 + keep[0])))
+    x = place("n", x - 3.0, stack, ("B", "CK2", "FA"))
+    x = place("n", x - 1.6, stack, ("B", "FA", "VSS"))
+    tall = max(size[0] / size[2] for size in sizes.values())
+    pins.append(("VSS", *tap_pin(d, "p", x - 2.15, y0, x - 1.74, y0 + tall)))
+
+    # PFETS IN THE N-WELL ON A
+    well_right = x - 2.65
+    pins.append(("A", *tap_pin(d, "n", well_right - 0.71, y0, well_right - 0.3, y0 + tall)))
+    x = place("p", well_right - 1.9, hold, ("CK2", "VSS", "GA"))
+    x = place("p", x - 1.6, main, ("CKB", "CK2", "GA"))
+    x = place("p", x - 1.6, main, ("CKB2", "GA", "A"))
+    d.rect(NWELL, x - 0.9, y0 - 0.75, well_right, y0 + tall + GATE_BAR[1] + 0.4)
+    return pins, y0 + tall
+
+
+MIRRORED = {"A": "B", "B": "A", "CK2": "CKB2", "CKB2": "CK2", "CKB": "CK", "GA": "GB", "FA": "FB"}
+
+
+def truss_booster(layout):
+    # SIZES
+    cf_side = 30.0
+    cf_plates = 30  # each flying capacitor, 54 pF
+    cf_columns = 5
+    precharge = (1000.0, 0.15, 10.0)  # xn6 and xn7: width, length, finger width
+    pockets = 4  # p-wells for each precharge device
+    cells = {"keep": (10.0, 0.15, 1), "stack": (100.0, 0.5, 10), "hold": (2.0, 0.5, 1), "main": (20.0, 0.35, 2)}
+
+    # PLACEMENT
+    gap = 2.0
+    inner = 43.0  # from the axis to each flying capacitor's dummies
+    trunk = 36.0  # A and B run up here on met4
+    clock = 38.5  # CK and CKB rise here on met3
+    ground = 40.5  # VSS meets the dummy rings here
+    well_gap = 6.3
+    pitch = cf_side + gap
+    d = Drawing(layout, "truss_booster")
+
+    # FLYING CAPACITORS
+    # CF1 (A over CK) on the left and CF2 (B over CKB) its mirror image on the right. A comes out
+    # on met4 between two inner dummies, and CK on met2 beneath them.
+    cf_rows = -(-cf_plates // cf_columns)
+    grid_columns, grid_rows = cf_columns + 2, cf_rows + 2
+    units = [(row, column) for row in range(1, cf_rows + 1) for column in range(1, cf_columns + 1)][:cf_plates]
+    split = grid_rows // 2 - 1
+    entry_y = (split + 1) * pitch - gap / 2
+    for mirror in (False, True):
+        with d.moved(mirror=mirror):
+            left = -inner - grid_columns * pitch + gap
+            places = plate_array(d, left, 0, cf_side, grid_columns, grid_rows, units, gap, False,
+                                 ((split, grid_columns - 1), (split + 1, grid_columns - 1)))
+            last = places[(split, cf_columns)][0]
+            d.wire("met4", last + cf_side / 2, entry_y, -trunk, entry_y, 1.0)
+            d.via(last + cf_side / 2 - 6, entry_y, "met2", "met3", width=6)
+            d.wire("met2", last + cf_side / 2 - 9, entry_y, -clock, entry_y, 0.6)
+            d.via(-clock, entry_y, "met2", "met3")
+
+    # PRECHARGE PAIR
+    # xn6 (A from VIN, gate and body on B) and xn7 (its mirror) are split into p-wells laid as a
+    # checkerboard, so each row holds one of each and the two columns are mirror images. Each deep
+    # n-well sits on its own p-well's net, so no well junction is forward-biased while A and B swing.
+    total, length, finger = precharge
+    fingers = round(total / finger / pockets)
+    rows = pockets  # each row holds one p-well of each device
+    lines = {}
+    well_width, well_height = pocket_size(fingers, finger, length)
+    base = entry_y - (rows * (well_height + well_gap) - well_gap) / 2
+    for row in range(rows):
+        y = base + row * (well_height + well_gap)
+        for mirror in (False, True):
+            own, other = ("A", "B") if (row % 2 == 0) != mirror else ("B", "A")
+            with d.moved(-well_gap / 2 - well_width if not mirror else well_gap / 2 + well_width, y, mirror):
+                pins = precharge_pocket(d, fingers, finger, length, well_gap / 2)
+            side = -1 if not mirror else 1
+            source_x = side * (well_gap / 2 + well_width - pins["source"])
+            gate_x = side * (well_gap / 2 + well_width - pins["gate"])
+            heights = {"A": y + pins["bottom"] + 3.0, "B": y + pins["bottom"] + 6.5}
+            d.via(source_x, heights[own], "met1", "met3")
+            d.via(gate_x, heights[other], "met1", "met3")
+            lines.setdefault((row, own), []).append(source_x)
+            lines.setdefault((row, other), []).append(gate_x)
+        d.via(0, y + pins["drain"], "met1", "met2")
+        for net in ("A", "B"):
+            end = -trunk if net == "A" else trunk
+            far = max(lines[(row, net)], key=lambda x: abs(x - end))
+            line_y = y + pins["bottom"] + (3.0 if net == "A" else 6.5)
+            d.wire("met3", end, line_y, far, line_y, 0.5)
+            d.via(end, line_y, "met3", "met4")
+
+    # SCHMITT CELLS
+    cell_y = base + rows * (well_height + well_gap) + 0.5
+    pins = []
+    for mirror in (False, True):
+        with d.moved(mirror=mirror):
+            found, top = schmitt_half(d, cell_y, cells)
+        for net, x, y in found:
+            if mirror:
+                net = MIRRORED.get(net, net)
+            pins.append((net, -x if mirror else x, y))
+
+    # TRACKS
+    # One met2 track a net above the cells. GA and GB share one height, as do FA and FB.
+    order = ["VIN", "VSS", ("FA", "FB"), ("GA", "GB"), "CK2", "CKB2", "A", "B", "CK", "CKB"]
+    heights = {}
+    for n, names in enumerate(order):
+        for net in (names if isinstance(names, tuple) else (names,)):
+            heights[net] = top + 2.0 + 0.7 * n
+    for net, x, y in pins:
+        d.wire("met1", x, y, x, heights[net], 0.29)
+        d.via(x, heights[net], "met1", "met2")
+    ends = {"A": [-trunk], "B": [trunk], "CK": [-clock], "CKB": [clock], "VSS": [-ground, ground], "VIN": [0.0]}
+    for net, height in heights.items():
+        xs = [x for name, x, _ in pins if name == net] + ends.get(net, [])
+        d.wire("met2", min(xs), height, max(xs), height, 0.3)
+    for side, net in ((-1, "A"), (1, "B")):
+        d.via(side * trunk, heights[net], "met2", "met4")
+        d.wire("met4", side * trunk, base, side * trunk, heights[net], 1.0)
+    for side, net in ((-1, "CK"), (1, "CKB")):
+        d.via(side * clock, heights[net], "met2", "met3")
+        d.wire("met3", side * clock, entry_y, side * clock, heights[net], 0.5)
+    for side in (-1, 1):
+        d.via(side * ground, heights["VSS"], "met2", "met4")
+        d.wire("met4", side * (inner + 0.5), heights["VSS"], side * ground, heights["VSS"], 0.8)
+    d.wire("met2", 0, -2.0, 0, heights["VIN"], 0.3)
+
+    # PORTS
+    d.label("met2", "VIN", 0, -1.5)
+    d.label("met2", "VSS", 0, heights["VSS"])
+    d.label("met2", "CK", -clock, entry_y)
+    d.label("met2", "CKB", clock, entry_y)
+    d.label("met2", "CK2", 0, heights["CK2"])
+    d.label("met2", "CKB2", 0, heights["CKB2"])
+    return d.cell
+
+
+BLOCKS = {"truss_pump": truss_pump, "truss_booster": truss_booster}
 
 
 def main(argv):
