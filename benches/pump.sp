@@ -16,10 +16,14 @@ xbooster vin 0 ck ckb ck2 ckb2 truss_booster
 xpump vin 0 ck2 ckb2 vcp truss_pump
 
 * ESTIMATED WIRE LOADS
+* The booster's schematic lost its plate parasitics when it was drawn, so the bench puts back the one
+* that loads the ring: each flying capacitor's bottom plate on CK or CKB.
 cwck ck 0 20f
 cwckb ckb 0 20f
 cwck2 ck2 0 20f
 cwckb2 ckb2 0 20f
+cbpck ck 0 490f
+cbpckb ckb 0 490f
 
 * RUN LENGTH
 * periods holds CK's travel in thousands of periods. A run stops once it has both 500 periods and
@@ -44,8 +48,8 @@ stop when v(guard) > 1
 save v(vcp) v(periods) v(guard)
 tran 200n 4 0 20u
 let t_end = time[length(time) - 1]
-let t_early = 0.8 * t_end
-let t_late = 0.9 * t_end
+let t_early = 0.6 * t_end
+let t_late = 0.8 * t_end
 meas tran vcp_early avg v(vcp) from=$&t_early to=$&t_late
 meas tran vcp_late avg v(vcp) from=$&t_late to=$&t_end
 let run_ms = 1000 * t_end
@@ -54,8 +58,10 @@ let drift_mv = 1000 * (vcp_late - vcp_early)
 print run_ms run_periods drift_mv
 rusage time accept
 
-* VCP counts as settled once its mean over the last tenth of the run is within 4 mV of that over the
-* tenth before. A run that ends unsettled prints no voc_v, so its row fails rather than reads low.
+* VCP counts as settled once its mean over the last fifth of the run is within 4 mV of that over the
+* fifth before. At tt the mean over 10 ms still wanders by about 2 mV with the time steps that fall on
+* the ripple, so shorter windows would read a settled VCP as moving. A run that ends unsettled prints
+* no voc_v, so that its row fails rather than reads low.
 if abs(drift_mv) < 4
   echo voc_v = $&vcp_late
 end
