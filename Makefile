@@ -4,10 +4,10 @@ CONFIG := signoff/truss.toml
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 VG ?= 0.2
 
-.PHONY: coldstart plots test pytest signoff tools crossed
+.PHONY: coldstart plots gds pictures test pytest signoff tools crossed
 
 # COLD START AT TYPICAL
-coldstart: tools
+coldstart: tools gds
 	@$(PYTHON) -c "import sys; v = sys.argv[1]; ok = v.replace('.', '', 1).isdigit() and 0.05 <= float(v) <= 0.5; sys.exit(0 if ok else 'VG must be a generator voltage in volts from 0.05 to 0.5, not ' + repr(v))" '$(VG)'
 	$(SIGNOFF) sim $(CONFIG) coldstart --corner tt --at vdd=$(VG)
 
@@ -15,6 +15,15 @@ coldstart: tools
 # Takes the waveform file that the last `make coldstart` left at the default VG.
 plots:
 	$(PYTHON) doc/plots.py build/signoff/truss.sim.coldstart/spec/coldstart/tt_vdd_0.2/coldstart.dat doc/coldstart_tt.png
+
+# LAYOUT
+# The drawn blocks' GDS, built from the script and never committed.
+gds: tools
+	$(PYTHON) layout/truss_layout.py build/gds
+
+# Layout pictures for the datasheet, from the GDS that `make gds` wrote.
+pictures: gds
+	$(PYTHON) layout/render.py build/gds doc truss_pump truss_booster
 
 # CROSSED CORNERS
 # Each block's shortest bench once at every crossing of sweeps/crossed.toml, outside CI. One bench a
@@ -28,7 +37,7 @@ crossed: $(addprefix build/crossed/,$(addsuffix .log,$(foreach run,$(CROSSED_BEN
 	@grep -h "^row .*, missed" $^ || echo "no row missed at the crossed corners"
 	@! grep -l "^crossed run failed" $^
 
-build/crossed/%.log: tools
+build/crossed/%.log: tools gds
 	@mkdir -p build/crossed
 	@volts=$(lastword $(subst :, ,$(filter $*:%,$(CROSSED_BENCHES)))); \
 	corners="$(foreach corner,$(CROSSED),$(corner):$$volts)"; \
@@ -47,7 +56,7 @@ test: pytest signoff
 pytest: tools
 	$(PYTHON) -m pytest -q tests
 
-signoff: tools
+signoff: tools gds
 	@for config in $(CONFIGS); do \
 	  echo "== signoff run $$config"; \
 	  $(SIGNOFF) run $$config || exit 1; \
@@ -56,7 +65,7 @@ signoff: tools
 	@cat signoff/pending
 
 tools:
-	@for tool in $(SIGNOFF) ngspice $(PYTHON); do \
+	@for tool in $(SIGNOFF) ngspice magic netgen $(PYTHON); do \
 	  command -v $$tool >/dev/null || { echo "missing tool: $$tool" >&2; exit 1; }; \
 	done
-	@$(PYTHON) -c "import numpy, scipy, pytest" || { echo "missing Python packages: pip install -r requirements.txt" >&2; exit 1; }
+	@$(PYTHON) -c "import numpy, scipy, pytest, klayout.db" || { echo "missing Python packages: pip install -r requirements.txt" >&2; exit 1; }

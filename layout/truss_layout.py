@@ -309,9 +309,11 @@ def pump_stage(d, nfet, pfet, reach):
             d.rect(METALS["li"], strips[1] - 0.085, pfet_y + pfet_width / 2 - 0.085, 0, pfet_y + pfet_width / 2 + 0.085)
             d.wire("met1", strips[0], pfet_y + 0.3, strips[0], drain_line, 0.23)
             d.via(strips[0], drain_line, "met1", "met2")
-            gate_x = (gate_bar[0] + gate_bar[2]) / 2
+            # The gate riser sits 0.06 um off the gate's centre and narrower than the nfet's, so that it
+            # clears the drain riser beside a short pfet.
+            gate_x = (gate_bar[0] + gate_bar[2]) / 2 + 0.06
             d.via(gate_x, (gate_bar[1] + gate_bar[3]) / 2, "li", "met1")
-            d.wire("met1", gate_x, gate_bar[1], gate_x, gate_line, 0.29)
+            d.wire("met1", gate_x, gate_bar[1], gate_x, gate_line, 0.23)
             d.via(gate_x, gate_line, "met1", "met2")
 
     # X AND Y LINES
@@ -328,7 +330,7 @@ def truss_pump(layout):
     cs_plates = 12  # CS, 22 pF
     cs_columns = 3
     nfet = (10.0, 0.5, 2)  # width, length, fingers
-    pfet = (2.0, 1.0)
+    pfet = (4.0, 0.5)
     stages = 4
 
     # PLACEMENT
