@@ -1,82 +1,101 @@
 .subckt truss_sgu VCP VSS STOP VPULSE
 
-* DETECTOR LEVEL SHIFT
-xdiode1 VCP VCP mid VSS sky130_fd_pr__nfet_01v8_lvt w=0.42 l=4 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 ; long L, sets the nfet threshold part of the trip
-xdiode2 mid mid level VSS sky130_fd_pr__nfet_01v8_lvt w=0.42 l=4 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 ; matched to xdiode1
-xsink level VSS VSS VSS sky130_fd_pr__nfet_01v8_lvt w=20 l=0.5 ad=5.8 as=5.8 pd=40.58 ps=40.58 ; off-state leakage, W/L 380x the diodes, about 20 pA at tt
-xfflevel level VCP sky130_fd_pr__cap_mim_m3_1 w=3.5 l=3.5 ; feed-forward for fast ramps
-xbypass VCP det mid VSS sky130_fd_pr__nfet_01v8_lvt w=8 l=0.5 ad=2.32 as=2.32 pd=16.58 ps=16.58 ; 150x xdiode1 once tripped, about 0.18 V of hysteresis
+* DIVIDER
+* The MIMs set the taps at every ramp rate, so they must stay far above the gate loads on the taps.
+* The diodes only hold the same thirds at DC. Each diode sits in its own isolated p-well.
+xdiv1 VCP VCP tap2 tap2 sky130_fd_pr__nfet_01v8_lvt w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58 ; body at tap2, isolated p-well
+xdiv2 tap2 tap2 tap1 tap1 sky130_fd_pr__nfet_01v8_lvt w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58 ; body at tap1, isolated p-well
+xdiv3 tap1 tap1 VSS VSS sky130_fd_pr__nfet_01v8_lvt w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xcdiv1 tap2 VCP sky130_fd_pr__cap_mim_m3_1 w=20 l=20 ; 0.8 pF, ten times the gate load on the taps
+xcdiv2 tap2 tap1 sky130_fd_pr__cap_mim_m3_1 w=20 l=20
+xcdiv3 tap1 VSS sky130_fd_pr__cap_mim_m3_1 w=20 l=20
 
-* LEAKAGE COMPARISON
-xmirror bias bias VCP VCP sky130_fd_pr__pfet_01v8_lvt w=0.42 l=2 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 ; mirror input, L=2 still conducts at low VCP on ss_cold
-xsink2 bias VSS VSS VSS sky130_fd_pr__nfet_01v8_lvt w=8 l=0.5 ad=2.32 as=2.32 pd=16.58 ps=16.58 ; reference leakage, same type as xsink, above the drain junction floor at ss_cold
-xload sense bias VCP VCP sky130_fd_pr__pfet_01v8_lvt w=1.26 l=2 ad=0.3654 as=0.3654 pd=3.1 ps=3.1 ; 3x the reference, holds sense high from any VCP
-xsense sense level VSS VSS sky130_fd_pr__nfet_01v8_lvt w=2.52 l=4 ad=0.7308 as=0.7308 pd=5.62 ps=5.62 ; long L for gain, W sets the trip near 0.66 V at tt
+* COMPARISON PAIR
+* M1 at 2/3 VCP against M2, 150 times wider, at 1/3 VCP: the trip is 3 n Vt ln(150), about 0.53 V at 27 C.
+* Both share one isolated p-well at their common source.
+xm1 sense tap2 pair pair sky130_fd_pr__nfet_01v8_lvt w=0.42 l=4 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 ; body at pair, isolated p-well
+xm2 mirror tap1 pair pair sky130_fd_pr__nfet_01v8_lvt w=4.2 l=4 m=15 ad=1.218 as=1.218 pd=9.82 ps=9.82 ; 150x M1 in W, same well as M1
+xmh sense tap2 hyst pair sky130_fd_pr__nfet_01v8_lvt w=0.42 l=4 m=3 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 ; 3x M1 once tripped, about 0.15 V of hysteresis
+xmhs hyst det pair pair sky130_fd_pr__nfet_01v8_lvt w=0.42 l=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xmira mirror mirror VCP VCP sky130_fd_pr__pfet_01v8_lvt w=0.42 l=8 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 ; small gate, settles on a few pA at ss_cold
+xmirb sense mirror VCP VCP sky130_fd_pr__pfet_01v8_lvt w=0.42 l=8 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 ; copies M2, L=8 keeps ff_hot leakage under the mirrored current
 
-* Sense must follow a fast VCP ramp by coupling, not by the pA pull-up, or the squaring stage fires early.
-xsensecap sense VCP sky130_fd_pr__cap_mim_m3_1 w=2.5 l=2.5 ; about 12 fF, twice the rest of sense
+* TAIL
+* A copy of the ramp current through a MIM adds to the static tail while VCP rises, so the pair keeps
+* up with fast ramps. The split between M1 and M2, and so the trip, does not depend on the tail.
+xtail pair tap1 VSS VSS sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xcramp ramp VCP sky130_fd_pr__cap_mim_m3_1 w=10 l=10 ; 0.2 pF, 1% of CS
+xramp ramp ramp VSS VSS sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xtailramp pair ramp VSS VSS sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 
-* SCHMITT STAGE
-* Once trip rises, xhyst adds an 8x copy of xsense, so sense snaps low and the stage holds against droop.
-xhyst sense level hystmid VSS sky130_fd_pr__nfet_01v8_lvt w=2.5 l=1 ad=0.725 as=0.725 pd=5.58 ps=5.58 ; 8x xsense in W/L, small drain junction
-xhystsw hystmid trip VSS VSS sky130_fd_pr__nfet_01v8_lvt w=0.42 l=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 ; enables xhyst
-xsquarep trip sense VCP VCP sky130_fd_pr__pfet_01v8_lvt w=0.42 l=2 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 ; high threshold, trips as soon as sense leaves VCP
-xsquaren trip sense VSS VSS sky130_fd_pr__nfet_01v8_lvt w=0.42 l=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 ; small gate, sense must follow VCP
-xtripbp tripb trip VCP VCP sky130_fd_pr__pfet_01v8_lvt w=0.42 l=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 ; long L, low leakage
-xtripbn tripb trip VSS VSS sky130_fd_pr__nfet_01v8_lvt w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58 ; nfet wider
-xdetp det tripb VCP VCP sky130_fd_pr__pfet_01v8_lvt w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.58 ; drives 0.3 pF of gates, mostly xm9
-xdetn det tripb VSS VSS sky130_fd_pr__nfet_01v8_lvt w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58 ; nfet wider
-xdetbp detb det VCP VCP sky130_fd_pr__pfet_01v8_lvt w=0.42 l=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 ; long L, low leakage
-xdetbn detb det VSS VSS sky130_fd_pr__nfet_01v8_lvt w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58 ; nfet wider
+* SQUARING
+* Every pfet that is off while VCP rises is L=4 or longer, because at ff_hot a short one leaks more
+* than the nfet that holds its node, and half-fired the latch from power-up.
+xtripp trip sense VCP VCP sky130_fd_pr__pfet_01v8_lvt w=0.42 l=4 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xtripn trip sense VSS VSS sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xtripbp tripb trip VCP VCP sky130_fd_pr__pfet_01v8_lvt w=0.42 l=2 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xtripbn tripb trip VSS VSS sky130_fd_pr__nfet_01v8_lvt w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xdetp det tripb VCP VCP sky130_fd_pr__pfet_01v8_lvt w=0.42 l=4 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xdetn det tripb VSS VSS sky130_fd_pr__nfet_01v8_lvt w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xdetbp detb det VCP VCP sky130_fd_pr__pfet_01v8_lvt w=0.42 l=2 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xdetbn detb det VSS VSS sky130_fd_pr__nfet_01v8_lvt w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
 * STOP IS DET OR FIRED
 xstopp1 stopmid det VCP VCP sky130_fd_pr__pfet_01v8_lvt w=0.84 l=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 ; series pair, doubled
 xstopp2 stopb fired stopmid VCP sky130_fd_pr__pfet_01v8_lvt w=0.84 l=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 ; series pair, doubled
-xstopn1 stopb det VSS VSS sky130_fd_pr__nfet_01v8_lvt w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58 ; nfet wider
-xstopn2 stopb fired VSS VSS sky130_fd_pr__nfet_01v8_lvt w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58 ; nfet wider
-xstopinvp STOP stopb VCP VCP sky130_fd_pr__pfet_01v8_lvt w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.58 ; drives the ring gate in the VIN domain, L=2 for leakage
-xstopinvn STOP stopb VSS VSS sky130_fd_pr__nfet_01v8_lvt w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58 ; nfet wider
+xstopn1 stopb det VSS VSS sky130_fd_pr__nfet_01v8_lvt w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xstopn2 stopb fired VSS VSS sky130_fd_pr__nfet_01v8_lvt w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xstopinvp STOP stopb VCP VCP sky130_fd_pr__pfet_01v8_lvt w=0.42 l=8 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 ; STOP must stay below VCP/2 from the first millivolts at ff_hot
+xstopinvn STOP stopb VSS VSS sky130_fd_pr__nfet_01v8_lvt w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58
 
 * THYRISTOR LATCH DELAY
-* CDEL hangs from VCP, so delay follows VCP as it rises and xm6 cannot fire the latch at power-up.
-xm5 delay STOP VCP VCP sky130_fd_pr__pfet_01v8_lvt w=0.42 l=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 ; gated by STOP, so the latch holds even if det falls
-xm6 fired delay VCP VCP sky130_fd_pr__pfet_01v8_lvt w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 ; fast regeneration, L=1 keeps ff_hot leakage under 1 nA
-xm7 delay fired VSS VSS sky130_fd_pr__nfet_01v8_lvt w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 ; regenerative discharge of CDEL
+* CDEL sits on VSS, so the pulse draws none of its charge from CS. M6 cannot fire before the trip,
+* because its header is off while detb is high.
+xm5 delay STOP VCP VCP sky130_fd_pr__pfet_01v8_lvt w=0.42 l=4 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 ; gated by STOP, so the latch holds even if det falls
+xm6h firedmid detb VCP VCP sky130_fd_pr__pfet_01v8_lvt w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xm6 fired delay firedmid VCP sky130_fd_pr__pfet_01v8_lvt w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xm7 delay fired VSS VSS sky130_fd_pr__nfet_01v8_lvt w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58 ; fast regeneration at ss_cold
 xm8 fired stopb VSS VSS sky130_fd_pr__nfet_01v8_lvt w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58 ; holds the latch reset until STOP rises
-xm9a delay det timer1 VSS sky130_fd_pr__nfet_01v8_lvt w=0.42 l=8 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 ; long L in moderate inversion, nearly flat over corners
-xm9b timer1 det timer2 VSS sky130_fd_pr__nfet_01v8_lvt w=0.42 l=8 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 ; timing stack, eight in series
-xm9c timer2 det timer3 VSS sky130_fd_pr__nfet_01v8_lvt w=0.42 l=8 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 ; timing stack, eight in series
-xm9d timer3 det timer4 VSS sky130_fd_pr__nfet_01v8_lvt w=0.42 l=8 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 ; timing stack, eight in series
-xm9e timer4 det timer5 VSS sky130_fd_pr__nfet_01v8_lvt w=0.42 l=8 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 ; timing stack, eight in series
-xm9f timer5 det timer6 VSS sky130_fd_pr__nfet_01v8_lvt w=0.42 l=8 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 ; timing stack, eight in series
-xm9g timer6 det timer7 VSS sky130_fd_pr__nfet_01v8_lvt w=0.42 l=8 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 ; timing stack, eight in series
-xm9h timer7 det VSS VSS sky130_fd_pr__nfet_01v8_lvt w=0.42 l=8 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 ; timing stack, eight in series
-xcdel delay VCP sky130_fd_pr__cap_mim_m3_1 w=16 l=16 ; about 0.5 pF, 2 us with xm9 at the 0.8 V trip of a fast ramp
+xm9a delay det timer1 VSS sky130_fd_pr__nfet_01v8_lvt w=0.42 l=8 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 ; timing stack, ten in series, 2 us or more at ff_hot
+xm9b timer1 det timer2 VSS sky130_fd_pr__nfet_01v8_lvt w=0.42 l=8 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xm9c timer2 det timer3 VSS sky130_fd_pr__nfet_01v8_lvt w=0.42 l=8 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xm9d timer3 det timer4 VSS sky130_fd_pr__nfet_01v8_lvt w=0.42 l=8 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xm9e timer4 det timer5 VSS sky130_fd_pr__nfet_01v8_lvt w=0.42 l=8 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xm9f timer5 det timer6 VSS sky130_fd_pr__nfet_01v8_lvt w=0.42 l=8 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xm9g timer6 det timer7 VSS sky130_fd_pr__nfet_01v8_lvt w=0.42 l=8 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xm9h timer7 det timer8 VSS sky130_fd_pr__nfet_01v8_lvt w=0.42 l=8 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xm9i timer8 det timer9 VSS sky130_fd_pr__nfet_01v8_lvt w=0.42 l=8 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xm9j timer9 det VSS VSS sky130_fd_pr__nfet_01v8_lvt w=0.42 l=8 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xcdel delay VSS sky130_fd_pr__cap_mim_m3_1 w=16 l=12 ; 0.38 pF
 
 * NOR STROBE
-xm10 normid detb VCP VCP sky130_fd_pr__pfet_01v8_lvt w=0.84 l=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 ; series pair, doubled
-xm11 strobe fired normid VCP sky130_fd_pr__pfet_01v8_lvt w=0.84 l=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 ; series pair, doubled
-xm12 strobe detb VSS VSS sky130_fd_pr__nfet_01v8_lvt w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58 ; nfet wider
+xm10 normid detb VCP VCP sky130_fd_pr__pfet_01v8_lvt w=0.42 l=4 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xm11 strobe fired normid VCP sky130_fd_pr__pfet_01v8_lvt w=0.42 l=4 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xm12 strobe detb VSS VSS sky130_fd_pr__nfet_01v8_lvt w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xm13 strobe fired VSS VSS sky130_fd_pr__nfet_01v8_lvt w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58 ; ends the pulse
 
-* BUFFERS TO MN0
-xbuffer1p buffer1 strobe VCP VCP sky130_fd_pr__pfet_01v8_lvt w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58 ; off during the pulse, L=2 for leakage
-xbuffer1n buffer1 strobe VSS VSS sky130_fd_pr__nfet_01v8_lvt w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58 ; starts the pulse, speed not needed
-xbuffer2p buffer2 buffer1 VCP VCP sky130_fd_pr__pfet_01v8_lvt w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58 ; off while waiting, L=4 for leakage
-xbuffer2n buffer2 buffer1 VSS VSS sky130_fd_pr__nfet_01v8_lvt w=6 l=0.5 ad=1.74 as=1.74 pd=12.58 ps=12.58 ; fall path, 6x the input stage
-xbuffer3p buffer3 buffer2 VCP VCP sky130_fd_pr__pfet_01v8_lvt w=24 l=1 ad=6.96 as=6.96 pd=48.58 ps=48.58 ; fall path, 0.25 pF final gate in 10 ns at ss_cold
-xbuffer3n buffer3 buffer2 VSS VSS sky130_fd_pr__nfet_01v8_lvt w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58 ; starts the pulse, kept small to limit crowbar
-xbuffer4p VPULSE buffer3 VCP VCP sky130_fd_pr__pfet_01v8_lvt w=8 l=2 ad=2.32 as=2.32 pd=16.58 ps=16.58 ; small gate, its charge comes out of CS
-xbuffer4n VPULSE buffer3 VSS VSS sky130_fd_pr__nfet_01v8_lvt w=10 l=0.25 m=8 ad=2.9 as=2.9 pd=20.58 ps=20.58 ; 80 um, discharges MN0 in under 20 ns
+* BOOTSTRAPPED GATE DRIVE
+* CBOOT charges to VCP while VCP rises. The strobe lifts its bottom plate to VCP and connects its top
+* to VPULSE, which reaches about 1.7 VCP and turns MN0 fully on. G1 is high while waiting.
+xg1p g1 strobe VCP VCP sky130_fd_pr__pfet_01v8_lvt w=8 l=1 ad=2.32 as=2.32 pd=16.58 ps=16.58 ; ends the pulse, off only during it
+xg1n g1 strobe VSS VSS sky130_fd_pr__nfet_01v8_lvt w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xbotp bot g1 VCP VCP sky130_fd_pr__pfet_01v8_lvt w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58 ; lifts 1.2 pF in about 20 us at ss_cold, 0.35 nA off at ff_hot
+xbotn bot g1 VSS VSS sky130_fd_pr__nfet_01v8_lvt w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xcboot boot bot sky130_fd_pr__cap_mim_m3_1 w=20 l=30 ; 1.2 pF, five times the VPULSE load
+xpre VCP VPULSE boot boot sky130_fd_pr__pfet_01v8_lvt w=0.42 l=4 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 ; precharge, cut off by VPULSE itself during the pulse, well at boot
+xpass VPULSE g1 boot boot sky130_fd_pr__pfet_01v8_lvt w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.58 ; beats the hold-off nfet of the switch at DIS = 0.4 V, well at boot
+xpull VPULSE g1 VSS VSS sky130_fd_pr__nfet_01v8_lvt w=30 l=0.5 ad=8.7 as=8.7 pd=60.58 ps=60.58 ; VPULSE falls in tens of ns at ss_cold
 
 * ESTIMATED WIRE LOADS
-cdelplate VCP VSS 5f
-csenseplate VCP VSS 1f
-cmid mid VSS 1f
-clevel level VSS 1f
-cbias bias VSS 1f
+cbotplate bot VSS 24f ; xcboot bottom plate
+cdivplate tap1 VSS 18f ; xcdiv2 bottom plate
+ctap1 tap1 VSS 1f
+ctap2 tap2 VSS 1f
+cpair pair VSS 1f
+cmirror mirror VSS 1f
 csense sense VSS 1f
-chystmid hystmid VSS 1f
+chyst hyst VSS 1f
+cramp ramp VSS 1f
 ctrip trip VSS 1f
 ctripb tripb VSS 1f
 cdet det VSS 2f
@@ -86,6 +105,7 @@ cstopb stopb VSS 2f
 cstop STOP VSS 15f
 cdelay delay VSS 2f
 cfired fired VSS 2f
+cfiredmid firedmid VSS 1f
 ctimer1 timer1 VSS 1f
 ctimer2 timer2 VSS 1f
 ctimer3 timer3 VSS 1f
@@ -93,11 +113,13 @@ ctimer4 timer4 VSS 1f
 ctimer5 timer5 VSS 1f
 ctimer6 timer6 VSS 1f
 ctimer7 timer7 VSS 1f
+ctimer8 timer8 VSS 1f
+ctimer9 timer9 VSS 1f
 cnormid normid VSS 1f
 cstrobe strobe VSS 2f
-cbuffer1 buffer1 VSS 2f
-cbuffer2 buffer2 VSS 2f
-cbuffer3 buffer3 VSS 5f
+cg1 g1 VSS 5f
+cbot bot VSS 2f
+cboot boot VSS 5f
 cvpulse VPULSE VSS 20f
 
 .ends
