@@ -1,4 +1,4 @@
-Truss detector trip on a slow VCP ramp
+Truss detector trip on slow and fast VCP ramps
 
 .include circuits/truss.spice
 
@@ -17,6 +17,27 @@ lind vin lx 82u
 rind lx sw 1
 rdis vint dis 1meg
 
+* FAST RAMPS
+* Two more copies see the VCP slopes of cold starts from 0.4 V, about 12 mV/us at tt and 42 mV/us at
+* ff_hot, through 10 kohm into 22 pF. Their trips (VCP as stopfast rises through vcpfast/2) show that the
+* trip does not move with the ramp rate. The ramps start at 20 us, after the generator has settled.
+vfast1 rampfast1 0 pwl(0 0 20u 0 95u 0.9)
+rfast1 rampfast1 vcpfast1 10k
+cfast1 vcpfast1 0 22p
+xsgufast1 vcpfast1 0 stopfast1 vpulsefast1 truss_sgu
+xswitchfast1 swfast1 vintfast1 vpulsefast1 0 disfast1 truss_switch
+lfast1 vin lxfast1 82u
+rlfast1 lxfast1 swfast1 1
+rdisfast1 vintfast1 disfast1 1meg
+vfast2 rampfast2 0 pwl(0 0 20u 0 41.4u 0.9)
+rfast2 rampfast2 vcpfast2 10k
+cfast2 vcpfast2 0 22p
+xsgufast2 vcpfast2 0 stopfast2 vpulsefast2 truss_sgu
+xswitchfast2 swfast2 vintfast2 vpulsefast2 0 disfast2 truss_switch
+lfast2 vin lxfast2 82u
+rlfast2 lxfast2 swfast2 1
+rdisfast2 vintfast2 disfast2 1meg
+
 * The inductor hands its energy to CINT within about 200 ns of the VPULSE fall. With the default
 * tolerances and microsecond steps the solver can step across that transfer and lose most of it
 * (VINT 0.28 V where a 0.1 us step limit gives 0.49 V), so the tolerance is tightened tenfold.
@@ -24,10 +45,10 @@ rdis vint dis 1meg
 
 .control
 set num_threads=1
-save v(vcp) v(stop)
+save v(vcp) v(stop) v(vcpfast1) v(stopfast1) v(vcpfast2) v(stopfast2)
 tran 100n 2.1m 0 2u
 set wr_singlescale
 set wr_vecnames
-wrdata detector.dat v(vcp) v(stop)
+wrdata detector.dat v(vcp) v(stop) v(vcpfast1) v(stopfast1) v(vcpfast2) v(stopfast2)
 .endc
 .end

@@ -24,7 +24,7 @@ xmirb sense mirror VCP VCP sky130_fd_pr__pfet_01v8_lvt w=0.42 l=8 ad=0.1218 as=0
 * A copy of the ramp current through a MIM adds to the static tail while VCP rises, so the pair keeps
 * up with fast ramps. The split between M1 and M2, and so the trip, does not depend on the tail.
 xtail pair tap1 VSS VSS sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xcramp ramp VCP sky130_fd_pr__cap_mim_m3_1 w=10 l=10 ; 0.2 pF, 1% of CS
+xcramp ramp VCP sky130_fd_pr__cap_mim_m3_1 w=12 l=12 ; 0.29 pF, 1.3% of CS
 xramp ramp ramp VSS VSS sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 xtailramp pair ramp VSS VSS sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 
@@ -77,14 +77,14 @@ xm13 strobe fired VSS VSS sky130_fd_pr__nfet_01v8_lvt w=1 l=0.5 ad=0.29 as=0.29 
 * BOOTSTRAPPED GATE DRIVE
 * CBOOT charges to VCP while VCP rises. The strobe lifts its bottom plate to VCP and connects its top
 * to VPULSE, which reaches about 1.7 VCP and turns MN0 fully on. G1 is high while waiting.
-xg1p g1 strobe VCP VCP sky130_fd_pr__pfet_01v8_lvt w=8 l=1 ad=2.32 as=2.32 pd=16.58 ps=16.58 ; ends the pulse, off only during it
+xg1p g1 strobe VCP VCP sky130_fd_pr__pfet_01v8_lvt w=16 l=1 ad=4.64 as=4.64 pd=32.58 ps=32.58 ; ends the pulse, off only during it
 xg1n g1 strobe VSS VSS sky130_fd_pr__nfet_01v8_lvt w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58
 xbotp bot g1 VCP VCP sky130_fd_pr__pfet_01v8_lvt w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58 ; lifts 1.2 pF in about 20 us at ss_cold, 0.35 nA off at ff_hot
 xbotn bot g1 VSS VSS sky130_fd_pr__nfet_01v8_lvt w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58
 xcboot boot bot sky130_fd_pr__cap_mim_m3_1 w=20 l=30 ; 1.2 pF, five times the VPULSE load
 xpre VCP VPULSE boot boot sky130_fd_pr__pfet_01v8_lvt w=0.42 l=4 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 ; precharge, cut off by VPULSE itself during the pulse, well at boot
 xpass VPULSE g1 boot boot sky130_fd_pr__pfet_01v8_lvt w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.58 ; beats the hold-off nfet of the switch at DIS = 0.4 V, well at boot
-xpull VPULSE g1 VSS VSS sky130_fd_pr__nfet_01v8_lvt w=30 l=0.5 ad=8.7 as=8.7 pd=60.58 ps=60.58 ; VPULSE falls in tens of ns at ss_cold
+xpull VPULSE g1 VSS VSS sky130_fd_pr__nfet_01v8_lvt w=15 l=0.5 ad=4.35 as=4.35 pd=30.58 ps=30.58 ; VPULSE falls in tens of ns at ss_cold
 
 * ESTIMATED WIRE LOADS
 cbotplate bot VSS 24f ; xcboot bottom plate
