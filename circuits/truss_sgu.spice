@@ -11,10 +11,10 @@ xcdiv2 tap2 tap1 sky130_fd_pr__cap_mim_m3_1 w=20 l=20
 xcdiv3 tap1 VSS sky130_fd_pr__cap_mim_m3_1 w=20 l=20
 
 * COMPARISON PAIR
-* M1 at 2/3 VCP against M2, 150 times wider, at 1/3 VCP: the trip is 3 n Vt ln(150), about 0.53 V at 27 C.
+* M1 at 2/3 VCP against M2, 170 times wider, at 1/3 VCP: the trip is 3 n Vt ln(170), about 0.55 V at 27 C.
 * Both share one isolated p-well at their common source.
 xm1 sense tap2 pair pair sky130_fd_pr__nfet_01v8_lvt w=0.42 l=4 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 ; body at pair, isolated p-well
-xm2 mirror tap1 pair pair sky130_fd_pr__nfet_01v8_lvt w=4.2 l=4 m=15 ad=1.218 as=1.218 pd=9.82 ps=9.82 ; 150x M1 in W, same well as M1
+xm2 mirror tap1 pair pair sky130_fd_pr__nfet_01v8_lvt w=4.2 l=4 m=17 ad=1.218 as=1.218 pd=9.82 ps=9.82 ; 170x M1 in W, same well as M1
 xmh sense tap2 hyst pair sky130_fd_pr__nfet_01v8_lvt w=0.42 l=4 m=3 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 ; 3x M1 once tripped, about 0.15 V of hysteresis
 xmhs hyst det pair pair sky130_fd_pr__nfet_01v8_lvt w=0.42 l=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 xmira mirror mirror VCP VCP sky130_fd_pr__pfet_01v8_lvt w=0.42 l=8 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 ; small gate, settles on a few pA at ss_cold
@@ -66,7 +66,7 @@ xm9g timer6 det timer7 VSS sky130_fd_pr__nfet_01v8_lvt w=0.42 l=8 ad=0.1218 as=0
 xm9h timer7 det timer8 VSS sky130_fd_pr__nfet_01v8_lvt w=0.42 l=8 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 xm9i timer8 det timer9 VSS sky130_fd_pr__nfet_01v8_lvt w=0.42 l=8 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 xm9j timer9 det VSS VSS sky130_fd_pr__nfet_01v8_lvt w=0.42 l=8 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xcdel delay VSS sky130_fd_pr__cap_mim_m3_1 w=16 l=12 ; 0.38 pF
+xcdel delay VSS sky130_fd_pr__cap_mim_m3_1 w=16 l=14 ; 0.45 pF
 
 * NOR STROBE
 xm10 normid detb VCP VCP sky130_fd_pr__pfet_01v8_lvt w=0.42 l=4 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
