@@ -19,23 +19,22 @@ rdis vint dis 1meg
 
 * FAST RAMPS
 * Two more copies see the VCP slopes of cold starts from 0.4 V, about 12 mV/us at tt and 42 mV/us at
-* ff_hot, through 10 kohm into 22 pF. Their trips (VCP as stopfast rises through vcpfast/2) show that the
-* trip does not move with the ramp rate. The ramps start at 20 us, after the generator has settled.
+* ff_hot, through 10 kohm into 22 pF. Their trips (VCP as stopfast rises through vcpfast/2) show how far
+* the trip moves with the ramp rate. The ramps start at 20 us, after the generator has settled. Their
+* switches draw from the generator through 1 kohm in place of the inductor, which only the trip needs.
 vfast1 rampfast1 0 pwl(0 0 20u 0 95u 0.9)
 rfast1 rampfast1 vcpfast1 10k
 cfast1 vcpfast1 0 22p
 xsgufast1 vcpfast1 0 stopfast1 vpulsefast1 truss_sgu
 xswitchfast1 swfast1 vintfast1 vpulsefast1 0 disfast1 truss_switch
-lfast1 vin lxfast1 82u
-rlfast1 lxfast1 swfast1 1
+rlfast1 vin swfast1 1k
 rdisfast1 vintfast1 disfast1 1meg
 vfast2 rampfast2 0 pwl(0 0 20u 0 41.4u 0.9)
 rfast2 rampfast2 vcpfast2 10k
 cfast2 vcpfast2 0 22p
 xsgufast2 vcpfast2 0 stopfast2 vpulsefast2 truss_sgu
 xswitchfast2 swfast2 vintfast2 vpulsefast2 0 disfast2 truss_switch
-lfast2 vin lxfast2 82u
-rlfast2 lxfast2 swfast2 1
+rlfast2 vin swfast2 1k
 rdisfast2 vintfast2 disfast2 1meg
 
 * The inductor hands its energy to CINT within about 200 ns of the VPULSE fall. With the default

@@ -1,7 +1,7 @@
 .subckt truss_switch SW VINT VPULSE VSS DIS
 
 * LOW-SIDE SWITCH
-xmn0 SW VPULSE VSS VSS sky130_fd_pr__nfet_01v8_lvt w=5 l=0.15 m=10 ad=1.45 as=1.45 pd=10.58 ps=10.58 ; 50 um saturates near 4 mA at ss_cold, 0.2 V, with VPULSE bootstrapped to about 1.05 V
+xmn0 SW VPULSE VSS VSS sky130_fd_pr__nfet_01v8_lvt w=5 l=0.15 m=10 ad=1.45 as=1.45 pd=10.58 ps=10.58 ; 50 um saturates near 3.6 mA at ss_cold, 0.2 V, with VPULSE bootstrapped to about 1.04 V, and 2.6 mA on the weakest sample
 xhold VPULSE hold VSS VSS sky130_fd_pr__nfet_01v8_lvt w=5 l=0.5 m=2 ad=1.45 as=1.45 pd=10.58 ps=10.58 ; holds VPULSE against SW edges through the gate of MN0 once DIS is high
 
 * HOLD-OFF GATE
