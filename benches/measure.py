@@ -8,6 +8,7 @@ STEP_S = 10e-6              # generator step of coldstart, disabled and booster
 STROBE_LEVEL_V = 0.25       # VPULSE threshold for a strobe
 VINT_DELAY_S = 20e-6        # vint_v after VPULSE falls
 VINT_HOLD_S = 100e-6        # vint_hold_v after VPULSE falls
+TRIP_FLOOR_V = 0.1          # detector crossings below this VCP are start-up artefacts
 DIS_LEVEL_V = 0.6           # DIS level that stops the ring
 DIS_SETTLE_S = 100e-6       # VINT drop window after DIS crosses DIS_LEVEL_V
 DIS_WINDOW_S = 500e-6       # DIS charge window from the pulse end
@@ -186,14 +187,21 @@ def ramp(waves):
     return {key: value for key, value in coldstart(waves, step=0.0).items() if key == "vint_v"}
 
 
+def trip(time, vcp, stop):
+    """VCP where STOP first rises through VCP/2, ignoring VCP under TRIP_FLOOR_V, where both start near 0 V."""
+    trips = crossings(time, stop - vcp / 2, 0.0, rising=True)
+    trips = [when for when in trips if when > time[0] and value_at(time, vcp, when) >= TRIP_FLOOR_V]
+    return value_at(time, vcp, trips[0]) if trips else None
+
+
 def detector(waves):
     time = waves["time"]
-    vcp, stop = wave(waves, "v(vcp)"), wave(waves, "v(stop)")
-    trips = crossings(time, stop - vcp / 2, 0.0, rising=True)
-    trips = trips[trips > time[0]]
-    if len(trips) == 0:
-        return {}
-    return {"trip_v": value_at(time, vcp, trips[0])}
+    figures = {}
+    for name, suffix in (("trip_v", ""), ("trip_fast1_v", "fast1"), ("trip_fast2_v", "fast2")):
+        found = trip(time, wave(waves, f"v(vcp{suffix})"), wave(waves, f"v(stop{suffix})"))
+        if found is not None:
+            figures[name] = found
+    return figures
 
 
 def booster(waves, first=10, count=10):

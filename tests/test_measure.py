@@ -201,12 +201,38 @@ def test_strobe_current_and_vint():
     assert figures["vint_v"] == pytest.approx(0.9)
 
 
-def test_detector_trip():
+def detector_waves(slow=0.55, fast1=0.62, fast2=0.68):
     time = np.arange(0, 1e-3, 0.1e-6)
-    vcp = time / 1e-3
-    stop = np.where(vcp >= 0.55, vcp, 0.0)
-    figures = measure.detector({"time": time, "v(vcp)": vcp, "v(stop)": stop})
+    waves = {"time": time}
+    for suffix, level, span in (("", slow, 1e-3), ("fast1", fast1, 0.1e-3), ("fast2", fast2, 0.05e-3)):
+        vcp = np.clip(time / span, 0, 1)
+        waves[f"v(vcp{suffix})"] = vcp
+        waves[f"v(stop{suffix})"] = np.where(vcp >= level, vcp, 0.0)
+    return waves
+
+
+def test_detector_trip():
+    figures = measure.detector(detector_waves())
     assert figures["trip_v"] == pytest.approx(0.55, abs=2e-4)
+    assert figures["trip_fast1_v"] == pytest.approx(0.62, abs=2e-3)
+    assert figures["trip_fast2_v"] == pytest.approx(0.68, abs=3e-3)
+
+
+def test_detector_ignores_the_start_and_a_falling_stop():
+    waves = detector_waves()
+    time = waves["time"]
+    waves["v(stop)"] = np.where((time > 1e-6) & (time < 2e-6), 0.004, waves["v(stop)"])
+    waves["v(stopfast1)"] = np.where(waves["v(vcpfast1)"] >= 0.62, 0.0, waves["v(vcpfast1)"])
+    figures = measure.detector(waves)
+    assert figures["trip_v"] == pytest.approx(0.55, abs=2e-4)
+    assert "trip_fast1_v" not in figures
+
+
+def test_detector_needs_every_ramp():
+    waves = detector_waves()
+    del waves["v(stopfast2)"]
+    with pytest.raises(measure.MeasureError):
+        measure.detector(waves)
 
 
 def test_disabled_currents_and_counts():
