@@ -113,3 +113,65 @@ Row names are those of signoff/truss.toml and its included limits.
      - serious
      - The ratio is the lower of CK2 over CK and CKB2 over CKB
      - booster_ratio, booster_ratio_mismatch; tests/test_measure.py with unequal branches in both orders
+
+Review of the corner plan
+-------------------------
+
+Once the first cut had run at every corner, the plan's section on the corners was reviewed by one
+reviewer who had no part in it, working from the specification, the locked rows, the first-cut netlists
+and the design notes. Each row is a failing case shown there.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 32 8 34 26
+
+   * - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - At ss_cold and 200 mV the first cut's CK driver needs about 76 us to lift its load, against a
+       33 us half period at 15 kHz, and a driver sized to follow spends the tt current
+     - serious
+     - Each driver stage's pull-down gate is bootstrapped by a MIM to about 1.8 VIN, so a narrow nfet
+       follows at ss_cold and beats its off pfet at ff_hot; the tt current is budgeted as charge per
+       period times the tt frequency
+     - coldstart_current at tt, booster_ratio at ff_hot, strobe_time at ss_cold, ring bench (ck_rise_us,
+       ck_fall_us)
+   * - A target spread of 100 undoes the cell balance that lets the ring start at 150 mV
+     - serious
+     - The cell balance is chosen for a start from rest at 150 mV on every corner and crossed corner
+       first and for speed second, with no spread target
+     - booster_ratio at 150 mV on every corner (its ring must start), `make crossed`
+   * - A leakage-matched trip carries no threshold term and is lowest at ss_cold, where MN0 then needs
+       tens of mm
+     - serious
+     - The trip is 3 n Vt ln(170) from an nfet pair on a MIM divider, with no pfet leakage against an
+       nfet leakage, and the strobe is made strong at the lowest trip by bootstrapping VPULSE to about
+       1.7 VCP, so a 50 um MN0 carries 2.6 mA at ss_cold on the weakest sample
+     - detector_trip, detector_trip_mismatch, vcp_strobe, inductor_current, inductor_current_mismatch,
+       vint_after_strobe and vint_mismatch
+   * - A 30 mV droop, CS of 22 pF and 1.6 mA at ss_cold cannot hold together while MN0's gate is charged
+       from CS
+     - serious
+     - The bootstrap needs a 50 um MN0, whose gate takes about 0.3 pC, and CDEL sits on VSS, so CS stays
+       at 22 pF with a droop of 6 to 27 mV
+     - cs_droop, pulse_width, inductor_current, vint_after_strobe at every corner, coldstart_current at tt
+   * - MN0 with its body tied to its gate drains CS through its source junction at ff_hot
+     - serious
+     - MN0's body is on VSS, and no forward body bias is used
+     - cs_droop and pulse_width at ff_hot, disabled_switch_hold
+   * - The run-time count assumed that CI keeps all 8 cores busy
+     - minor
+     - CI's wall and CPU time are measured after each change to the benches and recorded in the README
+     - README, Run time
+   * - The extracted oscillator could hold thousands of devices
+     - minor
+     - The drawn blocks use multi-finger devices with wide fingers, and the extracted device counts and
+       CPU times are recorded
+     - README, Run time
+   * - A drawn block loses its estimated wire loads, so it is bare where another block's analog
+       configuration uses it as a schematic neighbour
+     - minor
+     - The pump bench puts the booster's CF bottom plates back on CK and CKB, and each analog
+       configuration's row judges its own drawn block, with the neighbours as drive and load
+     - pump_voc, booster_ratio and ring_frequency in the analog configurations

@@ -139,3 +139,76 @@ designed, which are not kept in the project.
 - **The booster ratio read 0.21 at tt** from levels taken just before each CK edge, because the 150 mV edges
   last about a tenth of the period and the reading fell on the edge. The ratio now takes each clock's swing as
   its 90th less its 10th percentile over the ten periods, which ignores edge spikes and slow edges alike.
+
+## Design failures at the corners
+
+The first cut met every row at tt and missed most of them at ss_cold and ff_hot. The entries below come
+from the second pass, which sized every block for the corners. Unless a project bench is named, a figure
+comes from a scratch testbench of the block at the corner named, on the schematic, and that bench is not
+kept in the project.
+
+### Strobe generation unit and switch
+
+- **The detector's trip had no threshold term to keep, so the strobe was made strong at the lowest trip
+  instead.** The trip is now 3 n Vt ln(170), from an nfet pair in one isolated p-well (M1 at 2/3 VCP
+  against M2, 170 times wider, at 1/3 VCP). A 1:1 pfet mirror only copies M2's current, so no pfet
+  leakage is compared with an nfet leakage. The trip is about 0.55 V at every corner, and at ss_cold the
+  weakest of 20 samples tripped at 0.503 V, where MN0 carries only 0.03 uA per um at L = 0.15 um. VPULSE
+  is therefore bootstrapped: a 1.2 pF MIM charges to VCP while VCP rises and is stacked on VCP at the
+  strobe, so VPULSE reaches about 1.7 VCP (0.95 V on that sample) and a 50 um MN0 carries 2.6 mA.
+- **Short pfets out-leaked the nfets that hold their nodes at ff_hot during power-up.** With L of 0.35
+  to 1 um the latch half-fired at VCP of 0.2 to 0.33 V, the SGU drew 400 nA at 0.5 V and STOP sat above
+  VCP/2 (the detector bench read a trip of 0.02 V). Every pfet that is off while VCP rises is now L = 4
+  or 8 um, M6 has a header gated by detb, and the STOP inverter is 1:20.
+- **Off-device references fell under ngspice's gmin at ss_cold.** A Vgs = 0 nfet carries 0.03 pA per um
+  there, below the 1 pS that ngspice puts across each junction. Every balanced current is now biased from
+  a divider tap.
+- **Leakage-driven nodes lagged fast ramps.** A 1:15 mirror gate of about 100 fF could not settle on pA
+  currents and the trip came early (0.27 to 0.33 V), and a ten-device M1 stack hid its conduction behind
+  gate displacement current (0.71 V at 42 mV/us). The taps are now set by 0.8 pF MIMs at every ramp rate,
+  M1 is one small device and the mirror is 1:1.
+- **A ramp-current tail that was too large collapsed the pair's common source** to 30 mV and tripped
+  early (0.42 V at tt, 3 mV/us). The pair sits at 1/3 and 2/3 VCP with a 0.29 pF ramp MIM.
+- **The trip still moves with the ramp rate.** On the detector bench's fast ramps (12 and 42 mV/us) it
+  reaches 0.66 and 0.75 V at tt, 0.74 and 0.82 V at ss_cold. Three schemes were tried: no ramp current
+  (0.3 V late at 42 mV/us), a ramp-current tail of 50 to 400 fF (early or late by up to 0.15 V with the
+  corner) and a wide middle diode with a two-stage comparator (0.27 V late at 3 mV/us). The cold starts'
+  own rates stay inside the window (vcp_strobe), with about 40 mV to spare at 0.4 V.
+- **CDEL hung from VCP cost CDEL times VCP of CS charge when the latch fired.** CDEL (0.45 pF) now sits on
+  VSS, which the detb header on M6 makes safe at power-up.
+- **The pulse end was slow at ss_cold.** A weak latch and a slow G1 spread the VPULSE fall over about
+  0.3 us, and VINT was 0.61 V from 2.7 mA. A stronger M6 and M7, a smaller CDEL and a faster G1 give
+  0.90 to 1.06 V.
+- **The bootstrap bled back into VCP at ff_hot** through a 0.35 um precharge pfet (VPULSE only 0.77 V).
+  It is 0.42/4 um.
+- **The DIS hold-off nfet fought the bootstrap's pass pfet.** A 30/0.15 um hold-off at DIS = 0.4 V
+  out-pulled the pass pfet and no strobe came at ff_hot from 0.4 V. The hold-off is now 10/0.5 um,
+  driven by an inverter powered from DIS whose input is VPULSE, so it is cut off during any strobe. With
+  DIS at 0.6 V on ss_cold it holds VPULSE to 48 mV while SW switches (176 mV with the 5/0.15 um device).
+- **The SW limiter at L = 0.15 um leaked 3.55 uA at ff_hot and 0.4 V** (disabled bench), and at 2 mm
+  could not hold 1.95 V at ss_cold with 11 to 13 mA. Its diodes are 2.5 mm at L = 0.5 um and MN0 was
+  halved.
+
+### Pump and layout
+
+- **The pump's pfets at 2/1 um lost a third of each transfer at ss_cold.** With ideal two-phase clocks of
+  1.7 VIN and CS of 22 pF, VCP reached 0.37 V after 50 periods at ss_cold and 0.2 V (0.54 V at tt). At
+  4/0.5 um it reaches 0.54 V. 2/0.35 um reached 0.60 V but took 64 periods to the strobe at tt in the
+  coldstart bench (52 at 2/1 um), because it conducts backwards on the real, slower clock edges. 4/0.5 um
+  took 51, and its open-circuit voltage at ff_hot and 150 mV (1.04 V with ideal clocks) stays above the
+  0.9 V budget.
+- **ngspice's default gmin decided the ss_cold answer.** The drawn pump read 0.75 V at ss_cold and the
+  schematic 0.83 V. Writing the schematic's nfets as two instances gave 0.752 V and one instance with m=2
+  gave 0.832 V, because gmin (1e-12 S) is added across each junction of each instance and at ss_cold it
+  is as large as the off currents. Every simulation now runs with gmin at 1e-15 S (signoff/truss.toml),
+  which gives 1.073 V for both.
+- **Magic counts met4 over each MIM plate as extra capacitance to met3**, about 0.084 fF per um2 or 4% of
+  every plate (42 fF per Cp, 1.03 pF on CS, 2.4 pF on each CF). The capm plate probably shields most of
+  it, so this is left in the extraction as a pessimistic load.
+- **Partly overlapping licons at the tap-ring corners** (licon.1) and a 0.03 um met1 gap where booster tap
+  risers met their strips were DRC errors. The ring's sides are drawn between its top and bottom, and
+  each riser starts inside its strip.
+- **A 4 um pump pfet put its gate riser 0.13 um from its drain riser** (met1.2). The riser sits 0.06 um
+  off the gate's centre and is 0.23 um wide.
+- **The pump bench never stopped** when its guard vector was not saved ("no such node" at every step).
+  It is saved now.
