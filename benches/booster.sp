@@ -8,8 +8,18 @@ rgen gen vin 5
 lind vin lx 82u
 rind lx sw 1
 
-* A run also stops after 150,000 time points, more than three times the 44,700 that the slowest corner
-* (ss_cold) needs for the periods measured.
+* PERIOD GUARD
+* periods holds CK's travel and rings the ring's, in periods. Edge ringing and the start transient
+* inflate CK's travel up to five times, so a run stops once CK has travelled 200 periods, well past the
+* 21 edges measured, or once the ring has travelled 2000 while CK does not follow, as at ff_hot, so
+* that a corner with no clock does not simulate 200 ms of a fast ring.
+bperiods 0 periods i = abs(ddt(v(xtruss.ck))) / (2 * {vdd})
+cperiods periods 0 1
+brings 0 rings i = abs(ddt(v(xtruss.xring.r1))) / (2 * {vdd})
+crings rings 0 1
+
+* A run also stops after 150,000 time points, more than three times what the slowest corner (ss_cold)
+* needs for the periods measured.
 
 * MACRO
 xtruss vin 0 sw vint dis truss
@@ -23,7 +33,9 @@ rdis vint dis 1meg
 .control
 set num_threads=1
 stop after 150000
-save v(vin) v(xtruss.ck) v(xtruss.ckb) v(xtruss.ck2) v(xtruss.ckb2)
+stop when v(periods) > 200
+stop when v(rings) > 2000
+save v(periods) v(rings) v(vin) v(xtruss.ck) v(xtruss.ckb) v(xtruss.ck2) v(xtruss.ckb2)
 tran 100n 200m 0 5u
 set wr_singlescale
 set wr_vecnames
