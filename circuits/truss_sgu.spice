@@ -24,7 +24,7 @@ xmirb sense mirror VCP VCP sky130_fd_pr__pfet_01v8_lvt w=0.42 l=8 ad=0.1218 as=0
 * A copy of the ramp current through a MIM adds to the static tail while VCP rises, so the pair keeps
 * up with fast ramps. The split between M1 and M2, and so the trip, does not depend on the tail.
 xtail pair tap1 VSS VSS sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xcramp ramp VCP sky130_fd_pr__cap_mim_m3_1 w=12 l=12 ; 0.29 pF, 1.3% of CS
+xcramp ramp VCP sky130_fd_pr__cap_mim_m3_1 w=15 l=15 ; 0.45 pF, 2% of CS, holds the trip under 0.7 V on the fastest cold start (tt, 0.4 V)
 xramp ramp ramp VSS VSS sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 xtailramp pair ramp VSS VSS sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 
@@ -66,7 +66,7 @@ xm9g timer6 det timer7 VSS sky130_fd_pr__nfet_01v8_lvt w=0.42 l=8 ad=0.1218 as=0
 xm9h timer7 det timer8 VSS sky130_fd_pr__nfet_01v8_lvt w=0.42 l=8 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 xm9i timer8 det timer9 VSS sky130_fd_pr__nfet_01v8_lvt w=0.42 l=8 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 xm9j timer9 det VSS VSS sky130_fd_pr__nfet_01v8_lvt w=0.42 l=8 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xcdel delay VSS sky130_fd_pr__cap_mim_m3_1 w=16 l=14 ; 0.45 pF
+xcdel delay VSS sky130_fd_pr__cap_mim_m3_1 w=16 l=17 ; 0.55 pF, 2 us or more at ff_hot from 0.4 V, where the trip is highest
 
 * NOR STROBE
 xm10 normid detb VCP VCP sky130_fd_pr__pfet_01v8_lvt w=0.42 l=4 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
