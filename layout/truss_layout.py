@@ -642,7 +642,234 @@ def truss_booster(layout):
     return d.cell
 
 
-BLOCKS = {"truss_pump": truss_pump, "truss_booster": truss_booster}
+# OSCILLATOR
+
+def well_group(d, x, y0, well, body, devices, run=16.0):
+    """Devices side by side from x, on one well: "n" (an n-well on body), "sub" (the substrate) or
+    "pocket" (an isolated p-well whose deep n-well is also on body).
+
+    devices lists (kind, width, length, fingers, (drain, gate, source)). A device is split into parts
+    of at most run um, with a tap between parts, so that no diffusion is 15 um or more from a tap.
+    Returns [(net, x, y)], the met1 points from which each pin rises, and the group's extent in x
+    (the well's, or the deep n-well's for a pocket)."""
+    tall = max(width / fingers for _, width, _, fingers, _ in devices)
+    tap_kind = "n" if well == "n" else "p"
+    pins = []
+    if well == "pocket":
+        ring = POCKET_RING
+        well_tap = tap(d, "n", x + 0.15, y0, x + 0.56, y0 + tall)
+        body_tap = tap(d, "p", x + ring + 0.35, y0, x + ring + 0.76, y0 + tall)
+        d.rect(METALS["li"], well_tap[0], body_tap[1], body_tap[2], body_tap[1] + 0.5)
+        middle = (body_tap[0] + body_tap[2]) / 2
+        extent = d.cuts(CUTS["li"][0], middle - 0.085, body_tap[1], middle + 0.085, body_tap[3], 0.17, 0.19)
+        d.rect(METALS["met1"], middle - 0.145, extent[1] - 0.06, middle + 0.145, extent[3] + 0.06)
+        pins.append((body, middle, extent[3] - 0.1))
+        device_x = x + ring + 1.6
+    else:
+        pins.append((body, *tap_pin(d, tap_kind, x, y0, x + 0.41, y0 + tall)))
+        device_x = x + 1.61
+    right, since_tap = device_x, 0.0
+    for kind, width, length, fingers, nets in devices:
+        pitch = length + SOURCE_DRAIN
+        most = max(1, math.floor((run - SOURCE_DRAIN) / pitch))
+        parts = [most] * (fingers // most) + ([fingers % most] if fingers % most else [])
+        for part in parts:
+            span = part * pitch + SOURCE_DRAIN
+            if since_tap and since_tap + span > run:
+                pins.append((body, *tap_pin(d, tap_kind, right + 1.0, y0, right + 1.41, y0 + tall)))
+                device_x, since_tap = right + 2.61, 0.0
+            points, right = wired_mosfet(d, kind, device_x, y0, width / fingers, length, part)
+            pins.extend((net, *points[pin]) for pin, net in zip(("drain", "gate", "source"), nets))
+            device_x = right + 1.6
+            since_tap += span + 1.6
+    top = y0 + tall + GATE_BAR[1] + 0.4
+    if well == "n":
+        d.rect(NWELL, x - 0.3, y0 - 0.5, right + 0.4, top)
+        return pins, (x - 0.3, right + 0.4)
+    if well == "pocket":
+        # A long pocket also needs an n-tap at its right end.
+        edge = right + 1.0 + POCKET_RING
+        isolated_pwell(d, x, y0 - POCKET_RING - 0.5, edge, top + POCKET_RING, POCKET_RING)
+        pins.append((body, *tap_pin(d, "n", edge - 0.9, y0, edge - 0.49, y0 + tall)))
+        return pins, (x - 0.4, edge + 0.4)
+    return pins, (x, right + 0.6)
+
+
+def truss_ro(layout):
+    # SIZES
+    # Widths in um are whole devices, drawn as fingers of at most finger_max.
+    finger_max = 10.0
+    header = (40.0, 0.35)  # xhdx, VRING from VIN
+    driver_header = (20.0, 0.35)  # xhpd, VPD from VIN
+    well_switch = (2.0, 0.35)  # xwell, VBD from VIN
+    stack_length = 0.35
+    feedback = (0.42, 1.0)
+    cells = [  # delay cells: name, input, output, nfet width, nfet length, pfet width
+        ("xr1", "R0", "R1", 30.0, 0.5, 0.42),
+        ("xr2", "R1", "R2", 30.0, 0.5, 0.42),
+        ("xr3", "R2", "R3", 30.0, 0.5, 0.42),
+        ("xr4", "R3", "R4", 30.0, 0.5, 0.42),
+        ("xtap1", "R2", "T0", 30.0, 0.5, 0.42),
+        ("xtap2", "T0", "T1", 60.0, 0.5, 0.84),
+    ]
+    gated = {"cut": (1.68, 0.35), "stack": (0.42, 0.35), "pull": (30.0, 0.5), "stop": (1.0, 0.15)}
+    first_stage = {"pull_up": (2.6, 0.35), "cut": (1.0, 0.35)}  # stage 2, stacked pull-up with feedback
+    stages = [  # stage, pull-up, pull-down, pull-down body, MIM side, precharge, precharge diode
+        (2, None, (7.8, 0.35), "VBD", 5.0, (4.0, 0.15), (0.42, 1.0)),
+        (3, (8.0, 0.35), (20.0, 0.35), "VBD", 9.0, (6.0, 0.15), (0.42, 1.0)),
+        (4, (40.0, 0.35), (130.0, 0.35), "VBD", 20.0, (4.0, 0.15), (1.6, 0.35)),
+        (5, (120.0, 0.35), (360.0, 0.35), "VSS", 36.0, (7.0, 0.15), (3.14, 0.35)),
+        (6, (460.0, 0.35), (1380.0, 0.35), "VSS", 60.0, (20.0, 0.15), (9.22, 0.35)),
+    ]
+    output_series = (920.0, 0.35)  # xpy6x and xpyb6x
+    gate_off = (0.42, 0.5)
+    tap_off = (1.0, 0.15)  # xt0off and xt1off
+    threshold = {  # DIS threshold: drain, gate, source, body, width, length
+        "xdispd": ("DIS", "VSS", "VSS", "VSS", 0.42, 1.0),
+        "xls1": ("DIS", "DIS", "LS1", "VSS", 0.42, 4.0),
+        "xls2": ("LS1", "LS1", "LSG", "VSS", 0.42, 4.0),
+        "xlsk": ("LSG", "VSS", "VSS", "VSS", 40.0, 1.0),
+        "xmdis": ("NA", "LSG", "VSS", "VSS", 0.42, 4.0),
+        "xnapu": ("DIS", "NA", "NA", "NA", 1.0, 4.0),
+        "xdxn": ("DX", "NA", "VSS", "VSS", 2.0, 0.15),
+    }
+    threshold_pfets = {"xdxp": ("DX", "NA", "DIS", "DIS", 0.42, 2.0), "xdxk": ("VSS", "DIS", "DX", "DX", 0.42, 1.0)}
+    capacitors = [("xnacap", "NA", "DIS", 5.0), ("xdxhold", "DX", "VSS", 32.0)]  # top plate, bottom plate, side
+
+    # NETLIST
+    devices = []  # (kind, drain, gate, source, body, width, length)
+
+    def add(kind, drain, gate, source, body, size):
+        devices.append((kind, drain, gate, source, body, *size))
+
+    add("p", "VRING", "DX", "VIN", "VIN", header)
+    for name, a, y, nfet_width, nfet_length, pfet_width in cells:
+        x = "X" + name[1:].upper()
+        add("p", x, a, "VRING", a, (pfet_width, stack_length))
+        add("p", y, a, x, a, (pfet_width, stack_length))
+        add("p", "VSS", y, x, "VSS", feedback)
+        add("n", y, a, "VSS", "VBD", (nfet_width, nfet_length))
+    add("p", "GS", "STOP", "VRING", "VSS", gated["cut"])
+    add("p", "GX", "R4", "GS", "R4", gated["stack"])
+    add("p", "R0", "R4", "GX", "R4", gated["stack"])
+    add("p", "VSS", "R0", "GX", "VSS", feedback)
+    add("n", "R0", "R4", "VSS", "VBD", gated["pull"])
+    add("n", "R0", "STOP", "VSS", "VSS", gated["stop"])
+
+    mims = []
+    for stage, pull_up, pull_down, body, side, precharge, diode in stages:
+        for branch, other in (("", "B"), ("B", "")):
+            g, g_other = f"G{branch}{stage}", f"G{other}{stage}"
+            source = {2: "T1" if not branch else "T0"}.get(stage, f"X{branch}{stage}")
+            drain = f"X{branch}{stage + 1}" if stage < 6 else ("CK" if not branch else "CKB")
+            if stage == 2:
+                middle = f"M{branch}2"
+                add("p", middle, source, "VIN", "VIN", first_stage["pull_up"])
+                add("p", drain, source, middle, "VIN", first_stage["pull_up"])
+                add("p", "VSS", drain, middle, "VSS", first_stage["cut"])
+            elif stage == 6:
+                middle, lagging = ("CKM", "XB5") if not branch else ("CKBM", "X5")
+                add("p", middle, source, "VIN", "VIN", pull_up)
+                add("p", drain, lagging, middle, "VIN", output_series)
+            else:
+                add("p", drain, source, "VIN", "VIN", pull_up)
+            add("n", drain, g, "VSS", body, pull_down)
+            mims.append((g, source, side))
+            add("n", "VIN", g_other, g, g_other, precharge)
+            add("p", g, g, "VPD", g, diode)
+            add("n", g, "DX", "VSS", "VSS", gate_off)
+    add("n", "T0", "DX", "VSS", "VSS", tap_off)
+    add("n", "T1", "DX", "VSS", "VSS", tap_off)
+    add("p", "VPD", "DX", "VIN", "VIN", driver_header)
+    add("p", "VBD", "DX", "VIN", "VIN", well_switch)
+    for drain, gate, source, body, width, length in threshold.values():
+        add("n", drain, gate, source, body, (width, length))
+    for drain, gate, source, body, width, length in threshold_pfets.values():
+        add("p", drain, gate, source, body, (width, length))
+    mims += [(top, bottom, side) for _, top, bottom, side in capacitors]
+
+    # WELL GROUPS
+    # Pfets share an n-well by body net and nfets on VBD share one isolated p-well, with the ring's
+    # devices placed nearest the middle of the row. Every other nfet body off VSS has a p-well of its own.
+    groups = {}
+    for kind, drain, gate, source, body, width, length in devices:
+        well = "n" if kind == "p" else "sub" if body == "VSS" else "pocket"
+        fingers = max(1, math.ceil(width / finger_max - 1e-9))
+        groups.setdefault((well, body), []).append((kind, width, length, fingers, (drain, gate, source)))
+    ring_wells = [("n", a) for _, a, _, _, _, _ in cells] + [("n", "R4"), ("n", "VSS")]
+    order = sorted(groups, key=lambda key: (
+        0 if key[0] == "n" and key not in ring_wells and key[1] != "VIN" else
+        1 if key == ("n", "VIN") else
+        2 if key in ring_wells else
+        3 if key == ("pocket", "VBD") else
+        4 if key[0] == "sub" else 5))
+    # Space between the extents of neighbouring groups. A pocket's extent includes its n-well ring.
+    spacing = {("n", "n"): 1.5, ("n", "sub"): 1.0, ("sub", "n"): 1.0, ("sub", "sub"): 1.6,
+               ("pocket", "pocket"): 6.0, ("pocket", "n"): 4.2, ("n", "pocket"): 4.2,
+               ("pocket", "sub"): 2.5, ("sub", "pocket"): 2.5}
+    lead = {"n": 0.3, "sub": 0.0, "pocket": 0.4}  # from a group's x to its extent
+
+    # DEVICE ROW
+    d = Drawing(layout, "truss_ro")
+    pins = []
+    x, previous, tallest = 0.0, None, 0.0
+    for key in order:
+        if previous:
+            x += spacing[(previous, key[0])] + lead[key[0]]
+        found, (left, right) = well_group(d, x, 0.0, key[0], key[1], groups[key])
+        pass
+        pins += found
+        x, previous = right, key[0]
+        tallest = max(tallest, max(width / fingers for _, width, _, fingers, _ in groups[key]))
+    row_right = x
+
+    # CAPACITORS
+    # One plate each, in a row above the tracks. The bottom plate comes down on met3 at the plate's
+    # left edge and the top plate on met4 at its right edge.
+    nets = sorted({net for net, _, _ in pins} | {net for top, bottom, _ in mims for net in (top, bottom)})
+    track_pitch = 0.7
+    track_base = tallest + GATE_BAR[1] + 2.5
+    drops = []
+    mim_x = 0.0
+    for top, bottom, side in mims:
+        drops.append((bottom, mim_x + 1.0, "met3", side))
+        drops.append((top, mim_x + side - 1.5, "met4", side))
+        mim_x += side + 4.0
+    ends = {net: [x for name, x, _ in pins if name == net] + [x for name, x, _, _ in drops if name == net] for net in nets}
+
+    # TRACKS
+    # Nets whose spans do not overlap share a height.
+    heights, track_ends = {}, []
+    for net in sorted(nets, key=lambda net: min(ends[net])):
+        left, right = min(ends[net]), max(ends[net])
+        for n, end in enumerate(track_ends):
+            if end + 1.5 < left:
+                break
+        else:
+            n = len(track_ends)
+            track_ends.append(0.0)
+        track_ends[n] = right
+        heights[net] = track_base + track_pitch * n
+        d.wire("met2", left, heights[net], right, heights[net], 0.38)
+    for net, px, py in pins:
+        d.wire("met1", px, py, px, heights[net], 0.29)
+        d.via(px, heights[net], "met1", "met2")
+    mim_y = track_base + track_pitch * len(track_ends) + 3.0
+    for net, px, metal, side in drops:
+        d.via(px, heights[net], "met2", metal)
+        d.wire(metal, px, heights[net], px, mim_y + 1.0, 0.6 if metal == "met3" else 0.8)
+    mim_x = 0.0
+    for top, bottom, side in mims:
+        mim_plate(d, mim_x, mim_y, side)
+        mim_x += side + 4.0
+
+    # PORTS
+    for net in ("VIN", "VSS", "DIS", "STOP", "CK", "CKB"):
+        d.label("met2", net, min(ends[net]), heights[net])
+    return d.cell
+
+
+BLOCKS = {"truss_pump": truss_pump, "truss_booster": truss_booster, "truss_ro": truss_ro}
 
 
 def main(argv):

@@ -1,0 +1,57 @@
+Truss ring oscillator in the running macro
+
+.include circuits/truss.spice
+
+* GENERATOR AND INDUCTOR
+vgen gen 0 pwl(0 0 10u 0 11u {vdd})
+rgen gen vin 5
+lind vin lx 82u
+rind lx sw 1
+
+* PERIOD GUARD
+* rings holds the travel of ring node R1 in periods. A run stops once the ring has travelled 40 periods,
+* past the 30 rising edges measured, or after 150,000 time points, more than three times what the
+* slowest corner (ss_cold at 150 mV, about 1 ms a period) needs.
+brings 0 rings i = abs(ddt(v(xtruss.xring.r1))) / (2 * {vdd})
+crings rings 0 1
+
+* MACRO
+xtruss vin 0 sw vint dis truss
+rdis vint dis 1meg ; VINT-domain driver of DIS, its worst case before the strobe
+
+* vdd as a node, so that the control block can scale its thresholds
+vlevel level 0 {vdd}
+
+.options method=gear reltol=1e-4
+
+.control
+set num_threads=1
+stop after 150000
+stop when v(rings) > 40
+save v(rings) v(level) v(xtruss.xring.r1) v(xtruss.ck)
+tran 100n 100m 0 5u
+
+* RING FREQUENCY
+* The ring is taken as settled after 20 periods. A measure that fails leaves no vector, so no figure
+* that rests on it is printed.
+let half = 0.5 * v(level)[0]
+let low = 0.1 * v(level)[0]
+let high = 0.9 * v(level)[0]
+meas tran ring_start when v(xtruss.xring.r1)=$&half rise=20
+meas tran ring_stop when v(xtruss.xring.r1)=$&half rise=30
+let ring_khz = 10 / (ring_stop - ring_start) / 1e3
+print ring_khz
+
+* CK EDGES, 10 TO 90 %
+* Each edge is the first one after the ring has settled, and its upper crossing is sought only after
+* its lower one, so that a partial edge cannot pair with the next.
+meas tran rise_low when v(xtruss.ck)=$&low rise=1 td=$&ring_start
+meas tran rise_high when v(xtruss.ck)=$&high rise=1 td=$&rise_low
+let ck_rise_us = (rise_high - rise_low) * 1e6
+print ck_rise_us
+meas tran fall_high when v(xtruss.ck)=$&high fall=1 td=$&ring_start
+meas tran fall_low when v(xtruss.ck)=$&low fall=1 td=$&fall_high
+let ck_fall_us = (fall_low - fall_high) * 1e6
+print ck_fall_us
+.endc
+.end
