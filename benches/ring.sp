@@ -9,9 +9,10 @@ lind vin lx 82u
 rind lx sw 1
 
 * PERIOD GUARD
-* rings holds the travel of ring node R1 in periods. A run stops once the ring has travelled 40 periods,
+* rings holds the travel of ring node R1 in periods. A run stops once the ring has travelled 60 periods,
 * past the 30 rising edges measured, or after 150,000 time points, more than three times what the
-* slowest corner (ss_cold at 150 mV, about 1 ms a period) needs.
+* slowest corner (ss_cold at 150 mV, about 1 ms a period) needs. The extracted ring travels about 1.3
+* periods a period (coupled edges from the driver), and at 40 it stopped short of the 30th edge at tt.
 brings 0 rings i = abs(ddt(v(xtruss.xring.r1))) / (2 * {vdd})
 crings rings 0 1
 
@@ -27,7 +28,7 @@ vlevel level 0 {vdd}
 .control
 set num_threads=1
 stop after 150000
-stop when v(rings) > 40
+stop when v(rings) > 60
 save v(rings) v(level) v(xtruss.xring.r1) v(xtruss.ck)
 tran 100n 100m 0 5u
 

@@ -3,14 +3,14 @@
 * from extraction.
 
 * FLYING CAPACITORS
-xcf1 A CK sky130_fd_pr__cap_mim_m3_1 w=30 l=30 m=30 ; 54 pF, twelve times the pump load per phase, for margin over mismatch
-xcf2 B CKB sky130_fd_pr__cap_mim_m3_1 w=30 l=30 m=30 ; mirror of xcf1
+xcf1 A CK sky130_fd_pr__cap_mim_m3_1 w=30 l=30 m=50 ; 90 pF, twenty times the pump load per phase, for margin over mismatch with the faster ring
+xcf2 B CKB sky130_fd_pr__cap_mim_m3_1 w=30 l=30 m=50 ; mirror of xcf1
 
 * PRECHARGE
 * The body of xn6 and xn7 is tied to the gate, so they need an isolated p-well. The forward body bias
 * is what lets a gate drive of only VIN refill 45 pF within a half period.
-xn6 VIN B A B sky130_fd_pr__nfet_01v8_lvt w=10 l=0.15 ad=2.9 as=2.9 pd=20.58 ps=20.58 m=100 ; 1 mm, wider loads B more than it refills A
-xn7 VIN A B A sky130_fd_pr__nfet_01v8_lvt w=10 l=0.15 ad=2.9 as=2.9 pd=20.58 ps=20.58 m=100 ; mirror of xn6
+xn6 VIN B A B sky130_fd_pr__nfet_01v8_lvt w=10 l=0.35 ad=2.9 as=2.9 pd=20.58 ps=20.58 m=300 ; L=0.35 refills A within a 28 kHz half period at tt, 150 mV, where L=0.15 left it short; wider loads B more than it refills A
+xn7 VIN A B A sky130_fd_pr__nfet_01v8_lvt w=10 l=0.35 ad=2.9 as=2.9 pd=20.58 ps=20.58 m=300 ; mirror of xn6
 
 * SCHMITT CELL, CK2
 * Both pull-up and pull-down are driven by the boosted complement (CKB2 and B) rather than CKB alone,
@@ -29,5 +29,4 @@ xp5 VSS CKB2 GB B sky130_fd_pr__pfet_01v8_lvt w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 
 xn4 CKB2 A FB VSS sky130_fd_pr__nfet_01v8_lvt w=10 l=0.5 ad=2.9 as=2.9 pd=20.58 ps=20.58 m=10 ; mirror of xn1
 xn3 FB A VSS VSS sky130_fd_pr__nfet_01v8_lvt w=10 l=0.5 ad=2.9 as=2.9 pd=20.58 ps=20.58 m=10 ; mirror of xn0
 xn5 VIN CKB2 FB VSS sky130_fd_pr__nfet_01v8_lvt w=10 l=0.15 ad=2.9 as=2.9 pd=20.58 ps=20.58 ; mirror of xn2
-
 .ends

@@ -529,10 +529,10 @@ MIRRORED = {"A": "B", "B": "A", "CK2": "CKB2", "CKB2": "CK2", "CKB": "CK", "GA":
 def truss_booster(layout):
     # SIZES
     cf_side = 30.0
-    cf_plates = 30  # each flying capacitor, 54 pF
+    cf_plates = 50  # each flying capacitor, 90 pF
     cf_columns = 5
-    precharge = (1000.0, 0.15, 10.0)  # xn6 and xn7: width, length, finger width
-    pockets = 4  # p-wells for each precharge device
+    precharge = (3000.0, 0.35, 10.0)  # xn6 and xn7: width, length, finger width
+    pockets = 15  # p-wells for each precharge device, each within 15 um of its tap
     cells = {"keep": (10.0, 0.15, 1), "stack": (100.0, 0.5, 10), "hold": (2.0, 0.5, 1), "main": (20.0, 0.35, 2)}
 
     # PLACEMENT
