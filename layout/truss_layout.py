@@ -737,12 +737,14 @@ def truss_ro(layout):
     capacitors = [("xnacap", "NA", "DIS", 5.0), ("xdxhold", "DX", "VSS", 32.0)]  # top plate, bottom plate, side
 
     # NETLIST
-    devices = []  # (kind, drain, gate, source, body, width, length)
+    devices = []  # (section, kind, drain, gate, source, body, width, length)
+    section = "driver"
 
     def add(kind, drain, gate, source, body, size):
-        devices.append((kind, drain, gate, source, body, *size))
+        devices.append((section, kind, drain, gate, source, body, *size))
 
     add("p", "VRING", "DX", "VIN", "VIN", header)
+    section = "ring"
     for name, a, y, nfet_width, nfet_length, pfet_width in cells:
         x = "X" + name[1:].upper()
         add("p", x, a, "VRING", a, (pfet_width, stack_length))
@@ -755,6 +757,7 @@ def truss_ro(layout):
     add("p", "VSS", "R0", "GX", "VSS", feedback)
     add("n", "R0", "R4", "VSS", "VBD", gated["pull"])
     add("n", "R0", "STOP", "VSS", "VSS", gated["stop"])
+    section = "driver"
 
     mims = []
     for stage, pull_up, pull_down, body, side, precharge, diode in stages:
@@ -789,20 +792,26 @@ def truss_ro(layout):
     mims += [(top, bottom, side) for _, top, bottom, side in capacitors]
 
     # WELL GROUPS
-    # Pfets share an n-well by body net and nfets on VBD share one isolated p-well, with the ring's
-    # devices placed nearest the middle of the row. Every other nfet body off VSS has a p-well of its own.
+    # Pfets share an n-well by body net, and nfets on VBD share an isolated p-well, one for the ring and
+    # one for the driver. Every other nfet body off VSS has a p-well of its own. The ring sits between
+    # the driver's pull-ups and pull-downs, its wells in ring order.
     groups = {}
-    for kind, drain, gate, source, body, width, length in devices:
+    for section, kind, drain, gate, source, body, width, length in devices:
         well = "n" if kind == "p" else "sub" if body == "VSS" else "pocket"
         fingers = max(1, math.ceil(width / finger_max - 1e-9))
-        groups.setdefault((well, body), []).append((kind, width, length, fingers, (drain, gate, source)))
-    ring_wells = [("n", a) for _, a, _, _, _, _ in cells] + [("n", "R4"), ("n", "VSS")]
+        key = (well, body, section if body in ("VSS", "VBD") else "")
+        groups.setdefault(key, []).append((kind, width, length, fingers, (drain, gate, source)))
+    ring_order = [a for _, a, _, _, _, _ in cells] + ["R4"]
     order = sorted(groups, key=lambda key: (
-        0 if key[0] == "n" and key not in ring_wells and key[1] != "VIN" else
-        1 if key == ("n", "VIN") else
-        2 if key in ring_wells else
-        3 if key == ("pocket", "VBD") else
-        4 if key[0] == "sub" else 5))
+        0 if key[:2] == ("n", "VIN") else
+        1 if key == ("n", "VSS", "driver") else
+        2 + ring_order.index(key[1]) / 10 if key[1] in ring_order else
+        3 if key == ("n", "VSS", "ring") else
+        4 if key == ("pocket", "VBD", "ring") else
+        5 if key == ("pocket", "VBD", "driver") else
+        6 if key[0] == "sub" else
+        7 if key[0] == "n" and key[1].startswith("G") else
+        8 if key[0] == "pocket" and key[1].startswith("G") else 9))
     # Space between the extents of neighbouring groups. A pocket's extent includes its n-well ring.
     spacing = {("n", "n"): 1.5, ("n", "sub"): 1.0, ("sub", "n"): 1.0, ("sub", "sub"): 1.6,
                ("pocket", "pocket"): 6.0, ("pocket", "n"): 4.2, ("n", "pocket"): 4.2,
@@ -810,58 +819,63 @@ def truss_ro(layout):
     lead = {"n": 0.3, "sub": 0.0, "pocket": 0.4}  # from a group's x to its extent
 
     # DEVICE ROW
+    # Groups are aligned at the top, so that the short devices of the ring rise little to the tracks.
     d = Drawing(layout, "truss_ro")
+    tallest = max(width / fingers for group in groups.values() for _, width, _, fingers, _ in group)
     pins = []
-    x, previous, tallest = 0.0, None, 0.0
+    x, previous = 0.0, None
     for key in order:
         if previous:
             x += spacing[(previous, key[0])] + lead[key[0]]
-        found, (left, right) = well_group(d, x, 0.0, key[0], key[1], groups[key])
-        pass
+        tall = max(width / fingers for _, width, _, fingers, _ in groups[key])
+        found, (left, right) = well_group(d, x, tallest - tall, key[0], key[1], groups[key])
         pins += found
         x, previous = right, key[0]
-        tallest = max(tallest, max(width / fingers for _, width, _, fingers, _ in groups[key]))
-    row_right = x
 
     # CAPACITORS
-    # One plate each, in a row above the tracks. The bottom plate comes down on met3 at the plate's
-    # left edge and the top plate on met4 at its right edge.
-    nets = sorted({net for net, _, _ in pins} | {net for top, bottom, _ in mims for net in (top, bottom)})
-    track_pitch = 0.7
+    # One plate each, in a row above the tracks, each placed over the pins of its nets. The bottom
+    # plate comes down on met3 at the plate's left edge and the top plate on met4 at its right edge.
+    track_pitch = 0.9
     track_base = tallest + GATE_BAR[1] + 2.5
-    drops = []
-    mim_x = 0.0
-    for top, bottom, side in mims:
-        drops.append((bottom, mim_x + 1.0, "met3", side))
-        drops.append((top, mim_x + side - 1.5, "met4", side))
+
+    def middle(mim):
+        xs = [px for net, px, _ in pins if net in mim[:2]]
+        return sum(xs) / len(xs)
+
+    drops, places = [], []
+    mim_x = -1e9
+    for top, bottom, side in sorted(mims, key=middle):
+        mim_x = max(mim_x, middle((top, bottom)) - side / 2)
+        drops.append((bottom, mim_x + 1.0, "met3"))
+        drops.append((top, mim_x + side - 1.5, "met4"))
+        places.append((mim_x, side))
         mim_x += side + 4.0
-    ends = {net: [x for name, x, _ in pins if name == net] + [x for name, x, _, _ in drops if name == net] for net in nets}
+    nets = sorted({net for net, _, _ in pins} | {net for net, _, _ in drops})
+    ends = {net: [x for name, x, _ in pins if name == net] + [x for name, x, _ in drops if name == net] for net in nets}
 
     # TRACKS
-    # Nets whose spans do not overlap share a height.
-    heights, track_ends = {}, []
-    for net in sorted(nets, key=lambda net: min(ends[net])):
+    # Short nets take the lowest tracks, and nets whose spans do not overlap share a height.
+    heights, tracks = {}, []
+    for net in sorted(nets, key=lambda net: (max(ends[net]) - min(ends[net]), net)):
         left, right = min(ends[net]), max(ends[net])
-        for n, end in enumerate(track_ends):
-            if end + 1.5 < left:
+        for n, spans in enumerate(tracks):
+            if all(right + 1.5 < start or end + 1.5 < left for start, end in spans):
                 break
         else:
-            n = len(track_ends)
-            track_ends.append(0.0)
-        track_ends[n] = right
+            n = len(tracks)
+            tracks.append([])
+        tracks[n].append((left, right))
         heights[net] = track_base + track_pitch * n
         d.wire("met2", left, heights[net], right, heights[net], 0.38)
     for net, px, py in pins:
         d.wire("met1", px, py, px, heights[net], 0.29)
         d.via(px, heights[net], "met1", "met2")
-    mim_y = track_base + track_pitch * len(track_ends) + 3.0
-    for net, px, metal, side in drops:
+    mim_y = track_base + track_pitch * len(tracks) + 3.0
+    for net, px, metal in drops:
         d.via(px, heights[net], "met2", metal)
         d.wire(metal, px, heights[net], px, mim_y + 1.0, 0.6 if metal == "met3" else 0.8)
-    mim_x = 0.0
-    for top, bottom, side in mims:
+    for mim_x, side in places:
         mim_plate(d, mim_x, mim_y, side)
-        mim_x += side + 4.0
 
     # PORTS
     for net in ("VIN", "VSS", "DIS", "STOP", "CK", "CKB"):
