@@ -644,7 +644,7 @@ def truss_booster(layout):
 
 # OSCILLATOR
 
-def well_group(d, x, y0, well, body, devices, run=16.0):
+def well_group(d, x, y0, well, body, devices, run=12.0):
     """Devices side by side from x, on one well: "n" (an n-well on body), "sub" (the substrate) or
     "pocket" (an isolated p-well whose deep n-well is also on body).
 
@@ -738,7 +738,7 @@ def truss_ro(layout):
 
     # NETLIST
     devices = []  # (section, kind, drain, gate, source, body, width, length)
-    section = "driver"
+    section = "supply"
 
     def add(kind, drain, gate, source, body, size):
         devices.append((section, kind, drain, gate, source, body, *size))
@@ -757,10 +757,12 @@ def truss_ro(layout):
     add("p", "VSS", "R0", "GX", "VSS", feedback)
     add("n", "R0", "R4", "VSS", "VBD", gated["pull"])
     add("n", "R0", "STOP", "VSS", "VSS", gated["stop"])
-    section = "driver"
+    add("n", "T0", "DX", "VSS", "VSS", tap_off)
+    add("n", "T1", "DX", "VSS", "VSS", tap_off)
 
     mims = []
     for stage, pull_up, pull_down, body, side, precharge, diode in stages:
+        section = f"stage {stage}"
         for branch, other in (("", "B"), ("B", "")):
             g, g_other = f"G{branch}{stage}", f"G{other}{stage}"
             source = {2: "T1" if not branch else "T0"}.get(stage, f"X{branch}{stage}")
@@ -781,10 +783,10 @@ def truss_ro(layout):
             add("n", "VIN", g_other, g, g_other, precharge)
             add("p", g, g, "VPD", g, diode)
             add("n", g, "DX", "VSS", "VSS", gate_off)
-    add("n", "T0", "DX", "VSS", "VSS", tap_off)
-    add("n", "T1", "DX", "VSS", "VSS", tap_off)
+    section = "supply"
     add("p", "VPD", "DX", "VIN", "VIN", driver_header)
     add("p", "VBD", "DX", "VIN", "VIN", well_switch)
+    section = "threshold"
     for drain, gate, source, body, width, length in threshold.values():
         add("n", drain, gate, source, body, (width, length))
     for drain, gate, source, body, width, length in threshold_pfets.values():
@@ -792,26 +794,25 @@ def truss_ro(layout):
     mims += [(top, bottom, side) for _, top, bottom, side in capacitors]
 
     # WELL GROUPS
-    # Pfets share an n-well by body net, and nfets on VBD share an isolated p-well, one for the ring and
-    # one for the driver. Every other nfet body off VSS has a p-well of its own. The ring sits between
-    # the driver's pull-ups and pull-downs, its wells in ring order.
+    # The supply headers, the ring, each driver stage and the DIS threshold are placed in that order,
+    # so that a bootstrapped gate stays short: its MIM's coupling must not be lost to wiring. Within a
+    # section, pfets share an n-well by body net and nfets on VBD share an isolated p-well, and every
+    # other nfet body off VSS has a p-well of its own.
     groups = {}
     for section, kind, drain, gate, source, body, width, length in devices:
         well = "n" if kind == "p" else "sub" if body == "VSS" else "pocket"
         fingers = max(1, math.ceil(width / finger_max - 1e-9))
-        key = (well, body, section if body in ("VSS", "VBD") else "")
-        groups.setdefault(key, []).append((kind, width, length, fingers, (drain, gate, source)))
+        groups.setdefault((well, body, section), []).append((kind, width, length, fingers, (drain, gate, source)))
+    sections = ["supply", "ring"] + [f"stage {stage}" for stage, *_ in stages] + ["threshold"]
     ring_order = [a for _, a, _, _, _, _ in cells] + ["R4"]
-    order = sorted(groups, key=lambda key: (
-        0 if key[:2] == ("n", "VIN") else
-        1 if key == ("n", "VSS", "driver") else
-        2 + ring_order.index(key[1]) / 10 if key[1] in ring_order else
-        3 if key == ("n", "VSS", "ring") else
-        4 if key == ("pocket", "VBD", "ring") else
-        5 if key == ("pocket", "VBD", "driver") else
-        6 if key[0] == "sub" else
-        7 if key[0] == "n" and key[1].startswith("G") else
-        8 if key[0] == "pocket" and key[1].startswith("G") else 9))
+
+    def rank(key):
+        well, body, section = key
+        within = (0 if (well, body) == ("n", "VIN") else 2 if (well, body) == ("n", "VSS") else 1 if well == "n" else
+                  4 if body == "VBD" else 3 if well == "pocket" else 5)
+        return sections.index(section), within, ring_order.index(body) if body in ring_order else 0, body
+
+    order = sorted(groups, key=rank)
     # Space between the extents of neighbouring groups. A pocket's extent includes its n-well ring.
     spacing = {("n", "n"): 1.5, ("n", "sub"): 1.0, ("sub", "n"): 1.0, ("sub", "sub"): 1.6,
                ("pocket", "pocket"): 6.0, ("pocket", "n"): 4.2, ("n", "pocket"): 4.2,
