@@ -1,6 +1,10 @@
 Truss ring oscillator in the running macro
 
 .include circuits/truss.spice
+.include circuits/truss_booster.spice
+.include circuits/truss_pump.spice
+.include circuits/truss_sgu.spice
+.include circuits/truss_switch.spice
 
 * GENERATOR AND INDUCTOR
 vgen gen 0 pwl(0 0 10u 0 11u {vdd})
