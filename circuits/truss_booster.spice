@@ -3,13 +3,13 @@
 * from extraction.
 
 * FLYING CAPACITORS
-xcf1 A CK sky130_fd_pr__cap_mim_m3_1 w=30 l=30 m=50 ; 90 pF, twenty times the pump load per phase, for margin over mismatch with the faster ring
+xcf1 A CK sky130_fd_pr__cap_mim_m3_1 w=30 l=30 m=50 ; 90 pF, twenty times the pump load per phase, for margin over mismatch at the ring's 24 kHz at tt, 150 mV
 xcf2 B CKB sky130_fd_pr__cap_mim_m3_1 w=30 l=30 m=50 ; mirror of xcf1
 
 * PRECHARGE
 * The body of xn6 and xn7 is tied to the gate, so they need an isolated p-well. The forward body bias
-* is what lets a gate drive of only VIN refill 45 pF within a half period.
-xn6 VIN B A B sky130_fd_pr__nfet_01v8_lvt w=10 l=0.35 ad=2.9 as=2.9 pd=20.58 ps=20.58 m=300 ; L=0.35 refills A within a 28 kHz half period at tt, 150 mV, where L=0.15 left it short; wider loads B more than it refills A
+* is what lets a gate drive of only VIN refill the plates within a half period.
+xn6 VIN B A B sky130_fd_pr__nfet_01v8_lvt w=10 l=0.35 ad=2.9 as=2.9 pd=20.58 ps=20.58 m=300 ; 3 mm at L=0.35 brings A to VIN within the first ten periods at tt, 150 mV; 5 mm, or L=0.15, loads B more than it refills A
 xn7 VIN A B A sky130_fd_pr__nfet_01v8_lvt w=10 l=0.35 ad=2.9 as=2.9 pd=20.58 ps=20.58 m=300 ; mirror of xn6
 
 * SCHMITT CELL, CK2

@@ -713,15 +713,16 @@ def truss_ro(layout):
         ("xtap2", "T0", "T1", 60.0, 0.5, 0.84),
     ]
     gated = {"cut": (1.68, 0.35), "stack": (0.42, 0.35), "pull": (30.0, 0.5), "stop": (1.0, 0.15)}
-    first_stage = {"pull_up": (2.6, 0.35), "cut": (1.0, 0.35)}  # stage 2, stacked pull-up with feedback
-    stages = [  # stage, pull-up, pull-down, pull-down body, MIM side, precharge, precharge diode
-        (2, None, (7.8, 0.35), "VBD", 5.0, (4.0, 0.15), (0.42, 1.0)),
-        (3, (8.0, 0.35), (20.0, 0.35), "VBD", 9.0, (6.0, 0.15), (0.42, 1.0)),
-        (4, (40.0, 0.35), (130.0, 0.35), "VBD", 20.0, (4.0, 0.15), (1.6, 0.35)),
-        (5, (120.0, 0.35), (360.0, 0.35), "VSS", 36.0, (7.0, 0.15), (3.14, 0.35)),
-        (6, (460.0, 0.35), (1380.0, 0.35), "VSS", 60.0, (20.0, 0.15), (9.22, 0.35)),
+    ring_timing = 3.0  # xcr0 to xcr4, MIM side
+    first_stage = {"pull_up": (2.6, 0.35), "cut": (1.0, 0.35)}  # stacked pull-up with feedback
+    stages = [  # stage, pull-up, pull-down, pull-down body, MIM side, precharge, start-up diode
+        (1, None, (7.8, 0.35), "VBD", 5.0, (4.0, 0.15), (0.42, 1.0)),
+        (2, (8.0, 0.35), (20.0, 0.35), "VBD", 9.0, (6.0, 0.15), (0.42, 1.0)),
+        (3, (40.0, 0.35), (130.0, 0.35), "VBD", 20.0, (4.0, 0.15), (1.6, 0.35)),
+        (4, (120.0, 0.35), (360.0, 0.35), "VSS", 36.0, (7.0, 0.15), (3.14, 0.35)),
+        (5, (460.0, 0.35), (1380.0, 0.35), "VSS", 60.0, (20.0, 0.15), (9.22, 0.35)),
     ]
-    output_series = (920.0, 0.35)  # xpy6x and xpyb6x
+    output_series = (920.0, 0.35)  # xpy5x and xpyb5x, gated by the lagging phase
     gate_off = (0.42, 0.5)
     tap_off = (1.0, 0.15)  # xt0off and xt1off
     threshold = {  # DIS threshold: drain, gate, source, body, width, length
@@ -760,20 +761,21 @@ def truss_ro(layout):
     add("n", "T0", "DX", "VSS", "VSS", tap_off)
     add("n", "T1", "DX", "VSS", "VSS", tap_off)
 
-    mims = []
+    mims = [("R" + str(n), "VSS", ring_timing) for n in range(5)]
+    first, last = stages[0][0], stages[-1][0]
     for stage, pull_up, pull_down, body, side, precharge, diode in stages:
         section = f"stage {stage}"
         for branch, other in (("", "B"), ("B", "")):
             g, g_other = f"G{branch}{stage}", f"G{other}{stage}"
-            source = {2: "T1" if not branch else "T0"}.get(stage, f"X{branch}{stage}")
-            drain = f"X{branch}{stage + 1}" if stage < 6 else ("CK" if not branch else "CKB")
-            if stage == 2:
-                middle = f"M{branch}2"
+            source = ("T1" if not branch else "T0") if stage == first else f"X{branch}{stage}"
+            drain = ("CK" if not branch else "CKB") if stage == last else f"X{branch}{stage + 1}"
+            if stage == first:
+                middle = f"M{branch}{stage}"
                 add("p", middle, source, "VIN", "VIN", first_stage["pull_up"])
                 add("p", drain, source, middle, "VIN", first_stage["pull_up"])
                 add("p", "VSS", drain, middle, "VSS", first_stage["cut"])
-            elif stage == 6:
-                middle, lagging = ("CKM", "XB5") if not branch else ("CKBM", "X5")
+            elif stage == last:
+                middle, lagging = ("CKM", f"XB{stage - 1}") if not branch else ("CKBM", f"X{stage - 1}")
                 add("p", middle, source, "VIN", "VIN", pull_up)
                 add("p", drain, lagging, middle, "VIN", output_series)
             else:
@@ -834,13 +836,13 @@ def truss_ro(layout):
         x, previous = right, key[0]
 
     # CAPACITORS
-    # One plate each, in a row above the tracks, each placed over the pins of its nets. The bottom
+    # One plate each, in a row above the tracks, each placed over the pins of its signal nets. The bottom
     # plate comes down on met3 at the plate's left edge and the top plate on met4 at its right edge.
     track_pitch = 0.9
     track_base = tallest + GATE_BAR[1] + 2.5
 
     def middle(mim):
-        xs = [px for net, px, _ in pins if net in mim[:2]]
+        xs = [px for net, px, _ in pins if net in mim[:2] and net not in ("VIN", "VSS")]
         return sum(xs) / len(xs)
 
     drops, places = [], []
