@@ -23,7 +23,7 @@ gds: tools
 
 # Layout pictures for the datasheet, from the GDS that `make gds` wrote.
 pictures: gds
-	$(PYTHON) layout/render.py build/gds doc truss_pump truss_booster
+	$(PYTHON) layout/render.py build/gds doc truss_pump truss_booster truss_ro
 
 # CROSSED CORNERS
 # Each block's shortest bench once at every crossing of sweeps/crossed.toml, outside CI. One bench a

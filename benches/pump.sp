@@ -1,6 +1,5 @@
 Truss charge pump open-circuit voltage, driven by the macro's own ring and booster
 
-.include circuits/truss_st_delay.spice
 .include circuits/truss_ro.spice
 .include circuits/truss_booster.spice
 .include circuits/truss_pump.spice
@@ -22,8 +21,8 @@ cwck ck 0 20f
 cwckb ckb 0 20f
 cwck2 ck2 0 20f
 cwckb2 ckb2 0 20f
-cbpck ck 0 490f
-cbpckb ckb 0 490f
+cbpck ck 0 820f
+cbpckb ckb 0 820f
 
 * RUN LENGTH
 * periods holds CK's travel in thousands of periods. A run stops once it has both 500 periods and

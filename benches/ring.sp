@@ -1,6 +1,10 @@
 Truss ring oscillator in the running macro
 
 .include circuits/truss.spice
+.include circuits/truss_booster.spice
+.include circuits/truss_pump.spice
+.include circuits/truss_sgu.spice
+.include circuits/truss_switch.spice
 
 * GENERATOR AND INDUCTOR
 vgen gen 0 pwl(0 0 10u 0 11u {vdd})
@@ -11,7 +15,8 @@ rind lx sw 1
 * PERIOD GUARD
 * rings holds the travel of ring node R1 in periods. A run stops once the ring has travelled 60 periods,
 * past the 30 rising edges measured, or after 150,000 time points, more than three times what the
-* slowest corner (ss_cold at 150 mV, about 1 ms a period) needs.
+* slowest corner (ss_cold at 150 mV, about 1 ms a period) needs. The extracted ring travels about 1.3
+* periods a period (coupled edges from the driver), and at 40 it stopped short of the 30th edge at tt.
 brings 0 rings i = abs(ddt(v(xtruss.xring.r1))) / (2 * {vdd})
 crings rings 0 1
 
