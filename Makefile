@@ -4,10 +4,10 @@ CONFIG := signoff/truss.toml
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 VG ?= 0.2
 
-.PHONY: coldstart plots gds pictures test pytest signoff tools crossed
+.PHONY: coldstart plots gds extract pictures test pytest signoff tools crossed
 
 # COLD START AT TYPICAL
-coldstart: tools gds
+coldstart: tools extract
 	@$(PYTHON) -c "import sys; v = sys.argv[1]; ok = v.replace('.', '', 1).isdigit() and 0.05 <= float(v) <= 0.5; sys.exit(0 if ok else 'VG must be a generator voltage in volts from 0.05 to 0.5, not ' + repr(v))" '$(VG)'
 	$(SIGNOFF) sim $(CONFIG) coldstart --corner tt --at vdd=$(VG)
 
@@ -20,6 +20,15 @@ plots:
 # The drawn blocks' GDS, built from the script and never committed.
 gds: tools
 	$(PYTHON) layout/truss_layout.py build/gds
+
+# Magic's netlists of the drawn blocks, with each MOSFET's parallel fingers joined for simulation.
+DRAWN := truss_ro truss_booster truss_pump
+
+extract: gds
+	$(SIGNOFF) extract $(CONFIG) $(DRAWN)
+	@for cell in $(DRAWN); do \
+	  $(PYTHON) layout/merge_fingers.py build/extracted/$$cell.spice build/merged/$$cell.spice || exit 1; \
+	done
 
 # Layout pictures for the datasheet, from the GDS that `make gds` wrote.
 pictures: gds
@@ -37,7 +46,7 @@ crossed: $(addprefix build/crossed/,$(addsuffix .log,$(foreach run,$(CROSSED_BEN
 	@grep -h "^row .*, missed" $^ || echo "no row missed at the crossed corners"
 	@! grep -l "^crossed run failed" $^
 
-build/crossed/%.log: tools gds
+build/crossed/%.log: tools extract
 	@mkdir -p build/crossed
 	@volts=$(lastword $(subst :, ,$(filter $*:%,$(CROSSED_BENCHES)))); \
 	corners="$(foreach corner,$(CROSSED),$(corner):$$volts)"; \
@@ -56,7 +65,7 @@ test: pytest signoff
 pytest: tools
 	$(PYTHON) -m pytest -q tests
 
-signoff: tools gds
+signoff: tools extract
 	@for config in $(CONFIGS); do \
 	  echo "== signoff run $$config"; \
 	  $(SIGNOFF) run $$config || exit 1; \
