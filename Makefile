@@ -25,7 +25,7 @@ gds: tools
 DRAWN := truss_ro truss_booster truss_pump
 
 extract: gds
-	$(SIGNOFF) extract $(CONFIG) $(DRAWN)
+	$(SIGNOFF) extract layout/extract.toml $(DRAWN)
 	@for cell in $(DRAWN); do \
 	  $(PYTHON) layout/merge_fingers.py build/extracted/$$cell.spice build/merged/$$cell.spice || exit 1; \
 	done

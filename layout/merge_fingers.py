@@ -3,7 +3,7 @@ import sys
 from pathlib import Path
 
 MOSFETS = ("sky130_fd_pr__nfet_01v8_lvt", "sky130_fd_pr__pfet_01v8_lvt")
-SUMMED = ("w", "ad", "as", "pd", "ps")
+AVERAGED = ("ad", "as", "pd", "ps")
 
 
 class MergeError(Exception):
@@ -24,11 +24,13 @@ def parameters(fields, number):
 
 
 def merge(lines):
-    """The netlist with fingers that share gate, body, length and their pair of diffusion nets joined.
+    """The netlist with fingers that share gate, body, width, length and their pair of diffusion nets
+    joined into one device of m fingers.
 
-    Drain and source may be swapped between fingers, as they are across shared diffusion. Widths and
-    junction areas and perimeters add; every other line is kept as it is."""
-    out, devices, order = [], {}, []
+    Drain and source may be swapped between fingers, as they are across shared diffusion. The finger
+    stays the device, because the kit's model bins stop at widths far below a whole driver, and its
+    junction areas and perimeters are the mean over the fingers. Every other line is kept as it is."""
+    out, devices = [], {}
     for number, line in enumerate(lines, start=1):
         fields = line.split()
         if not fields or not fields[0].upper().startswith("X") or len(fields) < 6 or fields[5] not in MOSFETS:
@@ -38,20 +40,23 @@ def merge(lines):
         values = parameters(fields[6:], number)
         if "w" not in values or "l" not in values:
             raise MergeError(f"line {number}: {name} has no w or l")
-        key = (model, tuple(sorted((drain, source))), gate, body, values["l"])
+        count = values.pop("m", 1.0)
+        key = (model, tuple(sorted((drain, source))), gate, body, values["w"], values["l"])
         if key not in devices:
-            devices[key] = {"name": name, "nets": (drain, gate, source, body), "values": dict(values)}
-            order.append(key)
+            devices[key] = {"name": name, "nets": (drain, gate, source, body), "values": values, "m": count}
             out.append(key)
         else:
-            for parameter in SUMMED:
-                devices[key]["values"][parameter] = devices[key]["values"].get(parameter, 0.0) + values.get(parameter, 0.0)
+            device = devices[key]
+            for parameter in AVERAGED:
+                total = device["values"].get(parameter, 0.0) * device["m"] + values.get(parameter, 0.0) * count
+                device["values"][parameter] = total / (device["m"] + count)
+            device["m"] += count
     text = []
     for item in out:
         if isinstance(item, tuple):
             device = devices[item]
             values = " ".join(f"{name}={value:.6g}" for name, value in device["values"].items())
-            text.append(f"{device['name']} {' '.join(device['nets'])} {item[0]} {values}")
+            text.append(f"{device['name']} {' '.join(device['nets'])} {item[0]} {values} m={device['m']:g}")
         else:
             text.append(item)
     return text
