@@ -184,7 +184,8 @@ def strobe(waves):
 
 
 def ramp(waves):
-    return {key: value for key, value in coldstart(waves, step=0.0).items() if key == "vint_v"}
+    # The generator ramps from the start of the run, whose first saved point follows t = 0 under uic.
+    return {key: value for key, value in coldstart(waves, step=float(waves["time"][0])).items() if key == "vint_v"}
 
 
 def trip(time, vcp, stop):

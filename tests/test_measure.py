@@ -109,6 +109,13 @@ def test_dis_charge_needs_the_whole_window():
     assert "dis_charge_pc" not in figures and "vint_hold_v" in figures
 
 
+def test_ramp_run_that_starts_after_zero():
+    waves = coldstart_waves(step=0.0, vint=0.95, hold=0.9)
+    waves = {name: value[1:] for name, value in waves.items()}
+    assert waves["time"][0] > 0
+    assert measure.ramp(waves) == {"vint_v": pytest.approx(0.95)}
+
+
 def test_coldstart_current_sign_and_scale():
     low = measure.coldstart(coldstart_waves(iin=2e-6))["iin_ua"]
     high = measure.coldstart(coldstart_waves(iin=4e-6))["iin_ua"]

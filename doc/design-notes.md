@@ -212,3 +212,64 @@ kept in the project.
   off the gate's centre and is 0.23 um wide.
 - **The pump bench never stopped** when its guard vector was not saved ("no such node" at every step).
   It is saved now.
+
+### Ring oscillator, driver and booster
+
+- **Rings balanced for speed at ss_cold rested at their DC point at tt and ff_hot.** With an L = 0.35 um
+  nfet under forward body bias the pfet-to-nfet strength ratio moves 17 times over the corners. Every
+  ring cell now pulls down with a 30/0.5 um nfet in the isolated p-well VBD, and each stack pfet sits in
+  its own n-well tied to its gate, so the pfet that turns on gets forward body bias. The ring starts from
+  rest at 150 mV on tt, ss_cold and ff_hot.
+- **No fixed cell balance starts the ring at sf and fs.** There the pfet-to-nfet ratio spreads about
+  20,000 times, and the first cut did not start there either (listed in signoff/pending).
+- **The ring is still slow at ss_cold.** 3.42 kHz at 200 mV on the schematic against about 15 kHz.
+  Single rings of every cell type, width, length and 3 or 5 stages gave at best 5 to 7 kHz bare with a
+  start at ff_hot and 3.4 kHz loaded. A multipath ring with pfet followers from two stages back centred
+  the DC point but still rested there at tt and ff_hot. A fast three-stage ring (26 kHz bare at ss_cold)
+  with a leakage-ratio corner sensor selected correctly at every corner, but its merge logic failed at
+  ff_hot and 150 mV.
+- **A 0.42 um pfet leaks about 115 nA per um at ff_hot and 150 mV**, four times a 10 um device, so every
+  VIN-gated stage there needs W_n of 20 to 40 times W_p or a stacked pull-up with feedback.
+- **The first cut's driver gave no CK from a 20 kHz input at ss_cold**, nor from the new ring at tt and
+  150 mV. Each driver stage now has its pull-down gate lifted by a MIM from a VIN precharge to about
+  1.8 VIN as its input rises. The bootstrapped gates did not precharge at start-up until diode pfets were
+  added, and minimum L = 0.35 um diodes drained the small stages, so those use L = 1 um. A bootstrapped
+  first stage fed from the taps left CK stuck on some mismatch samples, so the first stage is a stacked
+  pull-up with a feedback pfet. The final stage's pull-up is gated by the lagging phase, so CK and CKB are
+  never high together.
+- **The driver still does not follow the ring at ff_hot and 150 mV.** Bootstrapped pull-ups with their
+  n-well at VSS leaked too much there, stacked pull-ups with feedback in every stage reached the final
+  stage but left ck2_over_vin at 1.17 at ss_cold, and L = 0.5 um pull-ups in the first stages were too
+  weak at ss_cold (listed in signoff/pending).
+- **The 30 pF hold MIM on DX took about 30 pC from VINT when DIS rose** (coldstart at tt, 0.2 V:
+  29.4 pC, VINT down 0.17 V). It is 2 pF, and a small pfet pulls DX down while DIS is open. The input now
+  takes 2.5 to 3.2 pC (coldstart, dis_charge_pc). A 100 um DX pull-down broke the DIS threshold at
+  ss_cold (31 CK edges with DIS at 0.6 V), and holding CKB low with DX fought the final pull-up's
+  leakage (5.4 uA at ff_hot), so neither was kept.
+- **The 1 mm precharge pair at L = 0.15 um left plate A 70 mV below VIN** with ideal 20 kHz clocks at
+  ss_cold (ratio 1.49). It is 3 mm at L = 0.35 um, with 90 pF flying capacitors. Start-up diodes from
+  VIN to the plates raised the tt ratio but made a static path through the output cells (4.8 to 12 uA at
+  ff_hot and 0.4 V with DIS asserted), so they were removed.
+- **One booster mismatch sample at tt gave no figure with the first-cut SGU**, because STOP rose at VCP
+  of about 0.23 V and stopped the ring. The rebuilt SGU holds STOP low at low VCP.
+
+### Oscillator layout
+
+- **The drawing named each ring cell's inner node after the cell**, which shorted R2 to the cell's inner
+  node in LVS. Inner nodes are XR1 and so on.
+- **N-well spacing, latch-up tap distance and met2 notches** failed DRC: group spacing was taken from the
+  tap rather than the well edge, long groups had one tap, and via pads stood out of 0.3 um tracks.
+  Devices are split with a tap every 12 um, the 72 um VBD well has an n-tap at both ends, and tracks are
+  0.38 um wide.
+- **The driver was dead at ss_cold after extraction.** Long parallel tracks put about 100 fF on the
+  bootstrapped gates G2 and G3, against MIMs of 50 and 160 fF, so the bootstrap collapsed. Each stage is
+  now drawn as a cluster, which cuts G2 to 30 fF.
+- **The extracted ring runs about 22% slower than the schematic** at every corner (2.65 against
+  3.42 kHz at ss_cold, ring bench), because each ring node carries 31 to 45 fF of wiring against about
+  130 fF of gate. The oscillator is a 1041 by 97 um strip, and folding it would win part of that back.
+- **A cold start on Magic's extraction took over ten times as long as on the schematic.** The
+  oscillator extracts as 796 MOSFET fingers and the booster as 652, and at tt one cold start passed
+  0.32 ms of its 0.9 ms in 3.6 CPU minutes. `make extract` joins each MOSFET's parallel fingers into one
+  device of m fingers (layout/merge_fingers.py), which took the same run to 72 s. Joining them into one
+  wide device failed, because the kit's model bins stop far below a driver's width ("could not find a
+  valid modelname"). Note that m copies share one mismatch draw.
