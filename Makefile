@@ -1,8 +1,13 @@
 SIGNOFF ?= signoff
-PYTHON ?= python3
+VENV := build/venv
+PYTHON := python3
+VG ?= 0.2
+
+# The project's Python packages live in build/venv, which every recipe and every bench script finds
+# first on PATH.
+export PATH := $(abspath $(VENV))/bin:$(PATH)
 CONFIG := signoff/truss.toml
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
-VG ?= 0.2
 
 .PHONY: coldstart plots gds extract pictures test pytest signoff tools crossed
 
@@ -73,7 +78,12 @@ signoff: tools extract
 	@echo "== open items (signoff/pending)"
 	@cat signoff/pending
 
-tools:
+$(VENV)/installed: requirements.txt
+	python3 -m venv $(VENV)
+	$(VENV)/bin/python3 -m pip install -q --disable-pip-version-check -r requirements.txt
+	@touch $@
+
+tools: $(VENV)/installed
 	@for tool in $(SIGNOFF) ngspice magic netgen $(PYTHON); do \
 	  command -v $$tool >/dev/null || { echo "missing tool: $$tool" >&2; exit 1; }; \
 	done
