@@ -20,16 +20,16 @@ def coldstart_plot(source, target):
     axes[0].plot(time_ms, waves["v(xtruss.vpulse)"], label="VPULSE")
     axes[0].plot(time_ms, waves["v(vint)"], label="VINT")
     axes[0].set_ylabel("V")
-    axes[0].legend(loc="upper left")
+    axes[0].legend(loc="upper right")
     axes[0].grid(True, alpha=0.3)
 
     axes[1].plot(time_ms, waves["v(xtruss.ck)"], linewidth=0.5, label="CK")
     axes[1].set_ylabel("V")
     axes[1].set_xlabel("time (ms)")
-    axes[1].legend(loc="upper left")
+    axes[1].legend(loc="upper right")
     axes[1].grid(True, alpha=0.3)
 
-    figure.suptitle("Cold start from a 200 mV step, tt, schematic (coldstart bench)")
+    figure.suptitle("Cold start from a 200 mV step, tt, drawn core extracted (coldstart bench)")
     figure.tight_layout()
     figure.savefig(target, dpi=80)
 

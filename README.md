@@ -27,57 +27,80 @@ the lowest generator voltage from which the macro starts.
 ```
 
 Every block is a hand-written SPICE subcircuit in circuits/ on nfet_01v8_lvt, pfet_01v8_lvt and
-cap_mim_m3_1 (no block needs a resistor). Nothing is drawn yet, so every figure below is from the schematic.
+cap_mim_m3_1 (no block needs a resistor). The oscillator, booster and pump are drawn by one klayout.db
+script (layout/truss_layout.py), pass Magic's DRC and netgen's LVS, and are simulated from their extracted
+netlists (capacitance only). The SGU and the switch stay schematic. The macro needs no synthesised logic,
+because the strobe logic is transistor-level in the VCP domain at about 0.55 V, so there is no OpenROAD
+flow.
 
 ## Results
 
-Every figure is from the schematic, from `signoff run signoff/truss.toml` within `.ci/run` on a clean
-clone on 2026-12-19. Rows at 0.2 to 0.4 V give
-the range over those generator voltages, and "none" means that no strobe came in the run. The model and
-agreement rows wait for the start-up model.
+The figures below are from `signoff run signoff/truss.toml` within `.ci/run` on a clean clone on
+2026-12-20, on the drawn core: the oscillator, booster and pump extracted by Magic (capacitance only, each
+MOSFET's fingers joined by `make extract`), the SGU and switch schematic. The schematic column is from
+`signoff sim` runs of the same design with the oscillator and booster as schematic, on 2026-12-20, and
+names its corner. Rows at 0.2 to 0.4 V give the range over those generator voltages, and "none" means
+that no strobe came in the run. The model and agreement rows wait for the start-up model.
+
+| Row | Limit | tt | ss_cold | ff_hot | Schematic | Status |
+|---|---|---|---|---|---|---|
+| strobe_time_typical (0.2 V) | 3 ms or less | 0.91 ms | | | 0.79 ms (tt) | met |
+| strobe_time (0.2 V) | 5 ms or less | 0.91 ms | none | 0.19 ms | none (ss_cold) | open |
+| strobe_periods (0.2 V) | 300 or fewer | 51 | none | 94 | 57 (tt) | open |
+| vint_after_strobe (0.2, 0.3, 0.4 V) | 0.6 to 1.95 V | 0.90 to 1.23 V | none, 1.01, 1.19 V | 1.09 to 1.19 V | 1.05 to 1.24 V (tt) | open |
+| vint_mismatch (0.2 V, 20 samples) | 0.6 to 1.95 V | 1.087 to 1.174 V | | | | met |
+| booster_ratio (0.15 V) | 1.6 or more | 1.78 | 1.86 | no clock | 1.71, 1.82, no clock | open |
+| booster_ratio_mismatch (0.15 V, 20 samples) | 1.6 or more | 1.455 to 1.823 | | | | open |
+| coldstart_current (0.2 V) | 6 uA or less | 0.88 uA | | | 1.03 uA (tt) | met |
+| disabled_current_typical (0.4 V) | 1 uA or less | 0.101 uA | | | | met |
+| disabled_current (0.4 V) | 3 uA or less | 0.101 uA | 0.009 uA | 1.48 uA | | met |
+| startup_ramp | 0.6 to 1.95 V | 0.85 V | none | none | | open |
+| vmin_model | 150 mV or less | | | | | not built |
+| vmin_model_100 (stretch) | 100 mV or less | | | | | not built |
+| model_agreement | 25% or less | | | | | not built |
+
+The project's own rows, in signoff/truss.toml:
 
 | Row | Limit | tt | ss_cold | ff_hot | Status |
 |---|---|---|---|---|---|
-| strobe_time_typical (0.2 V) | 3 ms or less | 2.29 ms | | | met |
-| strobe_time (0.2 V) | 5 ms or less | 2.29 ms | none | none | open |
-| strobe_periods (0.2 V) | 300 or fewer | 53 | none | none | open |
-| vint_after_strobe (0.2, 0.3, 0.4 V) | 0.6 to 1.95 V | 1.13 to 1.43 V | none, 0.22, 1.03 V | none, 0.97, 1.04 V | open |
-| vint_mismatch (0.2 V, 20 samples) | 0.6 to 1.95 V | 0.92 to 1.19 V | | | met |
-| booster_ratio (0.15 V) | 1.6 or more | 1.72 | 1.74 | no clock | open |
-| booster_ratio_mismatch (0.15 V, 20 samples) | 1.6 or more | 1.605 to 1.767 | | | met |
-| coldstart_current (0.2 V) | 6 uA or less | 0.58 uA | | | met |
-| disabled_current_typical (0.4 V) | 1 uA or less | 0.082 uA | | | met |
-| disabled_current (0.4 V) | 3 uA or less | 0.082 uA | 0.011 uA | 1.41 uA | met |
-| startup_ramp | 0.6 to 1.95 V | 1.13 V | none | none | open |
-| vmin_model | 150 mV or less | | | | not built |
-| vmin_model_100 (stretch) | 100 mV or less | | | | not built |
-| model_agreement | 25% or less | | | | not built |
+| strobe_count (0.2, 0.3, 0.4 V) | exactly 1 | 1, 1, 1 | 0, 1, 1 | 1, 1, 1 | open |
+| pulse_width | 2 us or more | 5.6 to 28 us | none, 44, 4.2 us | 4.0, 3.4, 1.91 us | open |
+| cs_droop | 30 mV or less | 7.4 to 9.6 mV | none, 3.0, 6.3 mV | 33.0, 19.8, 12.3 mV | open |
+| vint_hold | 0.6 V or more | 0.89 to 1.23 V | none, 1.01, 1.17 V | 1.01 to 1.11 V | open |
+| dis_charge | 6 pC or less | 2.7 to 3.3 pC | none, 3.0, 3.5 pC | 2.5 to 2.7 pC | open |
+| vcp_strobe | 0.45 to 0.7 V | 0.532, 0.588, 0.685 V | none, 0.536, 0.656 V | 0.607, 0.617, 0.682 V | open |
+| node_voltage | 1.95 V or less | 1.76 V | 1.83 V | 1.58 V | met |
+| inductor_current (0.2 V) | 1.6 mA or more | 5.85 mA | none | 4.41 mA | open |
+| inductor_current_mismatch (20 samples) | 1.6 mA or more | 5.08 to 6.19 mA | | | met |
+| detector_trip | 0.45 to 0.7 V | 0.537 V | 0.513 V | 0.583 V | met |
+| detector_trip_mismatch (20 samples) | 0.45 to 0.7 V | 0.474 to 0.588 V | | | met |
+| disabled_vint_current (0.4 V) | 3 uA or less | 0.001 uA | 0.000001 uA | 0.171 uA | met |
+| disabled_no_strobe (0.4 V) | no pulse | 0 | 0 | 0 | met |
+| disabled_no_clock (0.4 V) | 2 edges or fewer | 0 | 0 | 0 | met |
+| disabled_switch_hold (0.4 V) | 150 mV or less | 5 mV | 48 mV | 3 mV | met |
 
-The project's own rows:
+Each drawn block also has its own configuration of kind analog, with one row on that block alone and its
+neighbours schematic as drive and load. The figures are extracted, from the same CI run:
 
-| Row | Limit | tt | ss_cold | ff_hot | Status |
-|---|---|---|---|---|---|
-| strobe_count (0.2, 0.3, 0.4 V) | exactly 1 | 1, 1, 1 | 0, 1, 1 | 0, 1, 1 | open |
-| pulse_width | 2 us or more | 3.5 to 5.7 us | 11.7 to 25 us | 0.92 to 0.95 us | open |
-| cs_droop | 30 mV or less | 32.6 to 43.7 mV | 26.8 to 29.0 mV | 86 to 116 mV | open |
-| vint_hold | 0.6 V or more | 0.97 to 1.26 V | 0.22, 1.03 V | 0.49, 0.56 V | open |
-| node_voltage | 1.95 V or less | 1.86 V | 1.55 V | 1.46 V | met |
-| detector_trip | 0.45 to 0.7 V | 0.660 V | 0.548 V | 0.001 V | open |
-| detector_trip_mismatch (20 samples) | 0.45 to 0.7 V | 0.644 to 0.680 V | | | met |
-| disabled_vint_current (0.4 V) | 3 uA or less | 0.0065 uA | 0.00006 uA | 1.05 uA | met |
-| disabled_no_strobe (0.4 V) | no pulse | 0 | 20 | 0 | open |
-| disabled_no_clock (0.4 V) | 2 edges or fewer | 1 | 1 | 1 | met |
-| disabled_switch_hold (0.4 V) | 150 mV or less | 59 mV | 336 mV | 32 mV | open |
+| Configuration | DRC | LVS | Row | tt | ss_cold | ff_hot | Area |
+|---|---|---|---|---|---|---|---|
+| signoff/truss_ro.toml | clean | match | ring_frequency at 200 mV, 15 kHz or more | RO_TT | RO_SS | RO_FF | 101,076 um2 |
+| signoff/truss_booster.toml | clean | match | booster_ratio at 150 mV, 1.6 or more | BO_TT | BO_SS | BO_FF | 203,859 um2 |
+| signoff/truss_pump.toml | clean | match | pump_voc at 150 mV, 0.9 V or more | PU_TT | PU_SS | PU_FF | 55,117 um2 |
 
-At tt every row is met except cs_droop. The planted fault (tests/faults/ring_without_dis.patch, the DIS
-gating device left out) is caught by disabled_no_clock. Each open row is listed in signoff/pending with its
-reason, and doc/datasheet.md has the cold-start plot.
+At tt every locked row on transistors is met. The corners are not closed yet. At ss_cold the oscillator
+runs at 2.65 kHz from 200 mV (3.42 kHz on the schematic) against about 15 kHz, so no strobe comes from a
+200 mV generator within 8 ms, and at ff_hot the CK driver does not follow the ring at 150 mV. One booster
+mismatch sample reads 1.455, a row that the first cut met. Each open row is listed in signoff/pending with
+its reason, its best figure and the attempts made. The planted faults (the DIS gating device left out of the
+ring, and a missing contact on the booster's feedback gate) are caught by disabled_no_clock and by LVS.
 
 ## Set-up
 
-The project needs `signoff`, the sign-off command installed on the machine, with ngspice, SKY130A under
-$PDK_ROOT, GNU make and Python 3 with the packages in requirements.txt (numpy, scipy, pytest). `.ci/run`
-installs the Python packages into build/venv and checks that the tools are there. The two commands are:
+The project needs `signoff`, the sign-off command installed on the machine, with ngspice, Magic, netgen,
+SKY130A under $PDK_ROOT, GNU make and Python 3. The Makefile builds build/venv with the packages in
+requirements.txt (numpy, scipy, pytest, matplotlib and klayout) on first use and puts it first on PATH,
+then draws the GDS and extracts it. The two commands are:
 
 ```
 make coldstart          # cold start at tt from a 200 mV generator step (VG=0.3 takes another voltage)
@@ -85,9 +108,11 @@ make test               # measurement tests, then signoff run on every configura
 ```
 
 `make coldstart` prints the strobe time (strobe_ms), the oscillator periods to the strobe, the number of
-strobes (strobe_count), the pulse width, VINT 20 us after the pulse (vint_v) and the mean generator current
-(iin_ua), then the rows they are judged by. It exits non-zero when one of those rows is missed, as cs_droop is
-today. VG must be a number from 0.05 to 0.5 V.
+strobes (strobe_count), VCP at the strobe, the pulse width, the CS droop, VINT 20 us and 100 us after the
+pulse (vint_v, vint_hold_v), the mean generator current (iin_ua) and the charge that DIS takes from VINT
+(dis_charge_pc), then the rows they are judged by. VG must be a number from 0.05 to 0.5 V. `.ci/run`
+installs make and ngspice if they are missing, checks the other tools and runs `make test`.
+`make crossed` runs each block's shortest bench at the crossed corners of sweeps/crossed.toml, outside CI.
 
 Only SIGNOFF PASS on the last line of `signoff run` is signed off. SIGNOFF OPEN means that every failure
 is on the list of open items, signoff/pending, which CI prints. That list also holds every part of the
@@ -99,19 +124,23 @@ specification that is not built yet.
 |---|---|
 | circuits/ | One subcircuit a file, and truss.spice, the top level that the benches include |
 | benches/ | Plain ngspice decks, and measure.py, which turns the waveforms a deck writes into figures |
-| signoff/ | truss.limits.toml (the specification's rows, locked), truss.toml (cells, benches, own rows, faults) and pending |
-| tests/ | Tests of the measurement code, and tests/faults/ with the planted faults |
-| doc/ | datasheet.md with its plot (coldstart_tt.png, drawn by plots.py), design-notes.md (device currents and every design failure), design_review.rst |
+| layout/ | truss_layout.py (draws the oscillator, booster and pump), merge_fingers.py (joins the extracted fingers), render.py (layout pictures), extract.toml (Magic's extraction for `make extract`) |
+| signoff/ | truss.limits.toml (the specification's rows, locked), truss.toml (cells, benches, own rows, faults), one analog configuration for each drawn block, and pending |
+| sweeps/ | crossed.toml, the crossed corners for `make crossed` |
+| tests/ | Tests of the measurement and finger-merge code, and tests/faults/ with the planted faults |
+| doc/ | datasheet.md with its plots, design-notes.md (device currents and every design failure), design_review.rst |
 
 ## Run time
 
-Measured on this 8-core machine on 2026-12-19:
+Measured on this 8-core machine on 2026-12-20:
 
 | Run | Wall time | CPU time |
 |---|---|---|
-| `make coldstart` (one coldstart run at tt, 0.2 V) | 46 s | 47 s |
-| `.ci/run` on a clean clone with an empty HOME (all corners, mismatch and the fault) | 19 min 50 s | 109 min |
+| `make coldstart` (GDS, extraction and one coldstart run at tt, 0.2 V, on the drawn core) | CS_WALL | CS_CPU |
+| `.ci/run` on a clean clone with an empty HOME (all configurations, corners, mismatch and faults) | CI_WALL | CI_CPU |
 
-Each ngspice run uses one thread. The longest runs are the cold starts at ff_hot, which stop once CK has
-travelled 1000 periods or after 80,000 time points, and the booster runs, which stop after 200 ms or
-150,000 time points.
+Each ngspice run uses one thread. Magic extracts the oscillator as 796 MOSFET fingers and the booster as
+652, and a cold start on those netlists took more than ten times as long as on the schematic, so
+`make extract` joins each MOSFET's parallel fingers into one device of m fingers before simulation. The
+longest runs are the booster's 20 mismatch samples and the cold starts at ss_cold, which run the whole
+8 ms with no strobe.
