@@ -132,15 +132,17 @@ and the design notes. Each row is a failing case shown there.
    * - At ss_cold and 200 mV the first cut's CK driver needs about 76 us to lift its load, against a
        33 us half period at 15 kHz, and a driver sized to follow spends the tt current
      - serious
-     - Each driver stage's pull-down gate is bootstrapped by a MIM to about 1.8 VIN, so a narrow nfet
-       follows at ss_cold and beats its off pfet at ff_hot; the tt current is budgeted as charge per
-       period times the tt frequency
+     - Each driver stage's pull-down gate is bootstrapped by a MIM to about 1.8 VIN, and the tt current is
+       budgeted as charge per period times the tt frequency (0.88 uA from the step to the strobe). Not
+       closed: the CK rise at ss_cold is 53 us against a tenth of the period (29 us), the ring reaches only
+       3.4 kHz there, and the driver does not follow at ff_hot and 150 mV (listed in signoff/pending)
      - coldstart_current at tt, booster_ratio at ff_hot, strobe_time at ss_cold, ring bench (ck_rise_us,
        ck_fall_us)
    * - A target spread of 100 undoes the cell balance that lets the ring start at 150 mV
      - serious
-     - The cell balance is chosen for a start from rest at 150 mV on every corner and crossed corner
-       first and for speed second, with no spread target
+     - The cell balance is chosen for a start from rest at 150 mV on every corner first and for speed
+       second, with no spread target. The ring starts at tt, ss_cold and ff_hot, but not at sf or fs,
+       where no balance was found (listed in signoff/pending)
      - booster_ratio at 150 mV on every corner (its ring must start), `make crossed`
    * - A leakage-matched trip carries no threshold term and is lowest at ss_cold, where MN0 then needs
        tens of mm
@@ -166,8 +168,9 @@ and the design notes. Each row is a failing case shown there.
      - README, Run time
    * - The extracted oscillator could hold thousands of devices
      - minor
-     - The drawn blocks use multi-finger devices with wide fingers, and the extracted device counts and
-       CPU times are recorded
+     - The drawn blocks use multi-finger devices with fingers of up to 10 um. Magic still extracts the
+       oscillator as 796 fingers, so `make extract` joins each MOSFET's parallel fingers into one device
+       of m fingers before simulation, and the CPU times are recorded
      - README, Run time
    * - A drawn block loses its estimated wire loads, so it is bare where another block's analog
        configuration uses it as a schematic neighbour
