@@ -49,7 +49,7 @@ LOW_SUPPLY_BENCHES := ring booster pump
 crossed: $(addprefix build/crossed/,$(addsuffix .log,$(foreach run,$(CROSSED_BENCHES),$(firstword $(subst :, ,$(run))))))
 	@cat $^ > build/crossed/crossed.log
 	@grep -h "^row .*, missed" $^ || echo "no row missed at the crossed corners"
-	@! grep -l "^crossed run failed" $^
+	@! grep -h "^crossed run exited" $^
 
 build/crossed/%.log: tools extract
 	@mkdir -p build/crossed
@@ -61,7 +61,7 @@ build/crossed/%.log: tools extract
 	  corner=$${run%%:*}; vdd=$${run##*:}; \
 	  echo "== $* at $$corner, vdd=$$vdd" >> $@; \
 	  $(SIGNOFF) sim sweeps/crossed.toml $* --corner $$corner --samples 0 --at vdd=$$vdd >> $@ 2>&1 \
-	    || echo "crossed run failed: $* at $$corner, vdd=$$vdd" >> $@; \
+	    || echo "crossed run exited non-zero (a row missed, or no figure): $* at $$corner, vdd=$$vdd" >> $@; \
 	done
 
 # TESTS

@@ -38,20 +38,21 @@ flow.
 The figures below are from `signoff run signoff/truss.toml` within `.ci/run` on a clean clone on
 2026-12-20, on the drawn core: the oscillator, booster and pump extracted by Magic (capacitance only, each
 MOSFET's fingers joined by `make extract`), the SGU and switch schematic. The schematic column is from
-`signoff sim` runs of the same design with the oscillator and booster as schematic, on 2026-12-20, and
-names its corner. Rows at 0.2 to 0.4 V give the range over those generator voltages, and "none" means
+`signoff sim signoff/truss.toml BENCH --schematic` on the same design on the same day, and names its
+corner. Those runs simulate the drawn blocks' schematics, which carry no estimated wire loads since the
+blocks were drawn. Rows at 0.2 to 0.4 V give the range over those generator voltages, and "none" means
 that no strobe came in the run. The model and agreement rows wait for the start-up model.
 
 | Row | Limit | tt | ss_cold | ff_hot | Schematic | Status |
 |---|---|---|---|---|---|---|
-| strobe_time_typical (0.2 V) | 3 ms or less | 0.91 ms | | | 0.79 ms (tt) | met |
+| strobe_time_typical (0.2 V) | 3 ms or less | 0.91 ms | | | 0.74 ms (tt) | met |
 | strobe_time (0.2 V) | 5 ms or less | 0.91 ms | none | 0.19 ms | none (ss_cold) | open |
-| strobe_periods (0.2 V) | 300 or fewer | 51 | none | 94 | 57 (tt) | open |
-| vint_after_strobe (0.2, 0.3, 0.4 V) | 0.6 to 1.95 V | 0.90 to 1.23 V | none, 1.01, 1.19 V | 1.09 to 1.19 V | 1.05 to 1.24 V (tt) | open |
+| strobe_periods (0.2 V) | 300 or fewer | 51 | none | 94 | 54 (tt) | open |
+| vint_after_strobe (0.2, 0.3, 0.4 V) | 0.6 to 1.95 V | 0.90 to 1.23 V | none, 1.01, 1.19 V | 1.09 to 1.19 V | 0.81 to 1.26 V (tt) | open |
 | vint_mismatch (0.2 V, 20 samples) | 0.6 to 1.95 V | 1.087 to 1.174 V | | | | met |
-| booster_ratio (0.15 V) | 1.6 or more | 1.78 | 1.86 | no clock | 1.71, 1.82, no clock | open |
+| booster_ratio (0.15 V) | 1.6 or more | 1.78 | 1.86 | no clock | 1.69, 1.82, no clock | open |
 | booster_ratio_mismatch (0.15 V, 20 samples) | 1.6 or more | 1.455 to 1.823 | | | | open |
-| coldstart_current (0.2 V) | 6 uA or less | 0.88 uA | | | 1.03 uA (tt) | met |
+| coldstart_current (0.2 V) | 6 uA or less | 0.88 uA | | | 1.01 uA (tt) | met |
 | disabled_current_typical (0.4 V) | 1 uA or less | 0.101 uA | | | | met |
 | disabled_current (0.4 V) | 3 uA or less | 0.101 uA | 0.009 uA | 1.48 uA | | met |
 | startup_ramp | 0.6 to 1.95 V | 0.85 V | none | none | | open |
@@ -85,8 +86,8 @@ neighbours schematic as drive and load. The figures are extracted, from the same
 | Configuration | DRC | LVS | Row | tt | ss_cold | ff_hot | Area |
 |---|---|---|---|---|---|---|---|
 | signoff/truss_ro.toml | clean | match | ring_frequency at 200 mV, 15 kHz or more | RO_TT | RO_SS | RO_FF | 101,076 um2 |
-| signoff/truss_booster.toml | clean | match | booster_ratio at 150 mV, 1.6 or more | BO_TT | BO_SS | BO_FF | 203,859 um2 |
-| signoff/truss_pump.toml | clean | match | pump_voc at 150 mV, 0.9 V or more | PU_TT | PU_SS | PU_FF | 55,117 um2 |
+| signoff/truss_booster.toml | clean | match | booster_ratio at 150 mV, 1.6 or more | 1.725 | 1.838 | no clock | 203,859 um2 |
+| signoff/truss_pump.toml | clean | match | pump_voc at 150 mV, 0.9 V or more | 1.017 V | 0.990 V | PU_FF | 55,117 um2 |
 
 At tt every locked row on transistors is met. The corners are not closed yet. At ss_cold the oscillator
 runs at 2.65 kHz from 200 mV (3.42 kHz on the schematic) against about 15 kHz, so no strobe comes from a

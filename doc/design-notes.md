@@ -273,3 +273,31 @@ kept in the project.
   device of m fingers (layout/merge_fingers.py), which took the same run to 72 s. Joining them into one
   wide device failed, because the kit's model bins stop far below a driver's width ("could not find a
   valid modelname"). Note that m copies share one mismatch draw.
+
+## Crossed corners
+
+`make -j6 crossed` on 2026-12-20 ran each block's shortest bench once at the crossings of
+sweeps/crossed.toml (sf and fs at 0 and 70 C, ss at 0 C with res and cap low, ff at 70 C with res and
+cap high) and at ff_hot from a 0.1 V generator, on the drawn oscillator, booster and pump (extracted,
+fingers joined) with the SGU and switch schematic. The logs are build/crossed/*.log. Every miss is
+recorded here and listed in signoff/pending (crossed_sf_fs_start, crossed_detector_sf_hot,
+crossed_strobe_sf).
+
+| Bench | sf_cold | sf_hot | fs_cold | fs_hot | ss_cold_rclow | ff_hot_rchigh | ff_hot, 0.1 V |
+|---|---|---|---|---|---|---|---|
+| ring, 150 mV (ring_khz) | no start | no start | no start | no start | 0.71 kHz | ring runs, no CK | no start |
+| booster, 150 mV (ratio) | no clock | no clock | no clock | no clock | 1.82 | no clock | no clock |
+| pump, 150 mV (voc_v) | no clock (0.02 V) | no clock (0.15 V) | no clock (0.04 V) | no clock (0.15 V) | 0.97 V | PUMP_FFRC | PUMP_FF01 |
+| detector (trip_v) | 0.468 V | 0.334 V, below the window | 0.528 V | 0.697 V | 0.531 V | 0.583 V | |
+| strobe, 200 mV (il_ma, vint_v) | 2.41 mA, 0.30 V | 0.57 mA, 0.13 V | no strobe in 3 ms | no strobe in 3 ms | no strobe in 3 ms | 4.73 mA, 1.08 V | |
+| disabled, 0.4 V (iin_ua, ck_edges, vpulse_peak_mv) | 0.042, 1, 29 | 1.18, 1, 3.6 | 0.24, 0, 48 | 0.92, 0, 3.8 (vint_ua 0.62) | 0.0085, 0, 48 | DIS_FFRC | |
+
+- **The ring does not start at sf or fs.** The pfet-to-nfet strength ratio moves about 20,000 times
+  between them, and no cell balance was found that starts at both (the first cut did not start there
+  either). At ff_hot with res and cap high, and at ff_hot from 0.1 V, the CK driver does not follow.
+- **The detector trips at 0.334 V at sf_hot.** There the 1:1 pfet mirror copies M2's current with a fast
+  pfet next to slow nfets, and its own leakage adds to the copy. The trip is below the window, so a strobe
+  would come with too little VCP for the bootstrap. Not mended yet.
+- **The strobe is weak at sf.** With slow nfets MN0 carries 2.4 mA at sf_cold and 0.57 mA at sf_hot, and
+  VINT reaches only 0.30 and 0.13 V. At fs and ss_cold_rclow the strobe bench's ring cannot lift CS from
+  0.45 V to the trip within its 3 ms.
