@@ -85,9 +85,9 @@ neighbours schematic as drive and load. The figures are extracted, from the same
 
 | Configuration | DRC | LVS | Row | tt | ss_cold | ff_hot | Area |
 |---|---|---|---|---|---|---|---|
-| signoff/truss_ro.toml | clean | match | ring_frequency at 200 mV, 15 kHz or more | RO_TT | RO_SS | RO_FF | 101,076 um2 |
+| signoff/truss_ro.toml | clean | match | ring_frequency at 200 mV, 15 kHz or more | 58.8 kHz | 2.66 kHz | 516 kHz | 101,076 um2 |
 | signoff/truss_booster.toml | clean | match | booster_ratio at 150 mV, 1.6 or more | 1.725 | 1.838 | no clock | 203,859 um2 |
-| signoff/truss_pump.toml | clean | match | pump_voc at 150 mV, 0.9 V or more | 1.017 V | 0.990 V | PU_FF | 55,117 um2 |
+| signoff/truss_pump.toml | clean | match | pump_voc at 150 mV, 0.9 V or more | 1.017 V | 0.990 V | no clock (0.15 V) | 55,117 um2 |
 
 At tt every locked row on transistors is met. The corners are not closed yet. At ss_cold the oscillator
 runs at 2.65 kHz from 200 mV (3.42 kHz on the schematic) against about 15 kHz, so no strobe comes from a
@@ -137,10 +137,13 @@ Measured on this 8-core machine on 2026-12-20:
 
 | Run | Wall time | CPU time |
 |---|---|---|
-| `make coldstart` (GDS, extraction and one coldstart run at tt, 0.2 V, on the drawn core) | CS_WALL | CS_CPU |
-| `.ci/run` on a clean clone with an empty HOME (all configurations, corners, mismatch and faults) | CI_WALL | CI_CPU |
+| `make coldstart` (one coldstart run at tt, 0.2 V, on the drawn core, after `make extract`) | 72 s | 71 s |
+| `.ci/run` on a clean clone with an empty HOME (all four configurations, corners, mismatch and faults) | 36 min 26 s | not recorded |
 
-Each ngspice run uses one thread. Magic extracts the oscillator as 796 MOSFET fingers and the booster as
+The CI run shared the machine with `make -j6 crossed` at the lowest priority, so its wall time is an
+upper bound, and its CPU time was not recorded. Of it, signoff/truss.toml took about 20 minutes (spec
+869 s, faults 296 s), and the pump's configuration spends most of its time at ff_hot, where its bench runs
+to its 300,000-point stop with no clock. Each ngspice run uses one thread. Magic extracts the oscillator as 796 MOSFET fingers and the booster as
 652, and a cold start on those netlists took more than ten times as long as on the schematic, so
 `make extract` joins each MOSFET's parallel fingers into one device of m fingers before simulation. The
 longest runs are the booster's 20 mismatch samples and the cold starts at ss_cold, which run the whole

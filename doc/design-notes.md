@@ -287,11 +287,14 @@ crossed_strobe_sf).
 |---|---|---|---|---|---|---|---|
 | ring, 150 mV (ring_khz) | no start | no start | no start | no start | 0.71 kHz | ring runs, no CK | no start |
 | booster, 150 mV (ratio) | no clock | no clock | no clock | no clock | 1.82 | no clock | no clock |
-| pump, 150 mV (voc_v) | no clock (0.02 V) | no clock (0.15 V) | no clock (0.04 V) | no clock (0.15 V) | 0.97 V | PUMP_FFRC | PUMP_FF01 |
+| pump, 150 mV (voc_v) | no clock (0.02 V) | no clock (0.15 V) | no clock (0.04 V) | no clock (0.15 V) | 0.97 V | not recorded | not recorded |
 | detector (trip_v) | 0.468 V | 0.334 V, below the window | 0.528 V | 0.697 V | 0.531 V | 0.583 V | |
 | strobe, 200 mV (il_ma, vint_v) | 2.41 mA, 0.30 V | 0.57 mA, 0.13 V | no strobe in 3 ms | no strobe in 3 ms | no strobe in 3 ms | 4.73 mA, 1.08 V | |
-| disabled, 0.4 V (iin_ua, ck_edges, vpulse_peak_mv) | 0.042, 1, 29 | 1.18, 1, 3.6 | 0.24, 0, 48 | 0.92, 0, 3.8 (vint_ua 0.62) | 0.0085, 0, 48 | DIS_FFRC | |
+| disabled, 0.4 V (iin_ua, ck_edges, vpulse_peak_mv) | 0.042, 1, 29 | 1.18, 1, 3.6 | 0.24, 0, 48 | 0.92, 0, 3.8 (vint_ua 0.62) | 0.0085, 0, 48 | 1.48, 0, 3.2 | |
 
+- **Two pump runs were not recorded.** At ff_hot with res and cap high and at ff_hot from 0.1 V the pump
+  bench was still running toward its 300,000-point stop when these notes were written. The ring bench
+  shows no CK at either, so the pump gets no clock there.
 - **The ring does not start at sf or fs.** The pfet-to-nfet strength ratio moves about 20,000 times
   between them, and no cell balance was found that starts at both (the first cut did not start there
   either). At ff_hot with res and cap high, and at ff_hot from 0.1 V, the CK driver does not follow.
