@@ -89,7 +89,8 @@ neighbours schematic as drive and load. The figures are extracted, from the same
 | signoff/truss_booster.toml | clean | match | booster_ratio at 150 mV, 1.6 or more | 1.725 | 1.838 | no clock | 203,859 um2 |
 | signoff/truss_pump.toml | clean | match | pump_voc at 150 mV, 0.9 V or more | 1.017 V | 0.990 V | no clock (0.15 V) | 55,117 um2 |
 
-At tt every locked row on transistors is met. The corners are not closed yet. At ss_cold the oscillator
+At tt every locked row on transistors is met except booster_ratio_mismatch. The corners are not closed
+yet. At ss_cold the oscillator
 runs at 2.65 kHz from 200 mV (3.42 kHz on the schematic) against about 15 kHz, so no strobe comes from a
 200 mV generator within 8 ms, and at ff_hot the CK driver does not follow the ring at 150 mV. One booster
 mismatch sample reads 1.455, a row that the first cut met. Each open row is listed in signoff/pending with
