@@ -819,7 +819,7 @@ def truss_ro(layout):
     spacing = {("n", "n"): 1.5, ("n", "sub"): 1.0, ("sub", "n"): 1.0, ("sub", "sub"): 1.6,
                ("pocket", "pocket"): 6.0, ("pocket", "n"): 4.2, ("n", "pocket"): 4.2,
                ("pocket", "sub"): 2.5, ("sub", "pocket"): 2.5}
-    lead = {"n": 0.3, "sub": 0.0, "pocket": 0.4}  # from a group's x to its extent
+    margin = {"n": 0.3, "sub": 0.0, "pocket": 0.4}  # from a group's x to its extent
 
     # DEVICE ROW
     # Groups are aligned at the top, so that the short devices of the ring rise little to the tracks.
@@ -829,7 +829,7 @@ def truss_ro(layout):
     x, previous = 0.0, None
     for key in order:
         if previous:
-            x += spacing[(previous, key[0])] + lead[key[0]]
+            x += spacing[(previous, key[0])] + margin[key[0]]
         tall = max(width / fingers for _, width, _, fingers, _ in groups[key])
         found, (left, right) = well_group(d, x, tallest - tall, key[0], key[1], groups[key])
         pins += found
