@@ -5,6 +5,7 @@ import sys
 import numpy as np
 
 STEP_S = 10e-6              # generator step of coldstart, disabled and booster
+RISE_S = 1e-6               # generator edge
 STROBE_LEVEL_V = 0.25       # VPULSE threshold for a strobe
 VINT_DELAY_S = 20e-6        # vint_v after VPULSE falls
 VINT_HOLD_S = 100e-6        # vint_hold_v after VPULSE falls
@@ -90,6 +91,15 @@ def rising_edges(time, value, low, high):
     return np.array(edges)
 
 
+def clock_edges(time, clock, vin, step):
+    """Rising edges of a clock in the VIN domain once the generator is up.
+
+    The hysteresis band follows VIN, so it is empty before the step and the solver's noise around 0 V
+    would count as edges there."""
+    up = time >= step + RISE_S
+    return rising_edges(time[up], (clock - vin / 2)[up], -0.2 * vin[up], 0.2 * vin[up])
+
+
 def value_at(time, value, when):
     if when < time[0] or when > time[-1]:
         raise MeasureError(f"time {when:.6g} s lies outside the run ({time[0]:.6g} to {time[-1]:.6g} s)")
@@ -139,9 +149,8 @@ def coldstart(waves, step=STEP_S):
     rise, fall = found[0]
     figures["strobe_ms"] = (rise - step) * 1e3
     figures["vcp_strobe_v"] = value_at(time, vcp, rise)
-    relative = ck - vin / 2
-    edges = rising_edges(time, relative, -0.2 * vin, 0.2 * vin)
-    figures["strobe_periods"] = int(np.sum((edges > step) & (edges < rise)))
+    edges = clock_edges(time, ck, vin, step)
+    figures["strobe_periods"] = int(np.sum(edges < rise))
     figures["iin_ua"] = mean_between(time, igen, step, rise) * 1e6
     if fall is None:
         return figures
@@ -205,11 +214,11 @@ def detector(waves):
     return figures
 
 
-def booster(waves, first=10, count=10):
+def booster(waves, first=10, count=10, step=STEP_S):
     time = waves["time"]
     vin = wave(waves, "v(vin)")
     clocks = {name: wave(waves, f"v(xtruss.{name})") for name in ("ck", "ckb", "ck2", "ckb2")}
-    edges = rising_edges(time, clocks["ck"] - vin / 2, -0.2 * vin, 0.2 * vin)
+    edges = clock_edges(time, clocks["ck"], vin, step)
     if len(edges) < first + count + 1:
         raise MeasureError(f"{len(edges)} CK periods, {first + count + 1} edges needed")
     window = edges[first:first + count + 1]
@@ -225,8 +234,7 @@ def disabled(waves, start=1.0e-3, stop=1.5e-3, step=STEP_S, switching=1.6e-3):
     time = waves["time"]
     vin, ck, vpulse = wave(waves, "v(vin)"), wave(waves, "v(xtruss.ck)"), wave(waves, "v(xtruss.vpulse)")
     igen, ivint = -wave(waves, "i(vgen)"), -wave(waves, "i(vvint)")
-    after = time >= step
-    edges = rising_edges(time[after], (ck - vin / 2)[after], -0.2 * vin[after], 0.2 * vin[after])
+    edges = clock_edges(time, ck, vin, step)
     figures = {
         "iin_ua": mean_between(time, igen, start, stop) * 1e6,
         "vint_ua": mean_between(time, ivint, start, stop) * 1e6,

@@ -184,6 +184,27 @@ def test_booster_ignores_edge_spikes():
     assert measure.booster(waves)["ratio"] == pytest.approx(1.7, rel=1e-3)
 
 
+def test_booster_skips_solver_noise_before_the_step():
+    # Before the generator step VIN is 0 V, so the hysteresis band is empty and noise of 1e-18 V on CK
+    # crosses it. Those crossings must not count as periods, or the window lands on the first periods,
+    # where the flying capacitors are still charging (ratio 1.4 here against 1.7 once settled).
+    time = np.arange(0, 2e-3, 0.2e-6)
+    up = time >= 11e-6
+    vin = np.where(up, 0.15, 0.0)
+    ck = np.where(up, square(time, 50e-6, 20e-6, 0.15), 1e-18 * np.cos(np.pi * np.arange(time.size)))
+    ckb = np.where(up, 0.15 - ck, 0.0)
+    ratio = np.where(time < 20e-6 + 10 * 50e-6, 1.4, 1.7)
+    waves = {
+        "time": time,
+        "v(vin)": vin,
+        "v(xtruss.ck)": ck,
+        "v(xtruss.ckb)": ckb,
+        "v(xtruss.ck2)": ck * ratio,
+        "v(xtruss.ckb2)": ckb * ratio,
+    }
+    assert measure.booster(waves)["ratio"] == pytest.approx(1.7, rel=1e-3)
+
+
 def test_booster_needs_twenty_periods():
     waves = booster_waves(1.7, 1.7)
     short = {name: value[waves["time"] < 0.5e-3] for name, value in waves.items()}
