@@ -23,7 +23,8 @@ brings 0 rings i = abs(ddt(v(xtruss.xring.r1))) / (2 * {vdd})
 crings rings 0 1
 
 * A run also stops after 150,000 time points, more than three times what the slowest corner (ss_cold)
-* needs for the periods measured.
+* needs for the periods measured, and once the strobe comes, because DIS then stops the ring and the run
+* would otherwise go on to 200 ms with no clock.
 
 * MACRO
 xtruss vin 0 sw vint dis truss
@@ -39,7 +40,8 @@ set num_threads=1
 stop after 150000
 stop when v(periods) > 200
 stop when v(rings) > 2000
-save v(periods) v(rings) v(vin) v(xtruss.ck) v(xtruss.ckb) v(xtruss.ck2) v(xtruss.ckb2)
+stop when v(xtruss.vpulse) > 0.25
+save v(periods) v(rings) v(xtruss.vpulse) v(vin) v(xtruss.ck) v(xtruss.ckb) v(xtruss.ck2) v(xtruss.ckb2)
 tran 100n 200m 0 5u
 set wr_singlescale
 set wr_vecnames

@@ -253,6 +253,15 @@ kept in the project.
 - **One booster mismatch sample at tt gave no figure with the first-cut SGU**, because STOP rose at VCP
   of about 0.23 V and stopped the ring. The rebuilt SGU holds STOP low at low VCP.
 
+- **One booster mismatch sample read 1.455 on the drawn core** (tt, 150 mV, sample 5), below 1.6, while
+  the other 19 read 1.74 to 1.82. The circuit was not at fault. Before the generator step VIN is 0 V, so the
+  measurement's hysteresis band, which follows VIN, was empty, and the solver's noise on CK counted as nine
+  edges. The ten measured periods then began at the ring's first period, while CF was still charging.
+  Edges now count from the end of the generator's edge, and the sample reads 1.790 (20 samples from 1.768
+  to 1.823, from the same run's waveforms measured again).
+- **Booster mismatch runs simulated 200 ms each.** The strobe comes within the run at 150 mV, and DIS then
+  stops the ring, so the period guard never fired. The booster bench now stops once VPULSE rises.
+
 ### Oscillator layout
 
 - **The drawing named each ring cell's inner node after the cell**, which shorted R2 to the cell's inner
