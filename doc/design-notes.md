@@ -267,10 +267,11 @@ kept in the project.
   pulse. With the 2 us step limit coldstart at tt and 0.2 V read VINT 0.90 V and the strobe bench 1.117 V
   (pulse 7.1 us), where a 0.1 us limit gives 1.054 and 1.160 V (pulse 8.4 us) at twice the CPU time. The
   coldstart, ramp and strobe benches now carry a step guard, a 20 ns lag apart from the macro on the
-  inductor current plus a 1 MHz sine while VPULSE is high. With it coldstart reads 1.047 V at tt, 0.2 V,
-  1.012 V at ss_cold, 0.3 V and 1.194 V at ff_hot, 0.4 V, within 0.6% of the 0.1 us runs, and the strobe
-  bench 1.160 V at tt, at the time points of the unguarded run. The pulse at tt, 0.2 V still reads 30.3 us
-  against 29.0 us at 0.1 us.
+  inductor current plus a 1 MHz sine while VPULSE is high. With the current lag alone coldstart read
+  1.047 V at tt, 0.2 V, 1.012 V at ss_cold, 0.3 V and 1.194 V at ff_hot, 0.4 V, within 0.6% of the 0.1 us
+  runs, but the strobe bench still read 1.117 V. With the sine added the strobe bench reads 1.160 V with
+  as many time points as the unguarded run, and coldstart at tt, 0.2 V again 1.047 V. Its pulse there
+  still reads 30.3 us against 29.0 us at 0.1 us.
 
 ### Oscillator layout
 
