@@ -10,6 +10,11 @@ xhold VPULSE hold VSS VSS sky130_fd_pr__nfet_01v8_lvt w=5 l=0.5 m=2 ad=1.45 as=1
 xholdp hold VPULSE DIS DIS sky130_fd_pr__pfet_01v8_lvt w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 ; stronger than xholdn, so hold stays at DIS while SW edges kick VPULSE
 xholdn hold VPULSE VSS VSS sky130_fd_pr__nfet_01v8_lvt w=0.42 l=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 
+* TURN-OFF ASSIST
+* At the pulse end MN0 lets SW rise, and this nfet then pulls VPULSE down, so MN0 snaps off. With slow
+* pfets (sf) the SGU lowers VPULSE over about 1 us, and MN0 otherwise takes most of the inductor's energy.
+xoff VPULSE SW VSS VSS sky130_fd_pr__nfet_01v8_lvt w=0.42 l=4 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 ; L=4 leaks under 0.3 nA while SW rests at VIN, and L=8 snaps too slowly at sf_cold
+
 * RECTIFIER
 xmp1 VINT VINT SW well sky130_fd_pr__pfet_01v8_lvt w=10 l=2 m=100 ad=2.9 as=2.9 pd=20.58 ps=20.58 ; L=2 for reverse leakage at ff_hot
 xwellsw well VINT SW well sky130_fd_pr__pfet_01v8_lvt w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58 ; well to SW while SW is higher
