@@ -188,6 +188,25 @@ kept in the project.
 - **The SW limiter at L = 0.15 um leaked 3.55 uA at ff_hot and 0.4 V** (disabled bench), and at 2 mm
   could not hold 1.95 V at ss_cold with 11 to 13 mA. Its diodes are 2.5 mm at L = 0.5 um and MN0 was
   halved.
+- **VINT of 0.30 V from 2.41 mA at sf_cold** (strobe bench, `make crossed`). The kit's sf corner moves
+  nfet_01v8_lvt's threshold down by 27 mV and pfet_01v8_lvt's magnitude up by 149 mV, with 5% more and
+  10% less mobility, so sf is a fast-nfet, slow-pfet corner. The SGU ends the pulse through pfets, and
+  VPULSE took about 0.9 us to fall from 0.82 to 0.5 V. MN0 stayed in saturation while SW rose and took
+  most of the inductor's energy, and MP1, a slow pfet there, carried only 0.2 mA at 0.64 V. An nfet
+  from VPULSE to VSS gated by SW (xoff) now turns MN0 off as soon as SW rises, which gives 0.68 V from
+  2.34 mA.
+- **The turn-off nfet's leakage lowered the bootstrap at sf.** There VPULSE is driven through slow pfets
+  with an impedance of tens of megohms and took about 100 us to rise. With SW resting at VIN, a 0.42/1 um
+  xoff cut il_ma at sf_cold from 2.41 to 2.15 mA. At 0.42/4 um it gives 2.34 mA and the same VINT, while
+  0.42/8 um turned MN0 off too slowly (VINT 0.65 V).
+- **MP1 and the limiter bound VINT at sf_cold to about 0.7 V.** Once MN0 snaps off, SW rises to the
+  limiter's knee (1.3 V with fast nfets at 0 C), which took 38 pC, and MP1 drops 0.77 to 0.84 V while it
+  carries 0.8 to 1.6 mA. At 0.6 V, 1 mm of MP1 carries 13 uA at sf_cold, 36 uA at ss_cold and 0.26 mA
+  at tt. On the strobe bench at sf_cold with the 0.42/1 um xoff, MP1 at L = 1 um gave 0.73 V but leaks
+  0.51 uA at ff_hot (0.14 uA at L = 2 um) against the 0.2 uA budget, so it was not kept. A
+  diode-connected nfet_01v8_lvt of 1 mm at L = 0.5 um beside MP1, body on VSS, gave 0.81 V and leaks only
+  2 nA at ff_hot (VINT 1.8 V, SW 0.4 V), but it changes the rectifier that the specification names, so
+  it was not added.
 
 ### Pump and layout
 
@@ -301,6 +320,9 @@ crossed_strobe_sf).
 - **The detector trips at 0.334 V at sf_hot.** There the 1:1 pfet mirror copies M2's current with a fast
   pfet next to slow nfets, and its own leakage adds to the copy. The trip is below the window, so a strobe
   would come with too little VCP for the bootstrap. Not mended yet.
-- **The strobe is weak at sf.** With slow nfets MN0 carries 2.4 mA at sf_cold and 0.57 mA at sf_hot, and
-  VINT reaches only 0.30 and 0.13 V. At fs and ss_cold_rclow the strobe bench's ring cannot lift CS from
-  0.45 V to the trip within its 3 ms.
+- **The strobe was weak at sf.** sf is the kit's slow-pfet corner. At sf_cold the pulse ended slowly and
+  MN0 absorbed the inductor's energy, and the turn-off nfet (xoff) has since taken VINT from 0.30 to
+  0.68 V (2.34 mA). At sf_hot the strobe comes at VCP of 0.37 V, below the detector's window, and the
+  bootstrap lifts VPULSE only to 0.63 V, so MN0 reaches 0.48 mA (0.57 mA before xoff) and VINT 0.13 V.
+  That needs the trip mended. At fs and ss_cold_rclow the strobe bench's ring cannot lift CS from 0.45 V
+  to the trip within its 3 ms.
