@@ -199,6 +199,9 @@ kept in the project.
   with an impedance of tens of megohms and took about 100 us to rise. With SW resting at VIN, a 0.42/1 um
   xoff cut il_ma at sf_cold from 2.41 to 2.15 mA. At 0.42/4 um it gives 2.34 mA and the same VINT, while
   0.42/8 um turned MN0 off too slowly (VINT 0.65 V).
+- **xoff's gate couples SW's edges into VPULSE.** In the disabled bench at ss_cold and 0.4 V the VPULSE
+  peak rose from 48 to 65 mV on the main converter's SW edges (48 mV with xoff's gate on VSS). A stack of
+  a 0.42/0.5 um nfet at VPULSE over the 0.42/4 um one gave 67 mV, so it was not kept.
 - **MP1 and the limiter bound VINT at sf_cold to about 0.7 V.** Once MN0 snaps off, SW rises to the
   limiter's knee (1.3 V with fast nfets at 0 C), which took 38 pC, and MP1 drops 0.77 to 0.84 V while it
   carries 0.8 to 1.6 mA. At 0.6 V, 1 mm of MP1 carries 13 uA at sf_cold, 36 uA at ss_cold and 0.26 mA
