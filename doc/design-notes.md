@@ -212,10 +212,12 @@ kept in the project.
   it was not added.
 - **The coldstart bench can still step across the pulse end.** With its 2 us step limit the solver took
   one 0.17 us step over the end of the pulse and the whole transfer at ss_cold and 0.3 V once xoff was
-  in, and read VINT 0.77 V. With a 0.1 us limit the switch with and without xoff gives the same figures,
-  1.015 V there and 1.054 V at tt and 0.2 V, where the 2 us runs read 1.013 and 0.773 V (ss_cold,
-  without and with xoff) and 0.898 and 0.836 V (tt). The droop moves too (tt, 0.2 V: 7.4 mV at 2 us,
-  10.3 mV at 0.1 us). The bench is not changed, because its step limit sets every cold start's CPU time.
+  in, and read VINT 0.77 V. With a 0.1 us limit the switch with and without xoff gives the same VINT,
+  1.01 V there and 1.05 V at tt and 0.2 V, where the 2 us runs read 1.01 and 0.77 V (ss_cold, without
+  and with xoff) and 0.90 and 0.84 V (tt). The droop moves too (tt, 0.2 V: 7.4 mV at 2 us, 10 mV at
+  0.1 us). The strobe bench has the same noise: over the 20 mismatch samples at tt its vint_v moves by
+  up to 5% between runs whose il_ma differs by 1%. The benches are not changed, because the step limit
+  sets every cold start's CPU time.
 
 ### Pump and layout
 
