@@ -215,9 +215,15 @@ kept in the project.
   in, and read VINT 0.77 V. With a 0.1 us limit the switch with and without xoff gives the same VINT,
   1.01 V there and 1.05 V at tt and 0.2 V, where the 2 us runs read 1.01 and 0.77 V (ss_cold, without
   and with xoff) and 0.90 and 0.84 V (tt). The droop moves too (tt, 0.2 V: 7.4 mV at 2 us, 10 mV at
-  0.1 us). The strobe bench has the same noise: over the 20 mismatch samples at tt its vint_v moves by
-  up to 5% between runs whose il_ma differs by 1%. The benches are not changed, because the step limit
-  sets every cold start's CPU time.
+  0.1 us). The strobe bench has the same noise: mismatch sample 20 at tt reads 1.156 V, and 1.097 V
+  with mult set on the switch's devices (below), while its il_ma moves by only 1%. The benches are not
+  changed, because the step limit sets every cold start's CPU time.
+- **The switch's copies share one mismatch draw.** The kit scales each device's threshold sigma by
+  1/sqrt(l w mult), and MN0 (m=10), MP1 (m=100), the limiter diodes (m=250) and the hold-off (m=2) are
+  written without mult, so each gets the sigma of one finger: 3.2, 10, 16 and 1.4 times too large.
+  With mult equal to m, the 20 strobe samples at tt gave il_ma of 5.00 to 6.08 mA (sigma 0.30 mA)
+  against 5.06 to 6.20 mA (0.33 mA), and vint_v of 1.097 to 1.166 V against 1.048 to 1.174 V. The
+  detector's trip sets most of the spread, so the pessimistic draw is kept.
 
 ### Pump and layout
 
