@@ -216,8 +216,8 @@ kept in the project.
   1.01 V there and 1.05 V at tt and 0.2 V, where the 2 us runs read 1.01 and 0.77 V (ss_cold, without
   and with xoff) and 0.90 and 0.84 V (tt). The droop moves too (tt, 0.2 V: 7.4 mV at 2 us, 10 mV at
   0.1 us). The strobe bench has the same noise: mismatch sample 20 at tt reads 1.156 V, and 1.097 V
-  with mult set on the switch's devices (below), while its il_ma moves by only 1%. The benches are not
-  changed, because the step limit sets every cold start's CPU time.
+  with mult set on the switch's devices (below), while its il_ma moves by only 1%. The cold-start
+  benches now carry a step guard (see the entry on it under the clock chain).
 - **The switch's copies share one mismatch draw.** The kit scales each device's threshold sigma by
   1/sqrt(l w mult), and MN0 (m=10), MP1 (m=100), the limiter diodes (m=250) and the hold-off (m=2) are
   written without mult, so each gets the sigma of one finger: 3.2, 10, 16 and 1.4 times too large.
