@@ -15,8 +15,8 @@ xcdiv3 tap1 VSS sky130_fd_pr__cap_mim_m3_1 w=20 l=20
 * Both share one isolated p-well at their common source.
 xm1 sense tap2 pair pair sky130_fd_pr__nfet_01v8_lvt w=0.42 l=4 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 ; body at pair, isolated p-well
 xm2 mirror tap1 pair pair sky130_fd_pr__nfet_01v8_lvt w=4.2 l=4 m=17 ad=1.218 as=1.218 pd=9.82 ps=9.82 ; 170x M1 in W, same well as M1
-xmh sense tap2 hyst pair sky130_fd_pr__nfet_01v8_lvt w=0.42 l=4 m=3 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 ; 3x M1 once tripped, about 0.15 V of hysteresis
-xmhs hyst det pair pair sky130_fd_pr__nfet_01v8_lvt w=0.42 l=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 ; same well as M1
+xmh hyst tap2 pair pair sky130_fd_pr__nfet_01v8_lvt w=0.42 l=4 m=3 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 ; 3x M1 once tripped, about 0.15 V of hysteresis
+xmhs sense det hyst pair sky130_fd_pr__nfet_01v8_lvt w=0.42 l=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 ; same well as M1
 xmira mirror mirror VCP VCP sky130_fd_pr__pfet_01v8_lvt w=0.42 l=8 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 ; small gate, settles on a few pA at ss_cold
 xmirb sense mirror VCP VCP sky130_fd_pr__pfet_01v8_lvt w=0.42 l=8 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 ; copies M2, L=8 keeps ff_hot leakage under the mirrored current
 
@@ -51,22 +51,17 @@ xstopinvn STOP stopb VSS VSS sky130_fd_pr__nfet_01v8_lvt w=4 l=0.5 ad=1.16 as=1.
 * THYRISTOR LATCH DELAY
 * CDEL sits on VSS, so the pulse draws none of its charge from CS. M6 cannot fire before the trip,
 * because its header is off while detb is high.
-xm5 delay STOP VCP VCP sky130_fd_pr__pfet_01v8_lvt w=0.42 l=4 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 ; gated by STOP, so the latch holds even if det falls
+xm5 delay STOP VCP VCP sky130_fd_pr__pfet_01v8_lvt w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 ; gated by STOP, so the latch holds even if det falls
 xm6h firedmid detb VCP VCP sky130_fd_pr__pfet_01v8_lvt w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xm6 fired delay firedmid VCP sky130_fd_pr__pfet_01v8_lvt w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xm7 delay fired VSS VSS sky130_fd_pr__nfet_01v8_lvt w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58 ; fast regeneration at ss_cold
+xm7 delay fired VSS VSS sky130_fd_pr__nfet_01v8_lvt w=12 l=0.15 ad=3.48 as=3.48 pd=24.58 ps=24.58 ; fast regeneration at ss_cold
 xm8 fired stopb VSS VSS sky130_fd_pr__nfet_01v8_lvt w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58 ; holds the latch reset until STOP rises
 xm9a delay det timer1 VSS sky130_fd_pr__nfet_01v8_lvt w=0.42 l=8 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 ; timing stack, ten in series, 2 us or more at ff_hot
 xm9b timer1 det timer2 VSS sky130_fd_pr__nfet_01v8_lvt w=0.42 l=8 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 xm9c timer2 det timer3 VSS sky130_fd_pr__nfet_01v8_lvt w=0.42 l=8 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 xm9d timer3 det timer4 VSS sky130_fd_pr__nfet_01v8_lvt w=0.42 l=8 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xm9e timer4 det timer5 VSS sky130_fd_pr__nfet_01v8_lvt w=0.42 l=8 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xm9f timer5 det timer6 VSS sky130_fd_pr__nfet_01v8_lvt w=0.42 l=8 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xm9g timer6 det timer7 VSS sky130_fd_pr__nfet_01v8_lvt w=0.42 l=8 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xm9h timer7 det timer8 VSS sky130_fd_pr__nfet_01v8_lvt w=0.42 l=8 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xm9i timer8 det timer9 VSS sky130_fd_pr__nfet_01v8_lvt w=0.42 l=8 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xm9j timer9 det VSS VSS sky130_fd_pr__nfet_01v8_lvt w=0.42 l=8 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xcdel delay VSS sky130_fd_pr__cap_mim_m3_1 w=16 l=17 ; 0.55 pF, 2 us or more at ff_hot from 0.4 V, where the trip is highest
+xm9e timer4 det VSS VSS sky130_fd_pr__nfet_01v8_lvt w=0.42 l=8 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xcdel delay VSS sky130_fd_pr__cap_mim_m3_1 w=33 l=33
 
 * NOR STROBE
 xm10 normid detb VCP VCP sky130_fd_pr__pfet_01v8_lvt w=0.42 l=4 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
@@ -77,9 +72,9 @@ xm13 strobe fired VSS VSS sky130_fd_pr__nfet_01v8_lvt w=1 l=0.5 ad=0.29 as=0.29 
 * BOOTSTRAPPED GATE DRIVE
 * CBOOT charges to VCP while VCP rises. The strobe lifts its bottom plate to VCP and connects its top
 * to VPULSE, which reaches about 1.7 VCP and turns MN0 fully on. G1 is high while waiting.
-xg1p g1 strobe VCP VCP sky130_fd_pr__pfet_01v8_lvt w=16 l=1 ad=4.64 as=4.64 pd=32.58 ps=32.58 ; ends the pulse, off only during it
+xg1p g1 strobe VCP VCP sky130_fd_pr__pfet_01v8_lvt w=8 l=1 ad=2.32 as=2.32 pd=16.58 ps=16.58 ; ends the pulse, off only during it
 xg1n g1 strobe VSS VSS sky130_fd_pr__nfet_01v8_lvt w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58
-xbotp bot g1 VCP VCP sky130_fd_pr__pfet_01v8_lvt w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58 ; lifts 1.2 pF in a few us at ss_cold, 0.25 nA off at ff_hot
+xbotp bot g1 VCP VCP sky130_fd_pr__pfet_01v8_lvt w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.58 ; lifts 1.2 pF in a few us at ss_cold, 0.25 nA off at ff_hot
 xbotn bot g1 VSS VSS sky130_fd_pr__nfet_01v8_lvt w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58
 xcboot boot bot sky130_fd_pr__cap_mim_m3_1 w=20 l=30 ; 1.2 pF, about six times the VPULSE load
 xpre VCP VPULSE boot boot sky130_fd_pr__pfet_01v8_lvt w=0.42 l=4 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 ; precharge, cut off by VPULSE itself during the pulse, well at boot
@@ -110,11 +105,6 @@ ctimer1 timer1 VSS 1f
 ctimer2 timer2 VSS 1f
 ctimer3 timer3 VSS 1f
 ctimer4 timer4 VSS 1f
-ctimer5 timer5 VSS 1f
-ctimer6 timer6 VSS 1f
-ctimer7 timer7 VSS 1f
-ctimer8 timer8 VSS 1f
-ctimer9 timer9 VSS 1f
 cnormid normid VSS 1f
 cstrobe strobe VSS 2f
 cg1 g1 VSS 5f
