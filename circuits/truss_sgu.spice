@@ -12,7 +12,9 @@ xcdiv3 tap1 VSS sky130_fd_pr__cap_mim_m3_1 w=20 l=20
 
 * COMPARISON PAIR
 * M1 at 2/3 VCP against M2, 170 times wider, at 1/3 VCP: the trip is 3 n Vt ln(170), about 0.55 V at 27 C.
-* Both share one isolated p-well at their common source.
+* Both share one isolated p-well at their common source. The hysteresis switch XMHS sits on the sense
+* side of XMH, whose channel is then already formed when the switch closes. With the switch at the pair
+* side, that channel charge came out of sense, lifted it by 30 mV and released the squared output once.
 xm1 sense tap2 pair pair sky130_fd_pr__nfet_01v8_lvt w=0.42 l=4 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 ; body at pair, isolated p-well
 xm2 mirror tap1 pair pair sky130_fd_pr__nfet_01v8_lvt w=4.2 l=4 m=17 ad=1.218 as=1.218 pd=9.82 ps=9.82 ; 170x M1 in W, same well as M1
 xmh hyst tap2 pair pair sky130_fd_pr__nfet_01v8_lvt w=0.42 l=4 m=3 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 ; 3x M1 once tripped, about 0.15 V of hysteresis
@@ -50,18 +52,19 @@ xstopinvn STOP stopb VSS VSS sky130_fd_pr__nfet_01v8_lvt w=4 l=0.5 ad=1.16 as=1.
 
 * THYRISTOR LATCH DELAY
 * CDEL sits on VSS, so the pulse draws none of its charge from CS. M6 cannot fire before the trip,
-* because its header is off while detb is high.
-xm5 delay STOP VCP VCP sky130_fd_pr__pfet_01v8_lvt w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 ; gated by STOP, so the latch holds even if det falls
+* because its header is off while detb is high. The timer's gates are charged from CS when det rises,
+* so the stack is kept short and CDEL large.
+xm5 delay STOP VCP VCP sky130_fd_pr__pfet_01v8_lvt w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 ; gated by STOP, so the latch holds even if det falls; 1/1 keeps CDEL at VCP on the 80 mV/us ramp of ff_hot, 0.4 V
 xm6h firedmid detb VCP VCP sky130_fd_pr__pfet_01v8_lvt w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xm6 fired delay firedmid VCP sky130_fd_pr__pfet_01v8_lvt w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xm7 delay fired VSS VSS sky130_fd_pr__nfet_01v8_lvt w=12 l=0.15 ad=3.48 as=3.48 pd=24.58 ps=24.58 ; fast regeneration at ss_cold
+xm7 delay fired VSS VSS sky130_fd_pr__nfet_01v8_lvt w=12 l=0.15 ad=3.48 as=3.48 pd=24.58 ps=24.58 ; fast regeneration against CDEL at ss_cold
 xm8 fired stopb VSS VSS sky130_fd_pr__nfet_01v8_lvt w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58 ; holds the latch reset until STOP rises
-xm9a delay det timer1 VSS sky130_fd_pr__nfet_01v8_lvt w=0.42 l=8 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 ; timing stack, ten in series, 2 us or more at ff_hot
+xm9a delay det timer1 VSS sky130_fd_pr__nfet_01v8_lvt w=0.42 l=8 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 ; timing stack, five in series
 xm9b timer1 det timer2 VSS sky130_fd_pr__nfet_01v8_lvt w=0.42 l=8 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 xm9c timer2 det timer3 VSS sky130_fd_pr__nfet_01v8_lvt w=0.42 l=8 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 xm9d timer3 det timer4 VSS sky130_fd_pr__nfet_01v8_lvt w=0.42 l=8 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 xm9e timer4 det VSS VSS sky130_fd_pr__nfet_01v8_lvt w=0.42 l=8 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xcdel delay VSS sky130_fd_pr__cap_mim_m3_1 w=33 l=33
+xcdel delay VSS sky130_fd_pr__cap_mim_m3_1 w=33 l=33 ; 2.2 pF, 2.9 us at ff_hot from 0.4 V, where the trip is highest
 
 * NOR STROBE
 xm10 normid detb VCP VCP sky130_fd_pr__pfet_01v8_lvt w=0.42 l=4 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
@@ -72,9 +75,9 @@ xm13 strobe fired VSS VSS sky130_fd_pr__nfet_01v8_lvt w=1 l=0.5 ad=0.29 as=0.29 
 * BOOTSTRAPPED GATE DRIVE
 * CBOOT charges to VCP while VCP rises. The strobe lifts its bottom plate to VCP and connects its top
 * to VPULSE, which reaches about 1.7 VCP and turns MN0 fully on. G1 is high while waiting.
-xg1p g1 strobe VCP VCP sky130_fd_pr__pfet_01v8_lvt w=8 l=1 ad=2.32 as=2.32 pd=16.58 ps=16.58 ; ends the pulse, off only during it
+xg1p g1 strobe VCP VCP sky130_fd_pr__pfet_01v8_lvt w=8 l=1 ad=2.32 as=2.32 pd=16.58 ps=16.58 ; ends the pulse, off only during it; its gate charge comes out of CS
 xg1n g1 strobe VSS VSS sky130_fd_pr__nfet_01v8_lvt w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58
-xbotp bot g1 VCP VCP sky130_fd_pr__pfet_01v8_lvt w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.58 ; lifts 1.2 pF in a few us at ss_cold, 0.25 nA off at ff_hot
+xbotp bot g1 VCP VCP sky130_fd_pr__pfet_01v8_lvt w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.58 ; lifts 1.2 pF in about 2 us at ss_cold, with a quarter of the 2/4 gate on G1
 xbotn bot g1 VSS VSS sky130_fd_pr__nfet_01v8_lvt w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58
 xcboot boot bot sky130_fd_pr__cap_mim_m3_1 w=20 l=30 ; 1.2 pF, about six times the VPULSE load
 xpre VCP VPULSE boot boot sky130_fd_pr__pfet_01v8_lvt w=0.42 l=4 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 ; precharge, cut off by VPULSE itself during the pulse, well at boot
