@@ -188,6 +188,37 @@ kept in the project.
 - **The SW limiter at L = 0.15 um leaked 3.55 uA at ff_hot and 0.4 V** (disabled bench), and at 2 mm
   could not hold 1.95 V at ss_cold with 11 to 13 mA. Its diodes are 2.5 mm at L = 0.5 um and MN0 was
   halved.
+- **CS droop of 33 mV at ff_hot and 0.2 V** (coldstart, drawn core). A copy of the run with a 0 V
+  source in series with every VCP-side device of the SGU gave the charge that each one takes from CS.
+  Most of it came before VPULSE rose:
+  - The squared output fired, fell back and fired again 0.5 us later. Closing the hysteresis switch
+    formed XMH's channel, which drew its electrons from sense and lifted it by 34 mV. The switch XMHS
+    now sits between sense and XMH, whose channel is already formed.
+  - The ten-device timer stack put about 0.29 pF of gate on det, charged from CS at the trip. The stack
+    has five devices and CDEL is 2.2 pF. CDEL charges through M5 while VCP rises, so its charge comes
+    from the pump and not out of the droop.
+  - G1's pfet (16/1 um) put 0.14 pF on the strobe node and XBOTP (2/4 um) 70 fF on G1, both charged
+    from CS. They are 8/1 and 1/2 um.
+
+  The droop is now 16.7 mV. Of what remains, the bootstrap takes about 0.19 pC (twice VCP times the
+  VPULSE load, half of which is MN0's gate), G1's rise at the pulse end 0.1 pC and STOP 0.06 pC. The
+  pump also takes back about 27 nA from CS once its clock stops (88 fC over 3.2 us, the difference
+  between the charge CS loses and the current that leaves the pump cell), which grows with the pulse.
+- **Pulse of 1.91 us at ff_hot and 0.4 V** (coldstart, drawn core). VCP rises at about 80 mV/us there,
+  and the 0.42/4 um M5 left CDEL 40 mV below VCP at the trip, so the timer started short. M5 is 1/1 um,
+  and with CDEL at 2.2 pF the pulse is 2.91 us. The same lag had cut the pulse at ss_cold and 0.4 V to
+  4.2 us, so the pulse at ss_cold is now far longer (126 us at 0.3 V), which the SW limiter does not
+  see because MN0 saturates within the first microseconds there.
+- **The larger CDEL softened the pulse end.** M7 must discharge CDEL to regenerate, and on a scratch
+  bench of the SGU and switch with a current-fed CS the VPULSE fall (90 to 10%) grew from 28 to 41 ns at
+  ss_cold. M7 is 12 um (32 ns). The lighter G1 pfet brought it back to 41 ns at ss_cold and 36 ns at tt,
+  which costs VINT 1% on that bench. A keeper on fired (0.42/4 um, gated by the strobe) to sharpen the
+  end made M6 and the keeper a path out of CS while delay fell (122 mV of droop) and was not kept.
+- **VINT at tt and 0.2 V read 0.81 V on the coldstart bench, against 0.90 V before** these changes.
+  The solver crossed the whole VPULSE fall in one step of 190 ns, and the pulse ended 4 us before the
+  timer fired. With the step limited to 50 ns, the same run gives a 48.2 us pulse and VINT of 1.046 V.
+  The bench's VINT at tt therefore still depends on where its steps fall at the pulse end, and the
+  difference is not a loss in the circuit.
 
 ### Pump and layout
 
@@ -298,9 +329,19 @@ crossed_strobe_sf).
 - **The ring does not start at sf or fs.** The pfet-to-nfet strength ratio moves about 20,000 times
   between them, and no cell balance was found that starts at both (the first cut did not start there
   either). At ff_hot with res and cap high, and at ff_hot from 0.1 V, the CK driver does not follow.
-- **The detector trips at 0.334 V at sf_hot.** There the 1:1 pfet mirror copies M2's current with a fast
-  pfet next to slow nfets, and its own leakage adds to the copy. The trip is below the window, so a strobe
-  would come with too little VCP for the bootstrap. Not mended yet.
+- **The detector trips at 0.334 V at sf_hot.** On this kit the sf parameters move the threshold of
+  nfet_01v8_lvt by -27 mV and that of pfet_01v8_lvt by 149 mV the slow way, so the pfet is the weak
+  device at sf. The 0.42/8 um mirror diode cannot carry M2's current there, the mirror node falls to
+  within 5 to 40 mV of the pair, and M1 wins at every VCP. The detector is tripped from power-up, and
+  0.334 V is only where the squaring stages begin to work. Two fixes were tried on the detector bench:
+  - Mirror pfets at L = 4 um: 0.607 V at sf_hot, but 0.758 V at fs_hot (0.697 V at L = 8 um), where
+    the diode's drain sits too close to VCP and the copy runs high.
+  - A pfet differential stage that compares sense with the mirror node in place of the first inverter,
+    so that the two mirror pfets, and M1 and M2, have equal drain voltages at the decision: 0.600 V at
+    sf_hot, 0.613 V at fs_hot, 0.521 V at tt (0.460 to 0.566 V over 20 samples), 0.488 V at ss_cold and
+    0.573 V at ff_hot. Its tail current flows through the pulse, and the droop rose to 49 mV at ff_hot
+    on the scratch bench, so it was not kept. A tail gated by STOP, with a latch to hold the stage's
+    output through the pulse, is the next step.
 - **The strobe is weak at sf.** With slow nfets MN0 carries 2.4 mA at sf_cold and 0.57 mA at sf_hot, and
   VINT reaches only 0.30 and 0.13 V. At fs and ss_cold_rclow the strobe bench's ring cannot lift CS from
   0.45 V to the trip within its 3 ms.
