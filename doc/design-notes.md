@@ -379,6 +379,11 @@ crossed_strobe_sf).
 | strobe, 200 mV (il_ma, vint_v) | 2.41 mA, 0.30 V | 0.57 mA, 0.13 V | no strobe in 3 ms | no strobe in 3 ms | no strobe in 3 ms | 4.73 mA, 1.08 V | |
 | disabled, 0.4 V (iin_ua, ck_edges, vpulse_peak_mv) | 0.042, 1, 29 | 1.18, 1, 3.6 | 0.24, 0, 48 | 0.92, 0, 3.8 (vint_ua 0.62) | 0.0085, 0, 48 | 1.48, 0, 3.2 | |
 
+After the sweep the SGU and switch changed (entries above), and three crossed runs were repeated on the
+merged design with `signoff sim sweeps/crossed.toml BENCH --corner CORNER --samples 0 --at vdd=0.2`.
+The strobe bench gives 2.37 mA and VINT 0.64 V at sf_cold and 0.60 mA and 0.12 V at sf_hot, and the
+detector trips at 0.327 V at sf_hot and 0.696 V at fs_hot. The rest of the table was not rerun.
+
 - **Two pump runs were not recorded.** At ff_hot with res and cap high and at ff_hot from 0.1 V the pump
   bench was still running toward its 300,000-point stop when these notes were written. The ring bench
   shows no CK at either, so the pump gets no clock there.
