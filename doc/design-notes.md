@@ -405,7 +405,7 @@ detector trips at 0.327 V at sf_hot and 0.696 V at fs_hot. The rest of the table
     output through the pulse, is the next step.
 - **The strobe was weak at sf.** sf is the kit's slow-pfet corner. At sf_cold the pulse ended slowly and
   MN0 absorbed the inductor's energy, and the turn-off nfet (xoff) has since taken VINT from 0.30 to
-  0.68 V (2.34 mA). At sf_hot the strobe comes at VCP of 0.37 V, below the detector's window, and the
-  bootstrap lifts VPULSE only to 0.63 V, so MN0 reaches 0.48 mA (0.57 mA before xoff) and VINT 0.13 V.
-  That needs the trip mended. At fs and ss_cold_rclow the strobe bench's ring cannot lift CS from 0.45 V
+  0.64 V (2.37 mA). At sf_hot the strobe comes at VCP of 0.37 V, below the detector's window, and the
+  bootstrap lifts VPULSE only to 0.63 V, so MN0 reaches 0.60 mA and VINT 0.12 V. That needs the trip
+  mended. At fs and ss_cold_rclow the strobe bench's ring cannot lift CS from 0.45 V
   to the trip within its 3 ms.
