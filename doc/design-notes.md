@@ -256,6 +256,14 @@ kept in the project.
   The difference is not a loss in the circuit, and the step guard of the cold-start benches now
   resolves the pulse end.
 
+- **The strobe bench and coldstart disagree by 11% at tt.** The strobe bench starts CS at 0.45 V from
+  an operating point and trips at VCP of 0.66 V (VINT 1.162 V), while coldstart trips at 0.533 V
+  (1.048 V) at about the same ramp rate, and the detector bench's slow ramp from 0 V at 0.536 V. With
+  the divider taps set to a third and two thirds of VCP at the start the strobe bench still trips at
+  0.66 V, so the difference lies elsewhere in the detector's start state. It is listed in
+  signoff/pending (strobe_bench_trip), because vint_mismatch and inductor_current are judged on that
+  bench at a higher trip than the cold start's.
+
 ### Pump and layout
 
 - **The pump's pfets at 2/1 um lost a third of each transfer at ss_cold.** With ideal two-phase clocks of
