@@ -260,7 +260,8 @@ kept in the project.
   an operating point and trips at VCP of 0.66 V (VINT 1.162 V), while coldstart trips at 0.533 V
   (1.048 V) at about the same ramp rate, and the detector bench's slow ramp from 0 V at 0.536 V. With
   the divider taps set to a third and two thirds of VCP at the start the strobe bench still trips at
-  0.66 V, so the difference lies elsewhere in the detector's start state. It is listed in
+  0.66 V, and with CS precharged to 0.3 V it trips at 0.63 V. The trip therefore depends on the
+  detector's history, through nodes that settle slower than the ramp, which are not found yet. It is listed in
   signoff/pending (strobe_bench_trip), because vint_mismatch and inductor_current are judged on that
   bench at a higher trip than the cold start's.
 
