@@ -32,6 +32,14 @@ bperiods 0 periods i = abs(ddt(v(ck))) / (2 * {vdd}) / 1000
 cperiods periods 0 1
 bguard guard 0 v = min(v(periods) / 0.5, time / 0.1)
 
+* rings holds the ring's travel in thousands of periods. A run also stops once the ring has travelled
+* 2000 periods more than ten times CK's travel, which happens only where the driver does not follow
+* (ff_hot), so that such a corner does not run to the point limit with no clock. A clock that follows
+* the ring travels as far as the ring, so it never meets this.
+brings 0 rings i = abs(ddt(v(xring.r1))) / (2 * {vdd}) / 1000
+crings rings 0 1
+bnoclock noclock 0 v = v(rings) - 10 * v(periods)
+
 * ngspice puts its gmin (1e-12 S by default) across every junction, and at ss_cold that leaks as much as
 * the pump's off devices. An extracted netlist with one device a finger then read 0.75 V where the
 * schematic read 0.83 V, and both read 1.07 V with gmin at 1e-15 S.
@@ -44,7 +52,8 @@ bguard guard 0 v = min(v(periods) / 0.5, time / 0.1)
 set num_threads=1
 stop after 300000
 stop when v(guard) > 1
-save v(vcp) v(periods) v(guard)
+stop when v(noclock) > 2
+save v(vcp) v(periods) v(guard) v(noclock)
 tran 200n 4 0 20u
 let t_end = time[length(time) - 1]
 let t_early = 0.6 * t_end

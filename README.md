@@ -45,17 +45,17 @@ that no strobe came in the run. The model and agreement rows wait for the start-
 
 | Row | Limit | tt | ss_cold | ff_hot | Schematic | Status |
 |---|---|---|---|---|---|---|
-| strobe_time_typical (0.2 V) | 3 ms or less | 0.91 ms | | | 0.74 ms (tt) | met |
-| strobe_time (0.2 V) | 5 ms or less | 0.91 ms | none | 0.19 ms | none (ss_cold) | open |
-| strobe_periods (0.2 V) | 300 or fewer | 51 | none | 94 | 54 (tt) | open |
-| vint_after_strobe (0.2, 0.3, 0.4 V) | 0.6 to 1.95 V | 0.90 to 1.23 V | none, 1.01, 1.19 V | 1.09 to 1.19 V | 0.81 to 1.26 V (tt) | open |
-| vint_mismatch (0.2 V, 20 samples) | 0.6 to 1.95 V | 1.087 to 1.174 V | | | | met |
-| booster_ratio (0.15 V) | 1.6 or more | 1.78 | 1.86 | no clock | 1.69, 1.82, no clock | open |
-| booster_ratio_mismatch (0.15 V, 20 samples) | 1.6 or more | 1.455 to 1.823 | | | | open |
+| strobe_time_typical (0.2 V) | 3 ms or less | 0.95 ms | | | 0.78 ms (tt) | met |
+| strobe_time (0.2 V) | 5 ms or less | 0.95 ms | none | 0.20 ms | | open |
+| strobe_periods (0.2 V) | 300 or fewer | 52 | none | 98 | 57 (tt) | open |
+| vint_after_strobe (0.2, 0.3, 0.4 V) | 0.6 to 1.95 V | 1.05 to 1.23 V | none, 1.02, 1.14 V | 1.11 to 1.24 V | 1.04 to 1.25 V (tt) | open |
+| vint_mismatch (0.2 V, 20 samples) | 0.6 to 1.95 V | 1.111 to 1.182 V | | | | met |
+| booster_ratio (0.15 V) | 1.6 or more | 1.79 | 1.86 | no clock | 1.74, 1.84, no clock | open |
+| booster_ratio_mismatch (0.15 V, 20 samples) | 1.6 or more | 1.768 to 1.823 | | | | met |
 | coldstart_current (0.2 V) | 6 uA or less | 0.88 uA | | | 1.01 uA (tt) | met |
 | disabled_current_typical (0.4 V) | 1 uA or less | 0.101 uA | | | | met |
 | disabled_current (0.4 V) | 3 uA or less | 0.101 uA | 0.009 uA | 1.48 uA | | met |
-| startup_ramp | 0.6 to 1.95 V | 0.85 V | none | none | | open |
+| startup_ramp | 0.6 to 1.95 V | 1.05 V | none | none | | open |
 | vmin_model | 150 mV or less | | | | | not built |
 | vmin_model_100 (stretch) | 100 mV or less | | | | | not built |
 | model_agreement | 25% or less | | | | | not built |
@@ -65,20 +65,20 @@ The project's own rows, in signoff/truss.toml:
 | Row | Limit | tt | ss_cold | ff_hot | Status |
 |---|---|---|---|---|---|
 | strobe_count (0.2, 0.3, 0.4 V) | exactly 1 | 1, 1, 1 | 0, 1, 1 | 1, 1, 1 | open |
-| pulse_width | 2 us or more | 5.6 to 28 us | none, 44, 4.2 us | 4.0, 3.4, 1.91 us | open |
-| cs_droop | 30 mV or less | 7.4 to 9.6 mV | none, 3.0, 6.3 mV | 33.0, 19.8, 12.3 mV | open |
-| vint_hold | 0.6 V or more | 0.89 to 1.23 V | none, 1.01, 1.17 V | 1.01 to 1.11 V | open |
-| dis_charge | 6 pC or less | 2.7 to 3.3 pC | none, 3.0, 3.5 pC | 2.5 to 2.7 pC | open |
-| vcp_strobe | 0.45 to 0.7 V | 0.532, 0.588, 0.685 V | none, 0.536, 0.656 V | 0.607, 0.617, 0.682 V | open |
-| node_voltage | 1.95 V or less | 1.76 V | 1.83 V | 1.58 V | met |
-| inductor_current (0.2 V) | 1.6 mA or more | 5.85 mA | none | 4.41 mA | open |
-| inductor_current_mismatch (20 samples) | 1.6 mA or more | 5.08 to 6.19 mA | | | met |
-| detector_trip | 0.45 to 0.7 V | 0.537 V | 0.513 V | 0.583 V | met |
-| detector_trip_mismatch (20 samples) | 0.45 to 0.7 V | 0.474 to 0.588 V | | | met |
+| pulse_width | 2 us or more | 12.3 to 47 us | none, 126, 41 us | 4.6, 4.0, 2.92 us | open |
+| cs_droop | 30 mV or less | 7.2 to 7.9 mV | none, 3.7, 4.0 mV | 16.8, 13.6, 12.0 mV | open |
+| vint_hold | 0.6 V or more | 1.03 to 1.23 V | none, 1.02, 1.12 V | 1.02 to 1.15 V | open |
+| dis_charge | 6 pC or less | 3.0 to 3.3 pC | none, 3.0, 3.3 pC | 2.5 to 2.8 pC | open |
+| vcp_strobe | 0.45 to 0.7 V | 0.533, 0.586, 0.679 V | none, 0.536, 0.630 V | 0.612, 0.617, 0.664 V | open |
+| node_voltage | 1.95 V or less | 1.76 V | 1.79 V | 1.62 V | met |
+| inductor_current (0.2 V) | 1.6 mA or more | 5.98 mA | none | 4.77 mA | open |
+| inductor_current_mismatch (20 samples) | 1.6 mA or more | 4.72 to 6.42 mA | | | met |
+| detector_trip | 0.45 to 0.7 V | 0.536 V | 0.514 V | 0.580 V | met |
+| detector_trip_mismatch (20 samples) | 0.45 to 0.7 V | 0.473 to 0.586 V | | | met |
 | disabled_vint_current (0.4 V) | 3 uA or less | 0.001 uA | 0.000001 uA | 0.171 uA | met |
 | disabled_no_strobe (0.4 V) | no pulse | 0 | 0 | 0 | met |
 | disabled_no_clock (0.4 V) | 2 edges or fewer | 0 | 0 | 0 | met |
-| disabled_switch_hold (0.4 V) | 150 mV or less | 5 mV | 48 mV | 3 mV | met |
+| disabled_switch_hold (0.4 V) | 150 mV or less | 7 mV | 65 mV | 5 mV | met |
 
 Each drawn block also has its own configuration of kind analog, with one row on that block alone and its
 neighbours schematic as drive and load. The figures are extracted, from the same CI run:
@@ -86,16 +86,15 @@ neighbours schematic as drive and load. The figures are extracted, from the same
 | Configuration | DRC | LVS | Row | tt | ss_cold | ff_hot | Area |
 |---|---|---|---|---|---|---|---|
 | signoff/truss_ro.toml | clean | match | ring_frequency at 200 mV, 15 kHz or more | 58.8 kHz | 2.66 kHz | 516 kHz | 101,076 um2 |
-| signoff/truss_booster.toml | clean | match | booster_ratio at 150 mV, 1.6 or more | 1.725 | 1.838 | no clock | 203,859 um2 |
+| signoff/truss_booster.toml | clean | match | booster_ratio at 150 mV, 1.6 or more | 1.749 | 1.843 | no clock | 203,859 um2 |
 | signoff/truss_pump.toml | clean | match | pump_voc at 150 mV, 0.9 V or more | 1.017 V | 0.990 V | no clock (0.15 V) | 55,117 um2 |
 
-At tt every locked row on transistors is met except booster_ratio_mismatch. The corners are not closed
-yet. At ss_cold the oscillator
-runs at 2.65 kHz from 200 mV (3.42 kHz on the schematic) against about 15 kHz, so no strobe comes from a
-200 mV generator within 8 ms, and at ff_hot the CK driver does not follow the ring at 150 mV. One booster
-mismatch sample reads 1.455, a row that the first cut met. Each open row is listed in signoff/pending with
-its reason, its best figure and the attempts made. The planted faults (the DIS gating device left out of the
-ring, and a missing contact on the booster's feedback gate) are caught by disabled_no_clock and by LVS.
+At tt every locked row on transistors is met. The corners are not closed. At ss_cold the oscillator runs
+at 2.66 kHz from 200 mV (3.42 kHz on the schematic) against about 15 kHz, so no strobe comes from a 200 mV
+generator within 8 ms, and at ff_hot the CK driver does not follow the ring at 150 mV. Each open row is
+listed in signoff/pending with its reason, its best figure and the attempts made. The planted faults (the
+DIS gating device left out of the ring, and a missing contact on the booster's feedback gate) are caught
+by disabled_no_clock and by LVS.
 
 ## Set-up
 
@@ -138,14 +137,15 @@ Measured on this 8-core machine on 2026-12-20:
 
 | Run | Wall time | CPU time |
 |---|---|---|
-| `make coldstart` (one coldstart run at tt, 0.2 V, on the drawn core, after `make extract`) | 72 s | 71 s |
-| `.ci/run` on a clean clone with an empty HOME (all four configurations, corners, mismatch and faults) | 36 min 26 s | not recorded |
+| `make coldstart` (one coldstart run at tt, 0.2 V, on the drawn core, after `make extract`) | 2 min 36 s | 2 min 40 s |
+| `.ci/run` on a clean clone with an empty HOME, at the commit before the pump bench's no-clock stop (all four configurations, corners, mismatch and faults) | 52 min 42 s | 178.6 min (user 10,656 s, system 61 s) |
 
-The CI run shared the machine with `make -j6 crossed` at the lowest priority, so its wall time is an
-upper bound, and its CPU time was not recorded. Of it, signoff/truss.toml took about 20 minutes (spec
-869 s, faults 296 s), and the pump's configuration spends most of its time at ff_hot, where its bench runs
-to its 300,000-point stop with no clock. Each ngspice run uses one thread. Magic extracts the oscillator as 796 MOSFET fingers and the booster as
-652, and a cold start on those netlists took more than ten times as long as on the schematic, so
-`make extract` joins each MOSFET's parallel fingers into one device of m fingers before simulation. The
-longest runs are the booster's 20 mismatch samples and the cold starts at ss_cold, which run the whole
-8 ms with no strobe.
+The CI run shared the machine with other simulations for part of its time, so its wall time is an upper
+bound. signoff/truss.toml took about 23 minutes (spec 960 s, faults 389 s), and the pump's configuration
+22 minutes, nearly all of it one run at ff_hot that went on to its 300,000-point stop with no clock. The
+pump bench now stops once the ring has run 2000 periods ahead of CK, which ends that run after 8 ms of
+simulated time. Each ngspice run uses one thread. Magic extracts the oscillator as 796 MOSFET fingers and
+the booster as 652, and a cold start on those netlists took more than ten times as long as on the
+schematic, so `make extract` joins each MOSFET's parallel fingers into one device of m fingers before
+simulation. The cold-start benches carry a step guard that holds the step short during the strobe pulse
+and the inductor's transfer, which resolves VINT within 0.6% of a 0.1 us step limit.

@@ -337,6 +337,9 @@ kept in the project.
   to 1.823, from the same run's waveforms measured again).
 - **Booster mismatch runs simulated 200 ms each.** The strobe comes within the run at 150 mV, and DIS then
   stops the ring, so the period guard never fired. The booster bench now stops once VPULSE rises.
+- **The pump bench ran 22 minutes at ff_hot** in the CI run, to its 300,000-point stop, because CK does
+  not follow the ring there and its settling guard needs 500 CK periods. It now also stops once the ring
+  has travelled 2000 periods more than ten times CK's travel, which ended that run after 8 ms.
 
 - **The cold-start benches still stepped across the pulse end.** Gear integration with reltol of 1e-4
   did not hold the step through the inductor's transfer into CINT nor through the latch that ends the
