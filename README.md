@@ -87,7 +87,7 @@ neighbours schematic as drive and load. The figures are extracted, from the same
 |---|---|---|---|---|---|---|---|
 | signoff/truss_ro.toml | clean | match | ring_frequency at 200 mV, 15 kHz or more | 58.8 kHz | 2.66 kHz | 516 kHz | 101,076 um2 |
 | signoff/truss_booster.toml | clean | match | booster_ratio at 150 mV, 1.6 or more | 1.749 | 1.843 | no clock | 203,859 um2 |
-| signoff/truss_pump.toml | clean | match | pump_voc at 150 mV, 0.9 V or more | 1.017 V | 0.990 V | no clock (0.15 V) | 55,117 um2 |
+| signoff/truss_pump.toml | clean | match | pump_voc at 150 mV, 0.9 V or more | 1.017 V | 0.990 V | no clock | 55,117 um2 |
 
 At tt every locked row on transistors is met. The corners are not closed. At ss_cold the oscillator runs
 at 2.66 kHz from 200 mV (3.42 kHz on the schematic) against about 15 kHz, so no strobe comes from a 200 mV
@@ -138,13 +138,13 @@ Measured on this 8-core machine on 2026-12-20:
 | Run | Wall time | CPU time |
 |---|---|---|
 | `make coldstart` (one coldstart run at tt, 0.2 V, on the drawn core, after `make extract`) | 2 min 36 s | 2 min 40 s |
-| `.ci/run` on a clean clone with an empty HOME, at the commit before the pump bench's no-clock stop (all four configurations, corners, mismatch and faults) | 52 min 42 s | 178.6 min (user 10,656 s, system 61 s) |
+| `.ci/run` on a clean clone with an empty HOME (all four configurations, corners, mismatch and faults) | 40 min 46 s | 144.7 min (user 8,632 s, system 52 s) |
 
-The CI run shared the machine with other simulations for part of its time, so its wall time is an upper
-bound. signoff/truss.toml took about 23 minutes (spec 960 s, faults 389 s), and the pump's configuration
-22 minutes, nearly all of it one run at ff_hot that went on to its 300,000-point stop with no clock. The
-pump bench now stops once the ring has run 2000 periods ahead of CK, which ends that run after 8 ms of
-simulated time. Each ngspice run uses one thread. Magic extracts the oscillator as 796 MOSFET fingers and
+Of the CI run, signoff/truss.toml took about 20 minutes (spec 817 s, faults 386 s), and the pump's
+configuration about 12 minutes (spec 681 s), most of it the run at tt, which simulates 100 ms for a settled VCP. The whole run is over the 30-minute aim. The
+pump bench stops once the ring has run 2000 periods ahead of CK, which ends the ff_hot run, where CK does
+not follow, after 8 ms of simulated time (the CI run before that stop took 52 min 42 s, 22 minutes of it in
+that one run). Each ngspice run uses one thread. Magic extracts the oscillator as 796 MOSFET fingers and
 the booster as 652, and a cold start on those netlists took more than ten times as long as on the
 schematic, so `make extract` joins each MOSFET's parallel fingers into one device of m fingers before
 simulation. The cold-start benches carry a step guard that holds the step short during the strobe pulse
