@@ -112,3 +112,43 @@ def read_table(path):
     if data.ndim != 2 or data.shape[1] != len(names):
         raise SimulationError(f"{path}: {data.shape[1] if data.ndim == 2 else 0} columns under {len(names)} names")
     return {name.lower(): data[:, i] for i, name in enumerate(names)}
+
+
+# PROJECT BENCHES
+def expand(path, listed, root):
+    """A project deck's lines, with each circuits/ include inlined unless it holds a listed cell."""
+    lines = []
+    for line in Path(path).read_text().splitlines():
+        match = re.match(r"\s*\.include\s+(\S+)", line, re.I)
+        if not match:
+            lines.append(line)
+            continue
+        included = Path(root) / match.group(1)
+        if included.stem.lower() in listed:
+            continue
+        if not included.is_file():
+            raise SimulationError(f"{path} includes {included}, which does not exist")
+        lines.extend(expand(included, listed, root))
+    return lines
+
+
+def run_bench(deck, folder, params, root, header=None, netlist=None):
+    """Runs one of the project's benches as signoff would: its cells from the netlist, the rest inlined."""
+    header = header or os.environ.get("SIGNOFF_HEADER")
+    netlist = netlist or os.environ.get("SIGNOFF_NETLIST")
+    if not netlist or not Path(netlist).is_file():
+        raise SimulationError(f"no cell netlist at {netlist!r} (SIGNOFF_NETLIST)")
+    listed = {m.lower() for m in re.findall(r"(?im)^\.subckt\s+(\S+)", Path(netlist).read_text())}
+    lines = expand(deck, listed, root)
+    folder = Path(folder)
+    folder.mkdir(parents=True, exist_ok=True)
+    settings = [f".param {name}={value:.6g}" for name, value in params.items()]
+    text = "\n".join([lines[0], header_text(header), f".include {Path(netlist).resolve()}", *settings, *lines[1:]])
+    (folder / "run.sp").write_text(text + "\n")
+    with open(folder / "run.log", "w") as log:
+        result = subprocess.run(["ngspice", "-b", "run.sp"], cwd=folder, stdout=log, stderr=subprocess.STDOUT)
+    text = (folder / "run.log").read_text(errors="replace")
+    if result.returncode != 0:
+        raise SimulationError(f"ngspice exited {result.returncode} in {folder}")
+    check_log(text)
+    return parse_figures(text), folder
