@@ -265,6 +265,21 @@ kept in the project.
   signoff/pending (strobe_bench_trip), because vint_mismatch and inductor_current are judged on that
   bench at a higher trip than the cold start's.
 
+### Start-up model block decks
+
+- **The SGU's static draw from a DC sweep of VCP jumped by tens of pA at single points** (tt, 0.15 and
+  0.225 V). The latch of STOP and fired has two DC states at every VCP, and the sweep's convergence aids
+  landed in the fired one at some points and not at others. The load deck now solves each point with
+  the latch held armed by .ic, releases it for 1 ms and checks that the draw has settled.
+- **The SGU's charge on a 30 us ramp to 0.45 V gave 2.5 pF at tt, against 4.0 pF on a 300 us ramp.**
+  CDEL follows VCP through M5 and CBOOT through the precharge pfet, and both lagged by over 0.1 V. The
+  charge deck uses the 300 us ramp. At ss_cold both still lag there (CDEL by 0.27 V, CBOOT by 0.34 V),
+  so the SGU's capacitance on VCP depends on the ramp rate at that corner.
+- **The inductor's energy at the pulse end predicts VINT of 2.6 V at tt and 0.2 V, where 1.08 V is
+  simulated.** SW reaches 1.60 V during the transfer, where the SW limiter conducts, and only 13% of
+  the energy (19% at ss_cold, 9% at ff_hot) reaches CINT. VINT after a strobe is set by the limiter less
+  the rectifier drop and not by the energy balance, so the strobe deck prints SW's peak beside the current.
+
 ### Pump and layout
 
 - **The pump's pfets at 2/1 um lost a third of each transfer at ss_cold.** With ideal two-phase clocks of
