@@ -140,6 +140,22 @@ designed, which are not kept in the project.
   last about a tenth of the period and the reading fell on the edge. The ratio now takes each clock's swing as
   its 90th less its 10th percentile over the ten periods, which ignores edge spikes and slow edges alike.
 
+- **The drive deck's period counter jumped 47 periods in one step** at tt and 0.2 V, where the solver cut its
+  step 81 us into the run. It integrated abs(ddt()) of ring node R1, so the first segment ended before the
+  booster was up and the pump read 0.96 nA at a held VCP of 0.55 V where the settled figure is 19 nA. The
+  counter now integrates the slope of a 10 ns lag of R1, which is computed from the two node voltages.
+- **Stepping the held VCP with an altered source stopped the solver** at ss_cold and 0.2 V ("Too many
+  iterations without convergence"). The hold now follows a 1 us lag of the altered source.
+- **ngspice reports each pause at a stop condition as a doAnalyses line.** It is usually "pause requested",
+  but at ss_cold from 0.1 V a pause that fell on a step being cut reported "Too many iterations without
+  convergence", and the run went on normally at resume. The block-deck runner takes any doAnalyses line for a
+  failure, so the drive model passes over the one line that follows each stop condition met.
+- **The pump's output current is not a straight line in VCP.** On the extracted blocks at tt and 0.2 V the
+  pump gives 19.8 nA into 0.25 V, 19.2 nA into 0.55 V, 17.9 nA into 0.85 V and 13.0 nA into 1.05 V. The
+  switches run in weak inversion and carry nearly the same charge per period until few stage drops are left.
+  A line through 0.25 and 0.55 V gives an open-circuit voltage near 10 V, against about 1.0 V from the pump
+  bench, so the line only holds below the detector trip, and its slope rests on a difference of about 3%.
+
 ## Design failures at the corners
 
 The first cut met every row at tt and missed most of them at ss_cold and ff_hot. The entries below come
