@@ -153,8 +153,9 @@ designed, which are not kept in the project.
 - **The pump's output current is not a straight line in VCP.** On the extracted blocks at tt and 0.2 V the
   pump gives 19.8 nA into 0.25 V, 19.2 nA into 0.55 V, 17.9 nA into 0.85 V and 13.0 nA into 1.05 V. The
   switches run in weak inversion and carry nearly the same charge per period until few stage drops are left.
-  A line through 0.25 and 0.55 V gives an open-circuit voltage near 10 V, against about 1.0 V from the pump
-  bench, so the line only holds below the detector trip, and its slope rests on a difference of about 3%.
+  A line through 0.25 and 0.55 V gives an open-circuit voltage near 11 V there, and 5 V at 150 mV where the
+  pump bench reads 1.02 V. The line only holds below the detector trip, and its slope rests on a current
+  difference of 3 to 6%, which moves by a third between runs with segments of different length.
 
 ## Design failures at the corners
 
