@@ -26,36 +26,6 @@ RING_MIN_SWING = 0.2        # ring travel that counts as running, as a fraction 
 CK_MIN_SWING = 0.5          # CK swing of a clocked drive, as a fraction of VIN
 FOLLOW = 0.05               # CK frequency of a clocked drive, as a fraction off the ring's
 
-# ngspice reports the error code that ends each pause on the line after the stop condition that it met.
-# That is "pause requested", or at ss_cold from 0.1 V "Too many iterations without convergence" where a
-# step was being cut as the count ran out, and the run goes on from there at resume. The runner takes
-# either for a failure, so that line alone is passed over here.
-MET = re.compile(r"^\s*\d+\s*:\s*condition met: stop\b", re.I)
-PAUSE = re.compile(r"^\s*doAnalyses:", re.I)
-
-
-# RUN
-def unpaused(text):
-    """The log without the doAnalyses line that follows each stop condition met."""
-    lines = [line for line in text.splitlines() if line.strip()]
-    return "\n".join(line for k, line in enumerate(lines)
-                     if not (PAUSE.match(line) and k > 0 and MET.match(lines[k - 1])))
-
-
-def simulate(folder, params):
-    """The deck's printed figures and its folder, the pauses at its own stop conditions accepted."""
-    try:
-        figures, folder = ngspice.run(DECK, folder, params)
-    except SimulationError as error:
-        if not str(error).startswith("ngspice: doAnalyses:"):
-            raise
-        folder = Path(folder)
-        text = (folder / "run.log").read_text(errors="replace")
-        ngspice.check_log(unpaused(text))
-        figures = ngspice.parse_figures(text)
-    return figures, Path(folder)
-
-
 # WAVEFORM PRIMITIVES
 def rising_edges(time, value, low, high):
     """Times at which value rises through the middle of the band, each counted once value has been below low."""
@@ -184,6 +154,7 @@ def measure(folder, vin, hold_low=0.25, hold_high=0.55, low_travel=LOW_TRAVEL, h
         "high_points": high_points,
         "max_step": max_step,
     }
-    figures, folder = simulate(folder, params)
+    figures, folder = ngspice.run(DECK, folder, params)
+    folder = Path(folder)
     ngspice.need(figures, ["points"], str(folder))
     return evaluate(folder / "drive.dat", vin, hold_low, hold_high)

@@ -6,6 +6,8 @@ from pathlib import Path
 import numpy as np
 
 FIGURE = re.compile(r"^\s*([A-Za-z_][A-Za-z0-9_]*)\s*=\s*([-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?)\s*$")
+STOPPED = re.compile(r"\d+\s*:\s*condition met: stop\b", re.I)
+TRANSIENT_OP = re.compile(r"transient op", re.I)
 FAILED = re.compile(r"^\s*(error\b|.*\berror:|.*timestep too small|.*simulation\(s\) aborted|.*doAnalyses:)", re.I)
 
 
@@ -58,9 +60,19 @@ def parse_figures(text):
 
 
 def check_log(text):
-    for line in text.splitlines():
+    """Raises on an error line or an operating point that fell back to a transient one.
+
+    A met stop condition is followed by one doAnalyses line. It says "pause requested", or repeats the
+    last error that the solver recovered from in a step it was cutting, so that line alone is let through.
+    """
+    lines = [line for line in text.splitlines() if line.strip()]
+    for k, line in enumerate(lines):
+        if k and STOPPED.search(lines[k - 1]) and re.match(r"\s*doAnalyses:", line, re.I):
+            continue
         if FAILED.match(line):
             raise SimulationError(f"ngspice: {line.strip()}")
+    if TRANSIENT_OP.search(text):
+        raise SimulationError("the operating point failed and ngspice fell back to a transient one")
 
 
 # RUN

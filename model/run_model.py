@@ -33,20 +33,21 @@ class Corner:
         self.natural = strobe.strobe(self.folder / "strobe", STROBE_VIN)
         self.capacitance = self.caps["cs_f"] + self.caps["vcp_wiring_f"] + self.sgu["sgu_f"] + WIRE_VCP_F
         self.points = {}
+        self.switches = {}
 
     def load(self, v):
         return tm.load_current(v, self.sgu["load_v"], self.sgu["load_a"])
 
     def evaluate(self, vin):
         tag = millivolts(vin)
-        clock = drive.measure(self.folder / f"drive_{tag}", vin)
+        clock = drive.measure(self.folder / f"drive_{tag}", vin, hold_low=0.25, hold_high=0.6)
         ripple = clock["ripple_c"] / self.capacitance
 
         def strobe_at(level):
             height = self.natural["vpulse_v"] * level / self.natural["trip_v"]
             switch = strobe.switch(self.folder / f"switch_{tag}", vin, height, self.natural["pulse_s"])
-            return {"current": switch["il_a"], "drop": switch["vd_v"],
-                    "ceiling": switch["sw_peak_v"] - switch["vd_v"], "height": height}
+            self.switches[vin] = dict(switch, height_v=height)
+            return {"current": switch["il_a"], "drop": switch["vd_v"], "ceiling": self.natural["vint_v"]}
 
         try:
             start = tm.start(vin, clock["pump_v"], clock["pump_a"], self.capacitance, self.load,
@@ -94,6 +95,12 @@ class Corner:
             out[f"reach_v_{tag}"] = start.reach_v
             out[f"vint_v_{tag}"] = start.vint_v
             out[f"margin_mv_{tag}"] = start.margin * 1e3
+            weakest = self.switches.get(vin)
+            if weakest:
+                out[f"weakest_vpulse_v_{tag}"] = weakest["height_v"]
+                out[f"weakest_il_ma_{tag}"] = weakest["il_a"] * 1e3
+                out[f"weakest_vd_v_{tag}"] = weakest["vd_v"]
+                out[f"weakest_switch_vint_v_{tag}"] = weakest["vint_v"]
             if start.time_s is not None:
                 out[f"strobe_ms_{tag}"] = start.time_s * 1e3
         return out

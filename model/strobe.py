@@ -18,40 +18,11 @@ DROOP_LEAD_S = 5e-6         # VCP before the pulse that sets the droop's referen
 EDGE_S = 20e-9              # edges of the driven pulse
 PULSE_DELAY_S = 5e-6        # start of the driven pulse
 SETTLE_S = 30e-6            # run past the driven pulse's end
-STOPPED = re.compile(r"condition met: stop\s+when", re.I)
-PAUSED = re.compile(r"^\s*doAnalyses:", re.I)
-INTERRUPTED = re.compile(r"^\s*tran simulation interrupted\s*$", re.I)
-TRANSIENT_OP = re.compile(r"transient op", re.I)
 
 
 # RUNS
 def simulate(deck, folder, params, seed=None):
-    """ngspice.run for a deck that may end on a stop condition and must solve a true operating point."""
-    folder = Path(folder)
-    try:
-        ngspice.run(DECKS / deck, folder, params, seed=seed)
-    except SimulationError as error:
-        if "doAnalyses:" not in str(error):
-            raise
-    check_log((folder / "run.log").read_text(errors="replace"), deck)
-    return folder
-
-
-def check_log(text, deck):
-    """The runner counts the pause that a met stop condition prints as an error. The pause line names the
-    last error message that the solver recovered from (often "Too many iterations without convergence",
-    from a step it cut), so it is let through only between the met condition and the note that the
-    transient was interrupted. Every other failing line is still an error."""
-    lines = text.splitlines()
-    for number, line in enumerate(lines):
-        after = [later for later in lines[number + 1:number + 3] if later.strip()]
-        if (PAUSED.match(line) and number and STOPPED.search(lines[number - 1])
-                and after and INTERRUPTED.match(after[0])):
-            continue
-        if ngspice.FAILED.match(line):
-            raise SimulationError(f"ngspice: {line.strip()}")
-    if TRANSIENT_OP.search(text):
-        raise SimulationError(f"{deck}: the operating point failed and ngspice fell back to a transient one")
+    return ngspice.run(DECKS / deck, folder, params, seed=seed)[1]
 
 
 def column(waves, name, where):

@@ -124,8 +124,8 @@ def charge_time(voc, rout, capacitance, load, target):
 def strobe_vint(current, drop, vin, cint, ceiling=np.inf, inductance=INDUCTANCE):
     """VINT from L I^2/2 = CINT V^2/2 + (Vd - VIN) CINT V, the generator pushing during the transfer.
 
-    The SW clamp takes the rest of the energy once SW reaches it, so VINT never exceeds the ceiling
-    (the clamp voltage less MP1's drop).
+    Once SW reaches the three-diode limiter, the limiter takes the rest of the energy, so VINT goes no
+    higher than the ceiling: what the limiter leaves after the strongest strobe.
     """
     current, drop, vin = finite("inductor current", current), finite("MP1 drop", drop), finite("VIN", vin)
     cint, inductance = positive("CINT", cint), positive("inductance", inductance)
@@ -160,8 +160,8 @@ class Start:
 def start(vin, pump_v, pump_a, capacitance, load, trip, sigma, ripple, strobe_at, cint):
     """The start from one generator voltage, with the detector spread against it on both sides.
 
-    strobe_at(level) gives the switch's inductor current, MP1's drop and the VINT ceiling for a strobe
-    fired at that VCP.
+    strobe_at(level) gives the switch's inductor current and MP1's drop for a strobe fired at that VCP,
+    and the VINT ceiling that the SW limiter sets.
     """
     voc, rout = pump_line(pump_v, pump_a)
     reach = reach_target(trip, sigma, ripple)

@@ -5,7 +5,7 @@ import numpy as np
 import pytest
 
 sys.path.insert(0, os.path.join(os.path.dirname(__file__), ".."))
-from model import drive  # noqa: E402
+from model import drive, ngspice  # noqa: E402
 from model.ngspice import SimulationError  # noqa: E402
 
 VIN = 0.2
@@ -148,9 +148,10 @@ def test_no_held_step_raises(tmp_path):
 def test_pause_after_a_stop_condition_is_accepted():
     log = ("8 : condition met: stop  when v(rings) > 60\ndoAnalyses: pause requested\n"
            "9 : condition met: stop  after 10000\ndoAnalyses: Too many iterations without convergence\npoints = 100\n")
-    assert "doAnalyses" not in drive.unpaused(log)
+    ngspice.check_log(log)
 
 
 def test_convergence_failure_elsewhere_is_kept():
     log = "Initial Transient Solution\ndoAnalyses: Too many iterations without convergence\n"
-    assert "doAnalyses" in drive.unpaused(log)
+    with pytest.raises(SimulationError):
+        ngspice.check_log(log)

@@ -5,7 +5,7 @@ import numpy as np
 import pytest
 
 sys.path.insert(0, os.path.join(os.path.dirname(__file__), ".."))
-from model import strobe  # noqa: E402
+from model import ngspice, strobe  # noqa: E402
 from model.ngspice import SimulationError  # noqa: E402
 
 RISE_S, FALL_S, EDGE_S = 10e-6, 50e-6, 20e-9
@@ -138,14 +138,14 @@ def test_missing_or_garbled_file(tmp_path):
 def test_stop_condition_pause_passes():
     log = (" Reference value :  9.1e-04 : condition met: stop  when v(flag) > 0\n"
            "doAnalyses: Too many iterations without convergence\n\ntran simulation interrupted\n")
-    strobe.check_log(log, "deck")
+    ngspice.check_log(log)
 
 
 def test_failed_run_or_transient_op_raises():
     with pytest.raises(SimulationError):
-        strobe.check_log("doAnalyses: Too many iterations without convergence\ntran simulation(s) aborted\n", "deck")
+        ngspice.check_log("doAnalyses: Too many iterations without convergence\ntran simulation(s) aborted\n")
     with pytest.raises(SimulationError):
-        strobe.check_log("Warning: source stepping failed\nNote: Transient op started\n", "deck")
+        ngspice.check_log("Warning: source stepping failed\nNote: Transient op started\n")
 
 
 # LOAD
