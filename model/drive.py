@@ -25,6 +25,7 @@ EDGE_HIGH = 0.7
 RING_MIN_SWING = 0.2        # ring travel that counts as running, as a fraction of VIN
 CK_MIN_SWING = 0.5          # CK swing of a clocked drive, as a fraction of VIN
 FOLLOW = 0.05               # CK frequency of a clocked drive, as a fraction off the ring's
+EDGE_S = 2e-6               # the generator's edge and CK's ride up with it end by then
 
 # WAVEFORM PRIMITIVES
 def rising_edges(time, value, low, high):
@@ -121,6 +122,10 @@ def analyse(waves, vin, hold_low, hold_high):
     low = segment(waves, vin, float(time[0]), float(time[low_end - 1]))
     high = segment(waves, vin, float(time[high_start]), float(time[-1]))
 
+    ck = waves["v(ck)"]
+    edges = rising_edges(time, ck, 0.2 * vin, 0.8 * vin)
+    edges = edges[edges > EDGE_S]
+
     follows = abs(high["ck_hz"] - high["ring_hz"]) <= FOLLOW * high["ring_hz"]
     clocked = high["ring_hz"] > 0 and follows and high["ck_swing_v"] >= CK_MIN_SWING * vin
     return {
@@ -133,6 +138,7 @@ def analyse(waves, vin, hold_low, hold_high):
         "pump_a": (low["pump_a"], high["pump_a"]),
         "ripple_c": high["ripple_c"],
         "clocked": bool(clocked),
+        "start_s": float(edges[0]) if clocked and len(edges) else None,
     }
 
 

@@ -31,7 +31,8 @@ class Corner:
         self.trips = [strobe.trip(self.folder / f"trip_seed_{seed}", seed=seed) for seed in SEEDS] if samples else []
         self.sigma = tm.spread(self.trips) if samples else 0.0
         self.natural = strobe.strobe(self.folder / "strobe", STROBE_VIN)
-        self.capacitance = self.caps["cs_f"] + self.caps["vcp_wiring_f"] + self.sgu["sgu_f"] + WIRE_VCP_F
+        self.ladder = tm.ladder_capacitance(self.caps["stages"], self.caps["cp_f"])
+        self.capacitance = self.caps["cs_f"] + self.caps["vcp_wiring_f"] + self.sgu["sgu_f"] + WIRE_VCP_F + self.ladder
         self.points = {}
         self.switches = {}
 
@@ -51,7 +52,8 @@ class Corner:
 
         try:
             start = tm.start(vin, clock["pump_v"], clock["pump_a"], self.capacitance, self.load,
-                             self.trip, self.sigma, ripple, strobe_at, self.caps["cint_f"])
+                             self.trip, self.sigma, ripple, strobe_at, self.caps["cint_f"],
+                             clock["start_s"] if clock["start_s"] is not None else 0.0)
         except tm.ModelError:
             if clock["clocked"]:
                 raise
@@ -69,6 +71,7 @@ class Corner:
             "cp_pf": self.caps["cp_f"] * 1e12,
             "stages": self.caps["stages"],
             "cs_pf": self.caps["cs_f"] * 1e12,
+            "ladder_pf": self.ladder * 1e12,
             "vcp_pf": self.capacitance * 1e12,
             "sgu_pf": self.sgu["sgu_f"] * 1e12,
             "cint_pf": self.caps["cint_f"] * 1e12,
@@ -91,6 +94,8 @@ class Corner:
                 out[f"rout_correction_{tag}"] = tm.rout_correction(start.rout, self.caps["stages"],
                                                                    clock["ring_hz"], self.caps["cp_f"])
             out[f"ripple_mv_{tag}"] = ripple * 1e3
+            if clock["start_s"] is not None:
+                out[f"ring_start_ms_{tag}"] = clock["start_s"] * 1e3
             out[f"settled_v_{tag}"] = start.settled_v
             out[f"reach_v_{tag}"] = start.reach_v
             out[f"vint_v_{tag}"] = start.vint_v

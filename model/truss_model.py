@@ -52,6 +52,15 @@ def rout_correction(rout, stages, frequency, cp):
     return positive("Rout", rout) / rout_ideal(stages, frequency, cp)
 
 
+def ladder_capacitance(stages, cp):
+    """Capacitance that the pump's own ladder adds on VCP while it charges, N Cp.
+
+    The flying node of stage k sits on average (k - 1/2)/N of the way from VIN to VCP, so the two branches'
+    plates take 2 Cp (k - 1/2)/N more charge for each volt on VCP, N Cp over the ladder.
+    """
+    return positive("stages", stages) * positive("Cp", cp)
+
+
 # SGU LOAD
 def load_current(v, table_v, table_a):
     """SGU current from VCP below the trip; above the table it grows as its last decade did."""
@@ -143,6 +152,7 @@ class Start:
     rout: float
     settled_v: float
     reach_v: float
+    start_s: float  # from the generator step to the ring's first CK edge
     time_s: float | None  # to the strobe at the trip plus 3 sigma less half the ripple
     nominal_s: float | None  # to the strobe at the nominal trip, for the agreement with transistors
     vint_v: float  # after the weakest strobe, at the trip less 3 sigma
@@ -157,21 +167,25 @@ class Start:
         return self.time_s is not None and self.vint_v >= VINT_GOOD
 
 
-def start(vin, pump_v, pump_a, capacitance, load, trip, sigma, ripple, strobe_at, cint):
+def start(vin, pump_v, pump_a, capacitance, load, trip, sigma, ripple, strobe_at, cint, start_s=0.0):
     """The start from one generator voltage, with the detector spread against it on both sides.
 
     strobe_at(level) gives the switch's inductor current and MP1's drop for a strobe fired at that VCP,
     and the VINT ceiling that the SW limiter sets.
+    The times count from the generator step, so the ring's start time comes first.
     """
     voc, rout = pump_line(pump_v, pump_a)
     reach = reach_target(trip, sigma, ripple)
     weakest = strobe_at(strobe_level(trip, sigma))
+    start_s = finite("ring start", start_s)
+    charge, nominal = charge_time(voc, rout, capacitance, load, reach), charge_time(voc, rout, capacitance, load, trip)
     return Start(
         vin=vin, voc=voc, rout=rout,
         settled_v=settled_voltage(voc, rout, load),
         reach_v=reach,
-        time_s=charge_time(voc, rout, capacitance, load, reach),
-        nominal_s=charge_time(voc, rout, capacitance, load, trip),
+        start_s=start_s,
+        time_s=None if charge is None else start_s + charge,
+        nominal_s=None if nominal is None else start_s + nominal,
         vint_v=strobe_vint(weakest["current"], weakest["drop"], vin, cint, weakest["ceiling"]),
     )
 
@@ -180,7 +194,7 @@ def unclocked_start(vin, trip, sigma, ripple, strobe_at, cint):
     """A start with no clock, where leakage alone sets the pump's current: VCP goes no higher than VIN."""
     weakest = strobe_at(strobe_level(trip, sigma))
     return Start(vin=vin, voc=float("nan"), rout=float("nan"), settled_v=vin,
-                 reach_v=reach_target(trip, sigma, ripple), time_s=None, nominal_s=None,
+                 reach_v=reach_target(trip, sigma, ripple), start_s=float("nan"), time_s=None, nominal_s=None,
                  vint_v=strobe_vint(weakest["current"], weakest["drop"], vin, cint, weakest["ceiling"]))
 
 

@@ -185,3 +185,15 @@ def test_load_current_grows_above_the_table():
     table_v, table_a = [0.0, 0.2, 0.4], [0.0, 1e-12, 1e-11]
     assert tm.load_current(0.3, table_v, table_a) == pytest.approx(5.5e-12)
     assert tm.load_current(0.6, table_v, table_a) == pytest.approx(1e-10)
+
+
+def test_ladder_capacitance_is_n_cp():
+    assert tm.ladder_capacitance(4, 1e-12) == pytest.approx(4e-12)
+
+
+def test_ring_start_comes_before_the_charge():
+    early = tm.start(0.2, [0.25, 0.55], [60e-9, 30e-9], 25e-12, no_load, 0.55, 0.0, 0.0, flat_strobe(5e-3), 150e-12)
+    late = tm.start(0.2, [0.25, 0.55], [60e-9, 30e-9], 25e-12, no_load, 0.55, 0.0, 0.0, flat_strobe(5e-3), 150e-12,
+                    start_s=50e-6)
+    assert late.time_s - early.time_s == pytest.approx(50e-6)
+    assert late.nominal_s - early.nominal_s == pytest.approx(50e-6)

@@ -155,3 +155,15 @@ def test_convergence_failure_elsewhere_is_kept():
     log = "Initial Transient Solution\ndoAnalyses: Too many iterations without convergence\n"
     with pytest.raises(SimulationError):
         ngspice.check_log(log)
+
+
+# RING START
+def test_start_is_the_first_ck_edge_after_the_generator_edge(tmp_path):
+    waves = drive_waves()
+    assert evaluate(tmp_path, waves)["start_s"] == pytest.approx(1 / RING_HZ, abs=1e-7)
+    waves["v(ck)"] = np.where(waves["time"] < 300e-6, 0.0, waves["v(ck)"])
+    assert evaluate(tmp_path, waves)["start_s"] == pytest.approx(300e-6, abs=1e-7)
+
+
+def test_no_start_without_a_clock(tmp_path):
+    assert evaluate(tmp_path, drive_waves(ring_hz=0))["start_s"] is None

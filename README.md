@@ -41,24 +41,27 @@ MOSFET's fingers joined by `make extract`), the SGU and switch schematic. The sc
 `signoff sim signoff/truss.toml BENCH --schematic` on the same design on the same day, and names its
 corner. Those runs simulate the drawn blocks' schematics, which carry no estimated wire loads since the
 blocks were drawn. Rows at 0.2 to 0.4 V give the range over those generator voltages, and "none" means
-that no strobe came in the run. The model and agreement rows wait for the start-up model.
+that no strobe came in the run. The model column is the start-up model (model/truss_model.py) in the same
+CI run: its `model` bench simulates the blocks at each corner on the same netlists and prints the
+minimum start voltage and the time to strobe at 200 mV, and its `agreement` bench compares that time,
+to the nominal trip, with a coldstart transient at tt.
 
-| Row | Limit | tt | ss_cold | ff_hot | Schematic | Status |
-|---|---|---|---|---|---|---|
-| strobe_time_typical (0.2 V) | 3 ms or less | 0.95 ms | | | 0.78 ms (tt) | met |
-| strobe_time (0.2 V) | 5 ms or less | 0.95 ms | none | 0.20 ms | | open |
-| strobe_periods (0.2 V) | 300 or fewer | 52 | none | 98 | 57 (tt) | open |
-| vint_after_strobe (0.2, 0.3, 0.4 V) | 0.6 to 1.95 V | 1.05 to 1.23 V | none, 1.02, 1.14 V | 1.11 to 1.24 V | 1.04 to 1.25 V (tt) | open |
-| vint_mismatch (0.2 V, 20 samples) | 0.6 to 1.95 V | 1.111 to 1.182 V | | | | met |
-| booster_ratio (0.15 V) | 1.6 or more | 1.79 | 1.86 | no clock | 1.74, 1.84, no clock | open |
-| booster_ratio_mismatch (0.15 V, 20 samples) | 1.6 or more | 1.768 to 1.823 | | | | met |
-| coldstart_current (0.2 V) | 6 uA or less | 0.88 uA | | | 1.01 uA (tt) | met |
-| disabled_current_typical (0.4 V) | 1 uA or less | 0.101 uA | | | | met |
-| disabled_current (0.4 V) | 3 uA or less | 0.101 uA | 0.009 uA | 1.48 uA | | met |
-| startup_ramp | 0.6 to 1.95 V | 1.05 V | none | none | | open |
-| vmin_model | 150 mV or less | | | | | not built |
-| vmin_model_100 (stretch) | 100 mV or less | | | | | not built |
-| model_agreement | 25% or less | | | | | not built |
+| Row | Limit | tt | ss_cold | ff_hot | Model (tt, ss_cold, ff_hot) | Schematic | Status |
+|---|---|---|---|---|---|---|---|
+| strobe_time_typical (0.2 V) | 3 ms or less | 0.95 ms | | | 1.09 ms (to the trip plus 3 sigma) | 0.78 ms (tt) | met |
+| strobe_time (0.2 V) | 5 ms or less | 0.95 ms | none | 0.20 ms | 1.09, 19.7, 0.22 ms | | open |
+| strobe_periods (0.2 V) | 300 or fewer | 52 | none | 98 | | 57 (tt) | open |
+| vint_after_strobe (0.2, 0.3, 0.4 V) | 0.6 to 1.95 V | 1.05 to 1.23 V | none, 1.02, 1.14 V | 1.11 to 1.24 V | | 1.04 to 1.25 V (tt) | open |
+| vint_mismatch (0.2 V, 20 samples) | 0.6 to 1.95 V | 1.111 to 1.182 V | | | | | met |
+| booster_ratio (0.15 V) | 1.6 or more | 1.79 | 1.86 | no clock | | 1.74, 1.84, no clock | open |
+| booster_ratio_mismatch (0.15 V, 20 samples) | 1.6 or more | 1.768 to 1.823 | | | | | met |
+| coldstart_current (0.2 V) | 6 uA or less | 0.88 uA | | | | 1.01 uA (tt) | met |
+| disabled_current_typical (0.4 V) | 1 uA or less | 0.101 uA | | | | | met |
+| disabled_current (0.4 V) | 3 uA or less | 0.101 uA | 0.009 uA | 1.48 uA | | | met |
+| startup_ramp | 0.6 to 1.95 V | 1.05 V | none | none | | | open |
+| vmin_model | 150 mV or less | | | | 129, above 300, 188 mV | | open |
+| vmin_model_100 (stretch) | 100 mV or less | | | | 129 mV (tt) | | missed, stretch |
+| model_agreement (0.2 V) | 25% or less | | | | 1.8% (tt, 0.935 against 0.952 ms) | | met |
 
 The project's own rows, in signoff/truss.toml:
 
@@ -69,6 +72,7 @@ The project's own rows, in signoff/truss.toml:
 | cs_droop | 30 mV or less | 7.2 to 7.9 mV | none, 3.7, 4.0 mV | 16.8, 13.6, 12.0 mV | open |
 | vint_hold | 0.6 V or more | 1.03 to 1.23 V | none, 1.02, 1.12 V | 1.02 to 1.15 V | open |
 | dis_charge | 6 pC or less | 3.0 to 3.3 pC | none, 3.0, 3.3 pC | 2.5 to 2.8 pC | open |
+| model_strobe_time (0.2 V, model) | 5 ms or less | 1.09 ms | 19.7 ms | 0.22 ms | open |
 | vcp_strobe | 0.45 to 0.7 V | 0.533, 0.586, 0.679 V | none, 0.536, 0.630 V | 0.612, 0.617, 0.664 V | open |
 | node_voltage | 1.95 V or less | 1.76 V | 1.79 V | 1.62 V | met |
 | inductor_current (0.2 V) | 1.6 mA or more | 5.98 mA | none | 4.77 mA | open |
@@ -89,12 +93,15 @@ neighbours schematic as drive and load. The figures are extracted, from the same
 | signoff/truss_booster.toml | clean | match | booster_ratio at 150 mV, 1.6 or more | 1.749 | 1.843 | no clock | 203,859 um2 |
 | signoff/truss_pump.toml | clean | match | pump_voc at 150 mV, 0.9 V or more | 1.017 V | 0.990 V | no clock | 55,117 um2 |
 
-At tt every locked row on transistors is met. The corners are not closed. At ss_cold the oscillator runs
-at 2.66 kHz from 200 mV (3.42 kHz on the schematic) against about 15 kHz, so no strobe comes from a 200 mV
-generator within 8 ms, and at ff_hot the CK driver does not follow the ring at 150 mV. Each open row is
-listed in signoff/pending with its reason, its best figure and the attempts made. The planted faults (the
-DIS gating device left out of the ring, and a missing contact on the booster's feedback gate) are caught
-by disabled_no_clock and by LVS.
+At tt every locked row on transistors is met, and the model starts from 129 mV. The corners are not
+closed. At ss_cold the oscillator runs at 2.66 kHz from 200 mV (3.42 kHz on the schematic) against about
+15 kHz, so no strobe comes from a 200 mV generator within 8 ms, and the model finds the strobe at the
+detector's trip less 3 sigma too weak for 0.6 V on VINT at any voltage up to 300 mV. At ff_hot the CK
+driver does not follow the ring at 150 mV, so the model starts only from 188 mV. Each open row is listed
+in signoff/pending with its reason, its best figure and the attempts made. The planted faults (the DIS
+gating device left out of the ring, and a missing contact on the booster's feedback gate) are caught by
+disabled_no_clock and by LVS. Half the pump capacitance is not caught: it moves the model's time to
+strobe from 1.09 to 1.76 ms at tt, inside the 5 ms row, and is listed as a miss.
 
 ## Set-up
 
@@ -128,7 +135,8 @@ specification that is not built yet.
 | layout/ | truss_layout.py (draws the oscillator, booster and pump), merge_fingers.py (joins the extracted fingers), render.py (layout pictures), extract.toml (Magic's extraction for `make extract`) |
 | signoff/ | truss.limits.toml (the specification's rows, locked), truss.toml (cells, benches, own rows, faults), one analog configuration for each drawn block, and pending |
 | sweeps/ | crossed.toml, the crossed corners for `make crossed` |
-| tests/ | Tests of the measurement and finger-merge code, and tests/faults/ with the planted faults |
+| model/ | The start-up model (truss_model.py), its block decks and their drivers (drive.py for the ring, booster and pump, strobe.py for the SGU and switch, cells.py for the capacitors), the ngspice runner, and run_model.py, the command of the `model` and `agreement` benches |
+| tests/ | Tests of the measurement, model and finger-merge code, and tests/faults/ with the planted faults |
 | doc/ | datasheet.md with its plots, design-notes.md (device currents and every design failure), design_review.rst |
 
 ## Run time

@@ -1,10 +1,31 @@
 # Truss datasheet
 
 Truss starts the chip's inductive boost converter from a skin-worn thermoelectric generator with no battery.
-It runs a Schmitt-trigger ring oscillator, a Schmitt-trigger clock booster and a four-stage dual-branch
-charge pump from the generator, and fires one strobe that loads the off-chip inductor and dumps its energy
-into CINT (VINT). The oscillator, booster and pump are drawn and every figure here is from ngspice on their
-extracted netlists (capacitance only), with the SGU and switch schematic, unless it says otherwise.
+A ring oscillator of Schmitt-trigger cells, a Schmitt-trigger clock booster and a four-stage dual-branch
+charge pump run from the generator and charge CS to VCP. When VCP reaches the detector's trip, the strobe
+generation unit (SGU) stops the oscillator and fires one bootstrapped pulse on the low-side switch MN0,
+which loads the off-chip 82 uH inductor. At the pulse end the inductor empties through MP1 into CINT,
+which becomes VINT, the first supply of the main converter. Its main figure is the lowest generator
+voltage from which it starts, which comes from the start-up model because cold-start transients at 0.1 to
+0.15 V are too slow for CI.
+
+```
+  generator               off-core
+  VG --5R--+------- 82 uH, 1 R ------------------------------------+
+           | VIN                                                    | SW
+  +--------+--------------------------------------------- truss ---+-----------+
+  |  truss_ro --CK,CKB--> truss_booster --CK2,CKB2--> truss_pump --VCP--+      |
+  |   ^   ^                                                             v      |
+  |   |   +------------------------- STOP -------------------------- truss_sgu |
+  |   |                                                                 |      |
+  |   |                                                          VPULSE v      |
+  |   +------------------------- DIS -------------------------> truss_switch --+--> VINT
+  +---^------------------------------------------------------------------------+
+      DIS, from the VINT domain
+```
+
+The macro needs no synthesised logic. The SGU's strobe logic is transistor-level in the VCP domain at
+about 0.55 V, below where the kit's standard cells are characterised, so there is no OpenROAD flow.
 
 ## Pins
 
@@ -13,7 +34,7 @@ extracted netlists (capacitance only), with the SGU and switch schematic, unless
 | VIN | supply | Generator, 0.1 to 0.4 V behind 5 ohm |
 | VSS | supply | Generator return and substrate |
 | SW | inout | Inductor node, MN0 drain and MP1 source |
-| VINT | output | CINT (150 pF), the main converter's first supply |
+| VINT | output | CINT (150 pF at tt), the main converter's first supply |
 | DIS | input | VINT-domain disable. No effect at 0.4 V or less, stops the oscillator and holds VPULSE low at 0.6 V or more. A weak pull-down holds it low when open |
 
 ## Operating conditions
@@ -25,6 +46,101 @@ extracted netlists (capacitance only), with the SGU and switch schematic, unless
 | Temperature | 0 to 70 C |
 | Corners | tt at 27 C; ss_cold at 0 C with res and cap high; ff_hot at 70 C with res and cap low |
 
+## Electrical characteristics
+
+Min, typical and max are taken over the three corners, and the corner of each extreme is named. The
+source says where a figure comes from:
+
+- extracted: ngspice on the drawn oscillator, booster and pump as Magic extracts them (capacitance only),
+  with the SGU and switch schematic, in the clean-clone CI run of 2026-12-20 (`signoff run
+  signoff/truss.toml`, recorded in the README);
+- model: the start-up model on block figures that its bench simulates on the same netlists, in the same
+  CI run (`model` and `agreement` benches);
+- schematic: `signoff sim signoff/truss.toml BENCH --corner tt --schematic` of 2026-12-20.
+
+"none" means that no strobe came in the run, and "no clock" that the CK driver did not follow the ring.
+
+| Parameter | Conditions | Min | Typ (tt) | Max | Unit | Source |
+|---|---|---|---|---|---|---|
+| Minimum start voltage | strobe at the trip plus 3 sigma less half the ripple, VINT at the trip less 3 sigma of 0.6 V or more | 129 (tt) | 129 | above 300 (ss_cold) | mV | model |
+| Time to strobe | 200 mV step | 0.20 (ff_hot) | 0.95 | none in 8 ms (ss_cold) | ms | extracted |
+| Time to strobe | 200 mV, to the trip plus 3 sigma less half the ripple | 0.22 (ff_hot) | 1.09 | 19.7 (ss_cold) | ms | model |
+| Time to strobe | 200 mV step | | 0.78 | | ms | schematic |
+| Model against transistors | 200 mV, nominal trip | | 1.8 | | % | model and extracted |
+| Oscillator periods to strobe | 200 mV step | 52 (tt) | 52 | none (ss_cold) | periods | extracted |
+| VINT after the strobe | 0.2 to 0.4 V | 1.02 (ss_cold, 0.3 V) | 1.05 to 1.23 | 1.24 (ff_hot) | V | extracted |
+| VINT after the strobe, 20 samples | 200 mV | 1.111 | | 1.182 | V | extracted, tt |
+| Mean generator current to the strobe | 200 mV | | 0.88 | | uA | extracted |
+| Generator current, DIS asserted | 0.4 V | 0.009 (ss_cold) | 0.101 | 1.48 (ff_hot) | uA | extracted |
+| VINT current, DIS asserted | 0.4 V | 0.000001 (ss_cold) | 0.001 | 0.171 (ff_hot) | uA | extracted |
+| Ring frequency | 200 mV | 2.66 (ss_cold) | 58.8 | 516 (ff_hot) | kHz | extracted |
+| Booster ratio | 150 mV | 1.79 (tt) | 1.79 | 1.86 (ss_cold), no clock at ff_hot | | extracted |
+| Pump open-circuit voltage | 150 mV, CS only | 0.990 (ss_cold) | 1.017 | no clock at ff_hot | V | extracted |
+| Detector trip | slow VCP ramp | 0.514 (ss_cold) | 0.536 | 0.580 (ff_hot) | V | extracted |
+| Detector trip spread, untrimmed (1 sigma, 12 seeds) | slow VCP ramp | 26.6 (ff_hot) | 32.2 | 40.5 (ss_cold) | mV | model |
+| Pulse width | 0.2 to 0.4 V | 2.92 (ff_hot, 0.4 V) | 12.3 to 47 | 126 (ss_cold, 0.3 V) | us | extracted |
+| CS droop over the pulse | 0.2 to 0.4 V | 3.7 (ss_cold) | 7.2 to 7.9 | 16.8 (ff_hot, 0.2 V) | mV | extracted |
+| Inductor current at the pulse end | 200 mV, strobe bench | 4.77 (ff_hot) | 5.98 | none (ss_cold) | mA | extracted |
+| Highest of VCP, SW and VINT | cold start | 1.62 (ff_hot) | 1.76 | 1.79 (ss_cold) | V | extracted |
+
+## Start-up model
+
+The model (model/truss_model.py) charges CS from the pump and takes the strobe's energy into CINT:
+
+- CS dV/dt = (Voc - V)/Rout - Iload(V), from 0 V at the ring's first CK edge until VCP reaches the trip
+  plus 3 sigma of the untrimmed detector spread, less half the ripple on VCP. The capacitance on VCP
+  holds CS, its wiring, the SGU's and N Cp for the pump's ladder. Voc and Rout are the line through the pump's current into
+  VCP held at 0.25 and 0.6 V, and Rout is reported with its correction over N / (f Cp).
+- L I^2/2 = CINT V^2/2 + (Vd - VIN) CINT V, with I and MP1's drop Vd from the switch driven at the VPULSE
+  that the SGU makes at the trip less 3 sigma. VINT goes no higher than the strongest strobe leaves it,
+  because the SW limiter takes the rest.
+- A start is good when the strobe comes and VINT is 0.6 V or more. The search tries 200, 150 and 100 mV
+  and one more voltage, and interpolates the margin between the pair that brackets the start.
+
+Its parameters at 200 mV, from the model bench in the same CI run:
+
+| Parameter | tt | ss_cold | ff_hot | Unit |
+|---|---|---|---|---|
+| Ring frequency | 58.7 | 2.67 | 512 | kHz |
+| Booster ratio (peak-to-peak) | 1.93 | 2.00 | 1.93 | |
+| Cp (each of 8) | 0.98 | 1.10 | 0.87 | pF |
+| Capacitance on VCP (CS, wiring, SGU, ladder N Cp) | 30.8 | 31.9 | 27.6 | pF |
+| Ring start, step to the first CK edge | 0.096 | 0.91 | 0.014 | ms |
+| Pump line: Voc, Rout | 11.5 V, 571 Mohm | 2.43 V, 1943 Mohm | 9.0 V, 97 Mohm | |
+| Rout over N / (f Cp) | 8.2 | 1.4 | 10.8 | |
+| Ripple on VCP | 4.8 | 4.2 | 5.2 | mV |
+| SGU draw at 0.4 V | 0.05 | 0.003 | 2.6 | nA |
+| Detector trip, spread | 0.536, 32 mV | 0.514, 40 mV | 0.583, 27 mV | V |
+| VPULSE and inductor current at the trip less 3 sigma | 0.81 V, 1.66 mA | 0.73 V, 0.33 mA | 0.90 V, 3.34 mA | |
+| VINT at the trip less 3 sigma | 0.87 | 0.08 | 1.13 | V |
+
+The pump's switches run in weak inversion and deliver nearly the same charge each period up to a VCP
+far above the trip, so the line's intercept is several volts. It describes what CS sees below the trip,
+not the open-circuit voltage, which the pump bench gives.
+
+## Curves
+
+![Cold start at tt](coldstart_tt.png)
+
+The cold start at tt from a 200 mV step, extracted. VCP climbs until the detector trips near 0.53 V and
+the ring stops. The bootstrapped VPULSE fires one pulse of about 47 us, and VINT is 1.05 V 20 us after the
+pulse ends. The plot is drawn by doc/plots.py (`make coldstart`, then `make plots`).
+
+![Time to strobe and VINT against generator voltage](strobe_vs_vin.png)
+
+![Booster ratio against generator voltage](booster_vs_vin.png)
+
+These two are drawn by doc/plots.py (`make plots`) from doc/sweep.csv, which `make sweep` (doc/sweep.py)
+collects from coldstart and booster runs on the extracted core at the three corners. The sweep runs
+outside CI, and the CSV records its date and commit.
+
+![Minimum start voltage per corner](vmin_corners.png)
+
+The model's minimum start voltage per corner, from doc/model.csv, beside the reference design's Table 4
+("An integrated cold-start circuit with a Schmitt-trigger clock booster for thermoelectric energy
+harvesting", Section 7, Table 4). The reference figures are nominal simulations with no mismatch, while
+ours take 3 sigma of the untrimmed detector spread against the start.
+
 ## Blocks
 
 | Cell | Contents | Main sizes |
@@ -34,14 +150,6 @@ extracted netlists (capacitance only), with the SGU and switch schematic, unless
 | truss_pump (drawn) | Four cross-coupled dual-branch stages with gate-tied nfet bodies, and CS | Cp 1 pF, nfets 10/0.5 um, pfets 4/0.5 um, CS 22 pF |
 | truss_sgu | Capacitive-divider detector with an nfet comparison pair (trip 3 n Vt ln 170), squaring stage with hysteresis, thyristor-latch delay, NOR strobe and a bootstrapped VPULSE driver, all from VCP | CDEL 2.2 pF, CBOOT 1.2 pF |
 | truss_switch | MN0, MP1 with a switched well, three-diode SW limiter, DIS hold-off on VPULSE gated by an inverter from DIS, a turn-off nfet that pulls VPULSE down once SW rises, CINT | MN0 50 um, MP1 1000/2 um, CINT 150 pF |
-
-## Cold start
-
-![Cold start at tt](coldstart_tt.png)
-
-The plot is generated by doc/plots.py (`make coldstart`, then `make plots`) from the coldstart bench at tt
-and 200 mV on the drawn core. VCP climbs until the detector trips near 0.53 V and the ring stops. The
-bootstrapped VPULSE fires one pulse of about 47 us, and VINT is 1.05 V 20 us after the pulse ends.
 
 ## Layout
 
@@ -54,7 +162,8 @@ writes.
 | truss_booster | 530 x 384 um | ![truss_booster](truss_booster.png) |
 | truss_pump | 55,117 um2 | ![truss_pump](truss_pump.png) |
 
-## Results
+## Open items
 
-The rows and their figures at every corner are in the Results section of the README, and every row
-not met is listed with its reason in signoff/pending.
+Every row not met is listed with its reason in signoff/pending. The corners are not closed: at ss_cold
+the oscillator is too slow for a strobe within 5 ms from 200 mV and the weakest strobe is too weak for
+0.6 V, and at ff_hot the CK driver does not follow the ring at 150 mV.

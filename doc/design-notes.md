@@ -148,8 +148,8 @@ designed, which are not kept in the project.
   iterations without convergence"). The hold now follows a 1 us lag of the altered source.
 - **ngspice reports each pause at a stop condition as a doAnalyses line.** It is usually "pause requested",
   but at ss_cold from 0.1 V a pause that fell on a step being cut reported "Too many iterations without
-  convergence", and the run went on normally at resume. The block-deck runner takes any doAnalyses line for a
-  failure, so the drive model passes over the one line that follows each stop condition met.
+  convergence", and the run went on normally at resume. The block-deck runner (model/ngspice.py) took any
+  doAnalyses line for a failure. It now lets through the one line that follows each stop condition met.
 - **The pump's output current is not a straight line in VCP.** On the extracted blocks at tt and 0.2 V the
   pump gives 19.8 nA into 0.25 V, 19.2 nA into 0.55 V, 17.9 nA into 0.85 V and 13.0 nA into 1.05 V. The
   switches run in weak inversion and carry nearly the same charge per period until few stage drops are left.
@@ -295,7 +295,8 @@ kept in the project.
 - **The inductor's energy at the pulse end predicts VINT of 2.6 V at tt and 0.2 V, where 1.08 V is
   simulated.** SW reaches 1.60 V during the transfer, where the SW limiter conducts, and only 13% of
   the energy (19% at ss_cold, 9% at ff_hot) reaches CINT. VINT after a strobe is set by the limiter less
-  the rectifier drop and not by the energy balance, so the strobe deck prints SW's peak beside the current.
+  the rectifier drop and not by the energy balance. The model therefore caps the energy balance's VINT at
+  the VINT that the strongest strobe (the natural one at the nominal trip) leaves.
 
 ### Pump and layout
 
@@ -404,6 +405,40 @@ kept in the project.
   device of m fingers (layout/merge_fingers.py), which took the same run to 72 s. Joining them into one
   wide device failed, because the kit's model bins stop far below a driver's width ("could not find a
   valid modelname"). Note that m copies share one mismatch draw.
+
+## Start-up model
+
+The model (model/truss_model.py) runs on block figures that its bench simulates at the corner. It
+charges CS with the pump's current line less the SGU's draw until VCP reaches the trip plus 3 sigma
+less half the ripple, and takes VINT from the energy balance at the strobe fired at the trip less
+3 sigma. The figures below are from `signoff sim signoff/truss.toml model --corner tt,ss_cold,ff_hot`
+and `signoff sim signoff/truss.toml agreement --corner tt` on the extracted ring, booster and pump, with
+the SGU and switch schematic.
+
+- **The pump is transfer-limited, not the ideal N / (f Cp).** Its current falls only 3% from 0.25 to
+  0.6 V of VCP at tt and 0.2 V, so the line through those two points has an intercept of 11.5 V and a
+  slope of 571 Mohm, 8.2 times N / (f Cp) (about 0.5 is ideal for a pump that delivers on both phases).
+  We kept the line, which is what CS sees below the trip, and report its intercept as the line's Voc. The
+  pump's true open-circuit voltage (1.02 V at 150 mV) is the pump bench's.
+- **The first model read the start 23% early at tt** (0.73 ms to the nominal trip against 0.95 ms for
+  coldstart). It started the pump with its ladder charged and the ring running. Two terms were missing:
+  the ring's start, 96 us from the step to the first full CK edge at tt, and the ladder's own charge. The
+  flying node of stage k sits on average (k - 1/2)/N of the way from VIN to VCP, so the ladder takes N Cp
+  (3.9 pF) more on VCP beside CS. With both the model reads 0.935 ms, 1.8% from coldstart. That gap was
+  found on the very coldstart run that the agreement bench compares with, so at tt and 200 mV the
+  agreement is not an independent check. At ff_hot, which played no part, the model gives 0.199 ms to the
+  nominal trip against 0.20 ms for coldstart.
+- **Halving Cp is not caught by any model row.** The time to strobe grows from 1.09 to 1.76 ms at tt
+  and from 0.22 to 0.38 ms at ff_hot, well inside 5 ms, because the pump is transfer-limited and moves
+  more than half its charge with half the plate. At ss_cold the row already fails. vmin_mv does not move
+  at tt, where the start is set by VINT at the weakest strobe. The fault stays in, listed as a miss.
+- **The weakest strobe at ss_cold leaves VINT at 0.08 V.** The untrimmed trip spread is 40 mV there (12
+  seeds), so the strobe level is 0.393 V, VPULSE reaches about 0.73 V and MN0 carries 0.33 mA, against
+  1.44 mA for 0.6 V on 169 pF with a 0.74 V rectifier drop. The strobe and trip were sized at tt, where the
+  same weakest strobe gives 1.66 mA and 0.87 V. vmin_model fails at ss_cold for that reason, not for the
+  ring. M2's 17 copies share one mismatch draw in the kit, so this spread is pessimistic.
+- **ff_hot gives 188 mV**, between 175 mV, where CK does not follow the ring, and 200 mV. It is the
+  driver fault already listed, seen through the model.
 
 ## Crossed corners
 
