@@ -84,9 +84,14 @@ def run(deck, folder, params, seed=None, header=None, netlist=None):
     """
     header = header or os.environ.get("SIGNOFF_HEADER")
     netlist = netlist or os.environ.get("SIGNOFF_NETLIST")
+    return execute(compose(deck, header_text(header, seed), netlist, params), folder)
+
+
+def execute(text, folder):
+    """Writes the deck into its folder, runs ngspice there and returns the figures and the folder."""
     folder = Path(folder)
     folder.mkdir(parents=True, exist_ok=True)
-    (folder / "run.sp").write_text(compose(deck, header_text(header, seed), netlist, params))
+    (folder / "run.sp").write_text(text)
     with open(folder / "run.log", "w") as log:
         result = subprocess.run(["ngspice", "-b", "run.sp"], cwd=folder, stdout=log, stderr=subprocess.STDOUT)
     text = (folder / "run.log").read_text(errors="replace")
@@ -152,15 +157,6 @@ def run_bench(deck, folder, params, root, header=None, netlist=None):
         raise SimulationError(f"no cell netlist at {netlist!r} (SIGNOFF_NETLIST)")
     listed = {m.lower() for m in re.findall(r"(?im)^\.subckt\s+(\S+)", Path(netlist).read_text())}
     lines = expand(deck, listed, root)
-    folder = Path(folder)
-    folder.mkdir(parents=True, exist_ok=True)
     settings = [f".param {name}={value:.6g}" for name, value in params.items()]
     text = "\n".join([lines[0], header_text(header), f".include {Path(netlist).resolve()}", *settings, *lines[1:]])
-    (folder / "run.sp").write_text(text + "\n")
-    with open(folder / "run.log", "w") as log:
-        result = subprocess.run(["ngspice", "-b", "run.sp"], cwd=folder, stdout=log, stderr=subprocess.STDOUT)
-    text = (folder / "run.log").read_text(errors="replace")
-    if result.returncode != 0:
-        raise SimulationError(f"ngspice exited {result.returncode} in {folder}")
-    check_log(text)
-    return parse_figures(text), folder
+    return execute(text + "\n", folder)
