@@ -9,7 +9,7 @@ export PATH := $(abspath $(VENV))/bin:$(PATH)
 CONFIG := signoff/truss.toml
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: coldstart plots gds extract pictures test pytest signoff tools crossed
+.PHONY: coldstart plots gds extract pictures test pytest signoff tools crossed sweep
 
 # COLD START AT TYPICAL
 coldstart: tools extract
@@ -20,6 +20,37 @@ coldstart: tools extract
 # Takes the waveform file that the last `make coldstart` left at the default VG.
 plots:
 	$(PYTHON) doc/plots.py build/signoff/truss.sim.coldstart/spec/coldstart/tt_vdd_0.2/coldstart.dat doc/coldstart_tt.png
+
+# DATASHEET SWEEP
+# Cold start and booster over the generator voltage at the three corners, on the extracted core, outside
+# CI. A run whose rows miss still leaves its figures, so its exit status is only recorded. Each run keeps
+# its own folder, log and exit status under build/sweep, and doc/sweep.py collects doc/sweep.csv.
+SWEEP_CORNERS := tt ss_cold ff_hot
+SWEEP_VDD_coldstart := 0.15,0.2,0.25,0.3,0.4
+SWEEP_VDD_booster := 0.1,0.15,0.2,0.3,0.4
+
+sweep: tools extract
+	@mkdir -p build/sweep
+	@{ date -u +%Y-%m-%d; git rev-parse --short HEAD; \
+	  git status --porcelain -- benches circuits layout signoff | grep -q . && echo changed || echo clean; \
+	} > build/sweep/stamp
+	@: > build/sweep/sweep.log
+	@for bench in coldstart booster; do \
+	  for corner in $(SWEEP_CORNERS); do \
+	    run=$${bench}_$$corner; \
+	    case $$bench in coldstart) volts=$(SWEEP_VDD_coldstart);; booster) volts=$(SWEEP_VDD_booster);; esac; \
+	    echo "== $$bench at $$corner, vdd=$$volts" | tee -a build/sweep/sweep.log; \
+	    $(SIGNOFF) sim $(CONFIG) $$bench --corner $$corner --samples 0 --at vdd=$$volts -j 2 \
+	      --out build/sweep/$$run > build/sweep/$$run.log 2>&1; \
+	    status=$$?; echo $$status > build/sweep/$$run.status; \
+	    if [ $$(cat build/sweep/$$run/spec/values.csv 2>/dev/null | grep -c .) -lt 2 ]; then \
+	      echo "no figures from $$run (signoff sim exited $$status)" | tee -a build/sweep/sweep.log; \
+	    elif [ $$status -ne 0 ]; then \
+	      echo "$$run: signoff sim exited $$status (a row missed or gave no value)" | tee -a build/sweep/sweep.log; \
+	    fi; \
+	  done; \
+	done
+	$(PYTHON) doc/sweep.py build/sweep doc/sweep.csv
 
 # LAYOUT
 # The drawn blocks' GDS, built from the script and never committed.
