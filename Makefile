@@ -16,10 +16,15 @@ coldstart: tools extract
 	@$(PYTHON) -c "import sys; v = sys.argv[1]; ok = v.replace('.', '', 1).isdigit() and 0.05 <= float(v) <= 0.5; sys.exit(0 if ok else 'VG must be a generator voltage in volts from 0.05 to 0.5, not ' + repr(v))" '$(VG)'
 	$(SIGNOFF) sim $(CONFIG) coldstart --corner tt --at vdd=$(VG)
 
-# DATASHEET PLOT
-# Takes the waveform file that the last `make coldstart` left at the default VG.
+# DATASHEET PLOTS
+# The cold start takes the waveform file that the last `make coldstart` left at the default VG, the
+# curves take doc/sweep.csv (make sweep), and the start voltage takes the start-up model's doc/model.csv.
+# The start voltage comes last, so that a missing model leaves the other plots drawn.
 plots:
-	$(PYTHON) doc/plots.py build/signoff/truss.sim.coldstart/spec/coldstart/tt_vdd_0.2/coldstart.dat doc/coldstart_tt.png
+	$(PYTHON) doc/plots.py coldstart build/signoff/truss.sim.coldstart/spec/coldstart/tt_vdd_0.2/coldstart.dat doc/coldstart_tt.png
+	$(PYTHON) doc/plots.py strobe doc/sweep.csv doc/strobe_vs_vin.png
+	$(PYTHON) doc/plots.py booster doc/sweep.csv doc/booster_vs_vin.png
+	$(PYTHON) doc/plots.py vmin doc/model.csv doc/vmin_corners.png
 
 # DATASHEET SWEEP
 # Cold start and booster over the generator voltage at the three corners, on the extracted core, outside
@@ -50,7 +55,8 @@ sweep: tools extract
 	    fi; \
 	  done; \
 	done
-	$(PYTHON) doc/sweep.py build/sweep doc/sweep.csv
+	$(PYTHON) doc/sweep.py build/sweep doc/sweep.csv coldstart=$(SWEEP_VDD_coldstart) booster=$(SWEEP_VDD_booster) \
+	  --corners $(SWEEP_CORNERS)
 
 # LAYOUT
 # The drawn blocks' GDS, built from the script and never committed.

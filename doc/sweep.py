@@ -1,0 +1,176 @@
+#!/usr/bin/env python3
+import argparse
+import csv
+import os
+import re
+import sys
+
+HEADER = ["row", "where", "value", "unit", "netlist"]
+COLUMNS = ["bench", "corner", "vdd_v", "figure", "value", "unit", "reason"]
+
+# Rows of signoff/truss.toml that carry each figure of the sheet
+ROWS = {
+    "coldstart": {
+        "strobe_time": "strobe_ms",
+        "strobe_periods": "strobe_periods",
+        "vint_after_strobe": "vint_v",
+        "coldstart_current": "iin_ua",
+    },
+    "booster": {"booster_ratio": "ratio"},
+}
+
+# Figures that no row carries, taken from the measurement's own output
+POST_FIGURES = {"coldstart": {}, "booster": {"ck2_over_vin": ""}}
+
+WHERE = re.compile(r"^(\S+) vdd=([0-9.]+)$")
+FIGURE_LINE = re.compile(r"^(\w+) = (\S+)$")
+
+
+class SweepError(Exception):
+    pass
+
+
+def read_values(path):
+    """Rows of one run's values.csv as {(corner, vdd): {row: (value or None, unit)}}."""
+    if not os.path.isfile(path):
+        raise SweepError(f"{path}: no such file")
+    with open(path, newline="") as handle:
+        lines = list(csv.reader(handle))
+    if not lines or lines[0] != HEADER:
+        raise SweepError(f"{path}: header is not {','.join(HEADER)}")
+
+    points = {}
+    for number, line in enumerate(lines[1:], start=2):
+        if not line:
+            continue
+        if len(line) != len(HEADER):
+            raise SweepError(f"{path}:{number}: {len(line)} fields, {len(HEADER)} expected")
+        row, where, value, unit, netlist = line
+        if " sample " in where:
+            continue
+        match = WHERE.match(where)
+        if not match:
+            raise SweepError(f"{path}:{number}: where {where!r} is not 'CORNER vdd=V'")
+        if netlist != "layout":
+            raise SweepError(f"{path}:{number}: {row} comes from the {netlist}, not the extracted core")
+        try:
+            number_value = float(value) if value.strip() else None
+        except ValueError:
+            raise SweepError(f"{path}:{number}: value {value!r} is not a number") from None
+        key = (match.group(1), float(match.group(2)))
+        points.setdefault(key, {})[row] = (number_value, unit)
+    return points
+
+
+def read_post(path):
+    """Figures and the last message of one measurement's post.log, or None when the run left none."""
+    if not os.path.isfile(path):
+        return None
+    figures, message = {}, ""
+    with open(path) as handle:
+        for line in handle:
+            line = line.strip()
+            match = FIGURE_LINE.match(line)
+            if match:
+                try:
+                    figures[match.group(1)] = float(match.group(2))
+                    continue
+                except ValueError:
+                    pass
+            if line:
+                message = line
+    return figures, message
+
+
+def missing_reason(bench, post):
+    if post is None:
+        return "no measurement"
+    figures, message = post
+    if bench == "coldstart" and figures.get("strobe_count") == 0:
+        return "no strobe"
+    if bench == "booster" and re.search(r"\b0 CK periods\b", message):
+        return "no clock"
+    return f"no value ({message})" if message else "no value"
+
+
+def read_status(path):
+    try:
+        with open(path) as handle:
+            return int(handle.read().strip())
+    except (OSError, ValueError):
+        return None
+
+
+def collect_run(folder, bench, corner, volts):
+    """Sheet rows of one signoff run (one bench at one corner over VOLTS)."""
+    values_path = os.path.join(folder, "spec", "values.csv")
+    status = read_status(folder + ".status")
+    if not os.path.isfile(values_path) and status not in (None, 0):
+        reason = f"run gave no figures (signoff sim exited {status})"
+        return [[bench, corner, vdd, figure, "", "", reason]
+                for vdd in volts for figure in list(ROWS[bench].values()) + list(POST_FIGURES[bench])]
+
+    points = read_values(values_path)
+    rows = []
+    for vdd in volts:
+        found = points.get((corner, float(vdd)), {})
+        post = read_post(os.path.join(folder, "spec", bench, f"{corner}_vdd_{vdd}", "post.log"))
+        for row, figure in ROWS[bench].items():
+            value, unit = found.get(row, (None, ""))
+            if value is None:
+                rows.append([bench, corner, vdd, figure, "", unit, missing_reason(bench, post)])
+            else:
+                rows.append([bench, corner, vdd, figure, f"{value:.6g}", unit, ""])
+        for figure, unit in POST_FIGURES[bench].items():
+            value = None if post is None else post[0].get(figure)
+            if value is None:
+                rows.append([bench, corner, vdd, figure, "", unit, missing_reason(bench, post)])
+            else:
+                rows.append([bench, corner, vdd, figure, f"{value:.6g}", unit, ""])
+    return rows
+
+
+def read_stamp(path):
+    try:
+        with open(path) as handle:
+            date, commit, tree = handle.read().split()
+    except (OSError, ValueError):
+        raise SweepError(f"{path}: expected the date, commit and tree state that `make sweep` writes") from None
+    return date, commit, tree
+
+
+def collect(sweep, target, corners, benches):
+    date, commit, tree = read_stamp(os.path.join(sweep, "stamp"))
+    rows = []
+    for bench, volts in benches:
+        for corner in corners:
+            rows += collect_run(os.path.join(sweep, f"{bench}_{corner}"), bench, corner, volts)
+
+    source = f"commit {commit}" if tree == "clean" else f"commit {commit} with uncommitted design changes"
+    with open(target, "w", newline="") as handle:
+        handle.write(f"# Generated by `make sweep` (doc/sweep.py) on {date} from {source}, "
+                     "on the extracted core as signoff/truss.toml simulates it\n")
+        writer = csv.writer(handle, lineterminator="\n")
+        writer.writerow(COLUMNS)
+        writer.writerows(rows)
+    return rows
+
+
+def bench_volts(text):
+    bench, _, volts = text.partition("=")
+    if bench not in ROWS or not volts:
+        raise argparse.ArgumentTypeError(f"expected BENCH=V,V,... with BENCH one of {', '.join(ROWS)}")
+    return bench, volts.split(",")
+
+
+if __name__ == "__main__":
+    parser = argparse.ArgumentParser(description="Collect the sheet's figures from the runs of `make sweep`")
+    parser.add_argument("sweep", help="folder of the sweep runs (build/sweep)")
+    parser.add_argument("target", help="CSV to write (doc/sweep.csv)")
+    parser.add_argument("--corners", nargs="+", required=True)
+    parser.add_argument("benches", nargs="+", type=bench_volts, metavar="BENCH=V,V,...")
+    arguments = parser.parse_args()
+    try:
+        collect(arguments.sweep, arguments.target, arguments.corners, arguments.benches)
+    except SweepError as error:
+        sys.exit(f"sweep: {error}")

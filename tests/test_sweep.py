@@ -1,0 +1,135 @@
+import csv
+import os
+import sys
+
+import pytest
+
+sys.path.insert(0, os.path.join(os.path.dirname(__file__), "..", "doc"))
+import sweep  # noqa: E402
+
+HEADER = "row,where,value,unit,netlist\n"
+
+COLDSTART_ROWS = [
+    "strobe_time,tt vdd=0.2,0.95,ms,layout",
+    "strobe_time,tt vdd=0.15,2.5,ms,layout",
+    "strobe_periods,tt vdd=0.2,52.0,periods,layout",
+    "strobe_periods,tt vdd=0.15,60.0,periods,layout",
+    "vint_after_strobe,tt vdd=0.2,1.05,V,layout",
+    "vint_after_strobe,tt vdd=0.15,0.9,V,layout",
+    "coldstart_current,tt vdd=0.2,0.88,uA,layout",
+    "coldstart_current,tt vdd=0.15,0.5,uA,layout",
+]
+
+
+def write(path, text):
+    os.makedirs(os.path.dirname(path), exist_ok=True)
+    with open(path, "w") as handle:
+        handle.write(text)
+
+
+def make_run(root, bench, corner, rows, posts=None, status=0):
+    folder = os.path.join(root, f"{bench}_{corner}")
+    if rows is not None:
+        write(os.path.join(folder, "spec", "values.csv"), HEADER + "".join(row + "\n" for row in rows))
+    for vdd, text in (posts or {}).items():
+        write(os.path.join(folder, "spec", bench, f"{corner}_vdd_{vdd}", "post.log"), text)
+    write(folder + ".status", f"{status}\n")
+    return folder
+
+
+def figures(rows):
+    return {(row[2], row[3]): (row[4], row[6]) for row in rows}
+
+
+# READING VALUES.CSV
+
+@pytest.mark.parametrize("order", [1, -1])
+def test_rows_in_either_order(tmp_path, order):
+    path = tmp_path / "values.csv"
+    write(str(path), HEADER + "".join(row + "\n" for row in COLDSTART_ROWS[::order]))
+    points = sweep.read_values(str(path))
+    assert points[("tt", 0.2)]["strobe_time"] == (0.95, "ms")
+    assert points[("tt", 0.15)]["vint_after_strobe"] == (0.9, "V")
+    assert points[("tt", 0.15)]["strobe_periods"] == (60.0, "periods")
+    assert len(points) == 2
+
+
+def test_samples_are_left_out(tmp_path):
+    path = tmp_path / "values.csv"
+    write(str(path), HEADER + "booster_ratio,tt vdd=0.15,1.78,,layout\n"
+          "booster_ratio_mismatch,tt vdd=0.15 sample 1,1.45,,layout\n")
+    assert sweep.read_values(str(path)) == {("tt", 0.15): {"booster_ratio": (1.78, "")}}
+
+
+@pytest.mark.parametrize("text", [
+    "",
+    "row;where;value;unit;netlist\n",
+    HEADER + "strobe_time,tt vdd=0.2,0.95,ms\n",
+    HEADER + "strobe_time,tt,0.95,ms,layout\n",
+    HEADER + "strobe_time,tt vdd=0.2,fast,ms,layout\n",
+    HEADER + "strobe_time,tt vdd=0.2,0.95,ms,schematic\n",
+])
+def test_garbled_file_fails(tmp_path, text):
+    path = tmp_path / "values.csv"
+    write(str(path), text)
+    with pytest.raises(sweep.SweepError):
+        sweep.read_values(str(path))
+
+
+def test_missing_file_fails(tmp_path):
+    with pytest.raises(sweep.SweepError):
+        sweep.read_values(str(tmp_path / "values.csv"))
+
+
+# COLLECTING A RUN
+
+def test_missing_strobe_kept_empty(tmp_path):
+    posts = {"0.15": "vmax_v = 0.31\nstrobe_count = 0\n", "0.2": "strobe_count = 1\nstrobe_ms = 0.95\n"}
+    rows = [row for row in COLDSTART_ROWS if "vdd=0.2," in row]
+    folder = make_run(str(tmp_path), "coldstart", "tt", rows, posts, status=1)
+    found = figures(sweep.collect_run(folder, "coldstart", "tt", ["0.15", "0.2"]))
+    assert found[("0.15", "strobe_ms")] == ("", "no strobe")
+    assert found[("0.15", "vint_v")] == ("", "no strobe")
+    assert found[("0.2", "strobe_ms")] == ("0.95", "")
+    assert found[("0.2", "iin_ua")] == ("0.88", "")
+
+
+def test_missing_clock_kept_empty(tmp_path):
+    posts = {
+        "0.1": "Traceback (most recent call last):\nmeasure booster: 0 CK periods, 21 edges needed\n",
+        "0.2": "ratio = 1.78017\nck2_over_vin = 1.6974\n",
+    }
+    rows = ["booster_ratio,ff_hot vdd=0.2,1.78017,,layout"]
+    folder = make_run(str(tmp_path), "booster", "ff_hot", rows, posts, status=1)
+    found = figures(sweep.collect_run(folder, "booster", "ff_hot", ["0.1", "0.2"]))
+    assert found[("0.1", "ratio")] == ("", "no clock")
+    assert found[("0.1", "ck2_over_vin")] == ("", "no clock")
+    assert found[("0.2", "ratio")] == ("1.78017", "")
+    assert found[("0.2", "ck2_over_vin")] == ("1.6974", "")
+
+
+def test_run_without_figures_is_recorded(tmp_path):
+    folder = make_run(str(tmp_path), "booster", "tt", None, status=2)
+    rows = sweep.collect_run(folder, "booster", "tt", ["0.1", "0.2"])
+    assert len(rows) == 4
+    assert all(row[4] == "" and "no figures" in row[6] for row in rows)
+
+
+def test_missing_file_of_a_clean_run_fails(tmp_path):
+    folder = make_run(str(tmp_path), "booster", "tt", None, status=0)
+    with pytest.raises(sweep.SweepError):
+        sweep.collect_run(folder, "booster", "tt", ["0.1"])
+
+
+def test_sheet_names_its_source(tmp_path):
+    root = str(tmp_path)
+    write(os.path.join(root, "stamp"), "2026-01-02\nabc1234\nclean\n")
+    make_run(root, "booster", "tt", ["booster_ratio,tt vdd=0.15,1.78,,layout"],
+             {"0.15": "ratio = 1.78\nck2_over_vin = 1.70\n"})
+    target = os.path.join(root, "sweep.csv")
+    sweep.collect(root, target, ["tt"], [("booster", ["0.15"])])
+    with open(target) as handle:
+        first = handle.readline()
+        table = list(csv.DictReader(handle))
+    assert first.startswith("# Generated by `make sweep` (doc/sweep.py) on 2026-01-02 from commit abc1234")
+    assert [row["value"] for row in table] == ["1.78", "1.7"]
