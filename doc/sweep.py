@@ -22,6 +22,9 @@ ROWS = {
 # Figures that no row carries, taken from the measurement's own output
 POST_FIGURES = {"coldstart": {}, "booster": {"ck2_over_vin": ""}}
 
+# The drawn blocks, whose extracted netlists the run must have simulated
+DRAWN = ["truss_ro", "truss_booster", "truss_pump"]
+
 WHERE = re.compile(r"^(\S+) vdd=([0-9.]+)$")
 FIGURE_LINE = re.compile(r"^(\w+) = (\S+)$")
 
@@ -51,8 +54,6 @@ def read_values(path):
         match = WHERE.match(where)
         if not match:
             raise SweepError(f"{path}:{number}: where {where!r} is not 'CORNER vdd=V'")
-        if netlist != "layout":
-            raise SweepError(f"{path}:{number}: {row} comes from the {netlist}, not the extracted core")
         try:
             number_value = float(value) if value.strip() else None
         except ValueError:
@@ -101,6 +102,15 @@ def read_status(path):
         return None
 
 
+def check_extracted(folder):
+    # values.csv names a run "schematic" whenever any cell is, and the SGU and switch always are, so
+    # the drawn blocks are checked by the netlists that signoff copied into the run.
+    netlists = os.path.join(folder, "netlists")
+    for cell in DRAWN:
+        if not os.path.isfile(os.path.join(netlists, f"{cell}.spice")):
+            raise SweepError(f"{folder}: {cell} was not simulated from its extracted netlist")
+
+
 def collect_run(folder, bench, corner, volts):
     """Sheet rows of one signoff run (one bench at one corner over VOLTS)."""
     values_path = os.path.join(folder, "spec", "values.csv")
@@ -111,6 +121,7 @@ def collect_run(folder, bench, corner, volts):
                 for vdd in volts for figure in list(ROWS[bench].values()) + list(POST_FIGURES[bench])]
 
     points = read_values(values_path)
+    check_extracted(folder)
     rows = []
     for vdd in volts:
         found = points.get((corner, float(vdd)), {})

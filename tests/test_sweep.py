@@ -10,14 +10,14 @@ import sweep  # noqa: E402
 HEADER = "row,where,value,unit,netlist\n"
 
 COLDSTART_ROWS = [
-    "strobe_time,tt vdd=0.2,0.95,ms,layout",
-    "strobe_time,tt vdd=0.15,2.5,ms,layout",
-    "strobe_periods,tt vdd=0.2,52.0,periods,layout",
-    "strobe_periods,tt vdd=0.15,60.0,periods,layout",
-    "vint_after_strobe,tt vdd=0.2,1.05,V,layout",
-    "vint_after_strobe,tt vdd=0.15,0.9,V,layout",
-    "coldstart_current,tt vdd=0.2,0.88,uA,layout",
-    "coldstart_current,tt vdd=0.15,0.5,uA,layout",
+    "strobe_time,tt vdd=0.2,0.95,ms,schematic",
+    "strobe_time,tt vdd=0.15,2.5,ms,schematic",
+    "strobe_periods,tt vdd=0.2,52.0,periods,schematic",
+    "strobe_periods,tt vdd=0.15,60.0,periods,schematic",
+    "vint_after_strobe,tt vdd=0.2,1.05,V,schematic",
+    "vint_after_strobe,tt vdd=0.15,0.9,V,schematic",
+    "coldstart_current,tt vdd=0.2,0.88,uA,schematic",
+    "coldstart_current,tt vdd=0.15,0.5,uA,schematic",
 ]
 
 
@@ -27,8 +27,10 @@ def write(path, text):
         handle.write(text)
 
 
-def make_run(root, bench, corner, rows, posts=None, status=0):
+def make_run(root, bench, corner, rows, posts=None, status=0, drawn="spice"):
     folder = os.path.join(root, f"{bench}_{corner}")
+    for cell in sweep.DRAWN:
+        write(os.path.join(folder, "netlists", f"{cell}.{drawn}"), "")
     if rows is not None:
         write(os.path.join(folder, "spec", "values.csv"), HEADER + "".join(row + "\n" for row in rows))
     for vdd, text in (posts or {}).items():
@@ -56,8 +58,8 @@ def test_rows_in_either_order(tmp_path, order):
 
 def test_samples_are_left_out(tmp_path):
     path = tmp_path / "values.csv"
-    write(str(path), HEADER + "booster_ratio,tt vdd=0.15,1.78,,layout\n"
-          "booster_ratio_mismatch,tt vdd=0.15 sample 1,1.45,,layout\n")
+    write(str(path), HEADER + "booster_ratio,tt vdd=0.15,1.78,,schematic\n"
+          "booster_ratio_mismatch,tt vdd=0.15 sample 1,1.45,,schematic\n")
     assert sweep.read_values(str(path)) == {("tt", 0.15): {"booster_ratio": (1.78, "")}}
 
 
@@ -65,9 +67,8 @@ def test_samples_are_left_out(tmp_path):
     "",
     "row;where;value;unit;netlist\n",
     HEADER + "strobe_time,tt vdd=0.2,0.95,ms\n",
-    HEADER + "strobe_time,tt,0.95,ms,layout\n",
-    HEADER + "strobe_time,tt vdd=0.2,fast,ms,layout\n",
-    HEADER + "strobe_time,tt vdd=0.2,0.95,ms,schematic\n",
+    HEADER + "strobe_time,tt,0.95,ms,schematic\n",
+    HEADER + "strobe_time,tt vdd=0.2,fast,ms,schematic\n",
 ])
 def test_garbled_file_fails(tmp_path, text):
     path = tmp_path / "values.csv"
@@ -99,7 +100,7 @@ def test_missing_clock_kept_empty(tmp_path):
         "0.1": "Traceback (most recent call last):\nmeasure booster: 0 CK periods, 21 edges needed\n",
         "0.2": "ratio = 1.78017\nck2_over_vin = 1.6974\n",
     }
-    rows = ["booster_ratio,ff_hot vdd=0.2,1.78017,,layout"]
+    rows = ["booster_ratio,ff_hot vdd=0.2,1.78017,,schematic"]
     folder = make_run(str(tmp_path), "booster", "ff_hot", rows, posts, status=1)
     found = figures(sweep.collect_run(folder, "booster", "ff_hot", ["0.1", "0.2"]))
     assert found[("0.1", "ratio")] == ("", "no clock")
@@ -115,6 +116,13 @@ def test_run_without_figures_is_recorded(tmp_path):
     assert all(row[4] == "" and "no figures" in row[6] for row in rows)
 
 
+def test_schematic_run_fails(tmp_path):
+    rows = ["booster_ratio,tt vdd=0.15,1.78,,schematic"]
+    folder = make_run(str(tmp_path), "booster", "tt", rows, drawn="schematic.spice")
+    with pytest.raises(sweep.SweepError):
+        sweep.collect_run(folder, "booster", "tt", ["0.15"])
+
+
 def test_missing_file_of_a_clean_run_fails(tmp_path):
     folder = make_run(str(tmp_path), "booster", "tt", None, status=0)
     with pytest.raises(sweep.SweepError):
@@ -124,7 +132,7 @@ def test_missing_file_of_a_clean_run_fails(tmp_path):
 def test_sheet_names_its_source(tmp_path):
     root = str(tmp_path)
     write(os.path.join(root, "stamp"), "2026-01-02\nabc1234\nclean\n")
-    make_run(root, "booster", "tt", ["booster_ratio,tt vdd=0.15,1.78,,layout"],
+    make_run(root, "booster", "tt", ["booster_ratio,tt vdd=0.15,1.78,,schematic"],
              {"0.15": "ratio = 1.78\nck2_over_vin = 1.70\n"})
     target = os.path.join(root, "sweep.csv")
     sweep.collect(root, target, ["tt"], [("booster", ["0.15"])])
