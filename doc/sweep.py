@@ -1,6 +1,7 @@
 #!/usr/bin/env python3
 import argparse
 import csv
+import math
 import os
 import re
 import sys
@@ -8,19 +9,16 @@ import sys
 HEADER = ["row", "where", "value", "unit", "netlist"]
 COLUMNS = ["bench", "corner", "vdd_v", "figure", "value", "unit", "reason"]
 
-# Rows of signoff/truss.toml that carry each figure of the sheet
-ROWS = {
+# Figures of the sheet and their units, with the row of signoff/truss.toml that carries each
+FIGURES = {
     "coldstart": {
-        "strobe_time": "strobe_ms",
-        "strobe_periods": "strobe_periods",
-        "vint_after_strobe": "vint_v",
-        "coldstart_current": "iin_ua",
+        "strobe_ms": ("ms", "strobe_time"),
+        "strobe_periods": ("periods", "strobe_periods"),
+        "vint_v": ("V", "vint_after_strobe"),
+        "iin_ua": ("uA", "coldstart_current"),
     },
-    "booster": {"booster_ratio": "ratio"},
+    "booster": {"ratio": ("", "booster_ratio"), "ck2_over_vin": ("", None)},
 }
-
-# Figures that no row carries, taken from the measurement's own output
-POST_FIGURES = {"coldstart": {}, "booster": {"ck2_over_vin": ""}}
 
 # The drawn blocks, whose extracted netlists the run must have simulated
 DRAWN = ["truss_ro", "truss_booster", "truss_pump"]
@@ -117,23 +115,25 @@ def collect_run(folder, bench, corner, volts):
     status = read_status(folder + ".status")
     if not os.path.isfile(values_path) and status not in (None, 0):
         reason = f"run gave no figures (signoff sim exited {status})"
-        return [[bench, corner, vdd, figure, "", "", reason]
-                for vdd in volts for figure in list(ROWS[bench].values()) + list(POST_FIGURES[bench])]
+        return [[bench, corner, vdd, figure, "", unit, reason]
+                for vdd in volts for figure, (unit, _) in FIGURES[bench].items()]
 
+    # signoff leaves a row out of values.csv at every voltage once one run of the row gives no value,
+    # so each point is read from its own post.log and checked against values.csv where it has the row.
     points = read_values(values_path)
     check_extracted(folder)
     rows = []
     for vdd in volts:
         found = points.get((corner, float(vdd)), {})
-        post = read_post(os.path.join(folder, "spec", bench, f"{corner}_vdd_{vdd}", "post.log"))
-        for row, figure in ROWS[bench].items():
-            value, unit = found.get(row, (None, ""))
-            if value is None:
-                rows.append([bench, corner, vdd, figure, "", unit, missing_reason(bench, post)])
-            else:
-                rows.append([bench, corner, vdd, figure, f"{value:.6g}", unit, ""])
-        for figure, unit in POST_FIGURES[bench].items():
+        post_path = os.path.join(folder, "spec", bench, f"{corner}_vdd_{vdd}", "post.log")
+        post = read_post(post_path)
+        for figure, (unit, row) in FIGURES[bench].items():
             value = None if post is None else post[0].get(figure)
+            listed, _ = found.get(row, (None, ""))
+            if value is None:
+                value = listed
+            elif listed is not None and not math.isclose(value, listed, rel_tol=1e-4, abs_tol=1e-9):
+                raise SweepError(f"{post_path}: {figure} = {value:g}, but values.csv has {row} = {listed:g}")
             if value is None:
                 rows.append([bench, corner, vdd, figure, "", unit, missing_reason(bench, post)])
             else:
@@ -169,8 +169,8 @@ def collect(sweep, target, corners, benches):
 
 def bench_volts(text):
     bench, _, volts = text.partition("=")
-    if bench not in ROWS or not volts:
-        raise argparse.ArgumentTypeError(f"expected BENCH=V,V,... with BENCH one of {', '.join(ROWS)}")
+    if bench not in FIGURES or not volts:
+        raise argparse.ArgumentTypeError(f"expected BENCH=V,V,... with BENCH one of {', '.join(FIGURES)}")
     return bench, volts.split(",")
 
 

@@ -84,15 +84,37 @@ def test_missing_file_fails(tmp_path):
 
 # COLLECTING A RUN
 
+TT_POST = {
+    "0.15": "strobe_count = 1\nstrobe_ms = 2.5\nstrobe_periods = 60\nvint_v = 0.9\niin_ua = 0.5\n",
+    "0.2": "strobe_count = 1\nstrobe_ms = 0.95\nstrobe_periods = 52\nvint_v = 1.05\niin_ua = 0.88\n",
+}
+
+
+def test_figures_agree_with_values(tmp_path):
+    folder = make_run(str(tmp_path), "coldstart", "tt", COLDSTART_ROWS, TT_POST)
+    found = figures(sweep.collect_run(folder, "coldstart", "tt", ["0.15", "0.2"]))
+    assert found[("0.15", "strobe_ms")] == ("2.5", "")
+    assert found[("0.2", "strobe_periods")] == ("52", "")
+    assert found[("0.2", "iin_ua")] == ("0.88", "")
+
+
+def test_figures_disagreeing_with_values_fail(tmp_path):
+    posts = dict(TT_POST, **{"0.2": TT_POST["0.2"].replace("vint_v = 1.05", "vint_v = 1.25")})
+    folder = make_run(str(tmp_path), "coldstart", "tt", COLDSTART_ROWS, posts)
+    with pytest.raises(sweep.SweepError):
+        sweep.collect_run(folder, "coldstart", "tt", ["0.15", "0.2"])
+
+
 def test_missing_strobe_kept_empty(tmp_path):
-    posts = {"0.15": "vmax_v = 0.31\nstrobe_count = 0\n", "0.2": "strobe_count = 1\nstrobe_ms = 0.95\n"}
-    rows = [row for row in COLDSTART_ROWS if "vdd=0.2," in row]
+    # signoff drops a row from values.csv at every voltage once one run of it gives no value
+    posts = {"0.15": "vmax_v = 0.152223\nstrobe_count = 0\n", "0.2": TT_POST["0.2"]}
+    rows = ["strobe_count,tt vdd=0.15,0.0,pulses,schematic", "strobe_count,tt vdd=0.2,1.0,pulses,schematic"]
     folder = make_run(str(tmp_path), "coldstart", "tt", rows, posts, status=1)
     found = figures(sweep.collect_run(folder, "coldstart", "tt", ["0.15", "0.2"]))
     assert found[("0.15", "strobe_ms")] == ("", "no strobe")
     assert found[("0.15", "vint_v")] == ("", "no strobe")
     assert found[("0.2", "strobe_ms")] == ("0.95", "")
-    assert found[("0.2", "iin_ua")] == ("0.88", "")
+    assert found[("0.2", "vint_v")] == ("1.05", "")
 
 
 def test_missing_clock_kept_empty(tmp_path):
@@ -100,8 +122,7 @@ def test_missing_clock_kept_empty(tmp_path):
         "0.1": "Traceback (most recent call last):\nmeasure booster: 0 CK periods, 21 edges needed\n",
         "0.2": "ratio = 1.78017\nck2_over_vin = 1.6974\n",
     }
-    rows = ["booster_ratio,ff_hot vdd=0.2,1.78017,,schematic"]
-    folder = make_run(str(tmp_path), "booster", "ff_hot", rows, posts, status=1)
+    folder = make_run(str(tmp_path), "booster", "ff_hot", [], posts, status=1)
     found = figures(sweep.collect_run(folder, "booster", "ff_hot", ["0.1", "0.2"]))
     assert found[("0.1", "ratio")] == ("", "no clock")
     assert found[("0.1", "ck2_over_vin")] == ("", "no clock")
