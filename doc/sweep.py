@@ -46,18 +46,18 @@ def read_values(path):
             continue
         if len(line) != len(HEADER):
             raise SweepError(f"{path}:{number}: {len(line)} fields, {len(HEADER)} expected")
-        row, where, value, unit, netlist = line
+        row, where, value, unit, _ = line
         if " sample " in where:
             continue
         match = WHERE.match(where)
         if not match:
             raise SweepError(f"{path}:{number}: where {where!r} is not 'CORNER vdd=V'")
         try:
-            number_value = float(value) if value.strip() else None
+            reading = float(value) if value.strip() else None
         except ValueError:
             raise SweepError(f"{path}:{number}: value {value!r} is not a number") from None
         key = (match.group(1), float(match.group(2)))
-        points.setdefault(key, {})[row] = (number_value, unit)
+        points.setdefault(key, {})[row] = (reading, unit)
     return points
 
 
