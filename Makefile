@@ -28,8 +28,9 @@ plots:
 
 # DATASHEET SWEEP
 # Cold start and booster over the generator voltage at the three corners, on the extracted core, outside
-# CI. A run whose rows miss still leaves its figures, so its exit status is only recorded. Each run keeps
-# its own folder, log and exit status under build/sweep, and doc/sweep.py collects doc/sweep.csv.
+# CI. A run whose rows miss still leaves its figures, so its exit status is only recorded, and a run that
+# printed no figure at any voltage is listed in build/sweep/sweep.log. Each run keeps its own folder, log
+# and exit status under build/sweep, and doc/sweep.py collects doc/sweep.csv.
 SWEEP_CORNERS := tt ss_cold ff_hot
 SWEEP_VDD_coldstart := 0.15,0.2,0.25,0.3,0.4
 SWEEP_VDD_booster := 0.1,0.15,0.2,0.3,0.4
@@ -48,7 +49,7 @@ sweep: tools extract
 	    $(SIGNOFF) sim $(CONFIG) $$bench --corner $$corner --samples 0 --at vdd=$$volts -j 2 \
 	      --out build/sweep/$$run > build/sweep/$$run.log 2>&1; \
 	    status=$$?; echo $$status > build/sweep/$$run.status; \
-	    if [ $$(cat build/sweep/$$run/spec/values.csv 2>/dev/null | grep -c .) -lt 2 ]; then \
+	    if ! grep -Eq "^$$bench $$corner vdd=[0-9.]+: [a-z0-9_]+=" build/sweep/$$run.log; then \
 	      echo "no figures from $$run (signoff sim exited $$status)" | tee -a build/sweep/sweep.log; \
 	    elif [ $$status -ne 0 ]; then \
 	      echo "$$run: signoff sim exited $$status (a row missed or gave no value)" | tee -a build/sweep/sweep.log; \
