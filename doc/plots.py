@@ -10,6 +10,7 @@ import matplotlib
 
 matplotlib.use("Agg")
 import matplotlib.pyplot as plt  # noqa: E402
+import matplotlib.patches as patches  # noqa: E402
 import matplotlib.transforms as transforms  # noqa: E402
 
 sys.path.insert(0, os.path.join(os.path.dirname(__file__), "..", "benches"))
@@ -24,6 +25,7 @@ STYLE = {
     "ff_hot": {"color": "tab:red", "marker": "^"},
 }
 LIMIT = {"color": "0.35", "linestyle": "--", "linewidth": 1}
+BAND = 0.2  # share of the value axis kept for points with no value
 
 # Minimum start voltage of the reference design in mV, at -25, 25 and 75 C
 REFERENCE = {"tt": [100, 48, 78], "ss_cold": [100, 65, 130], "ff_hot": [120, 48, 75]}
@@ -100,7 +102,7 @@ def draw_series(axes, series, key, show_missing):
     if key not in series:
         raise PlotError(f"the sweep has no {key[0]} figure {key[1]}")
     missing_mark = transforms.blended_transform_factory(axes.transData, axes.transAxes)
-    for corner in CORNERS:
+    for place, corner in enumerate(CORNERS):
         points = sorted(series[key].get(corner, []))
         if not points:
             raise PlotError(f"the sweep has no {key[1]} at {corner}")
@@ -111,16 +113,38 @@ def draw_series(axes, series, key, show_missing):
         # Missing points leave a gap in the line and an open mark on the bottom edge
         absent = [vdd * 1e3 for vdd, value, _ in points if value is None]
         if absent and show_missing:
-            axes.plot(absent, [0.04] * len(absent), transform=missing_mark, linestyle="none",
+            axes.plot(absent, [BAND * (place + 1) / 4] * len(absent), transform=missing_mark, linestyle="none",
                       markerfacecolor="none", markeredgecolor=STYLE[corner]["color"],
                       marker=STYLE[corner]["marker"], markersize=6, clip_on=False)
 
 
+def missing_band(axes, series, key):
+    """Widen the value axis downwards into a shaded band that holds the marks of points with no value."""
+    if not any(value is None for points in series[key].values() for _, value, _ in points):
+        return
+    low, high = axes.get_ylim()
+    ticks = [tick for tick in axes.get_yticks() if low <= tick <= high]
+    if axes.get_yscale() == "log":
+        span = math.log10(high) - math.log10(low)
+        axes.set_ylim(10 ** (math.log10(low) - span * BAND / (1 - BAND)), high)
+    else:
+        axes.set_ylim(low - (high - low) * BAND / (1 - BAND), high)
+    axes.set_yticks(ticks)
+    axes.add_patch(patches.Rectangle((0, 0), 1, BAND, transform=axes.transAxes, color="0.93", zorder=0))
+    axes.text(0.98, BAND / 2, "no value", transform=axes.transAxes, ha="right", va="center", fontsize=8,
+              color="0.4")
+
+
 def missing_note(series, key):
-    reasons = sorted({f"{reason} at {corner}, {vdd * 1e3:.0f} mV"
-                      for corner, points in series[key].items()
-                      for vdd, value, reason in points if value is None})
-    return "Open marks on the axis: " + "; ".join(reasons) if reasons else ""
+    groups = {}
+    for corner in CORNERS:
+        for vdd, value, reason in sorted(series[key].get(corner, [])):
+            if value is None:
+                groups.setdefault((reason, corner), []).append(f"{vdd * 1e3:.0f}")
+    if not groups:
+        return ""
+    parts = [f"{reason} at {corner}, {' and '.join(volts)} mV" for (reason, corner), volts in groups.items()]
+    return "Open marks: " + "; ".join(parts)
 
 
 def strobe_plot(source, target):
@@ -134,6 +158,7 @@ def strobe_plot(source, target):
     time_axes.set_yscale("log")
     time_axes.set_ylabel("time to strobe (ms)")
     time_axes.set_title("Strobe time", fontsize=10)
+    missing_band(time_axes, series, ("coldstart", "strobe_ms"))
 
     draw_series(vint_axes, series, ("coldstart", "vint_v"), True)
     vint_axes.axhline(0.6, **LIMIT)
@@ -142,7 +167,8 @@ def strobe_plot(source, target):
     vint_axes.set_ylim(0, 1.6)
     vint_axes.set_ylabel("VINT after the strobe (V)")
     vint_axes.set_title("VINT after one strobe", fontsize=10)
-    vint_axes.legend(loc="lower right", fontsize=8)
+    missing_band(vint_axes, series, ("coldstart", "vint_v"))
+    vint_axes.legend(loc="lower right", bbox_to_anchor=(1, BAND), fontsize=8)
 
     for axes in (time_axes, vint_axes):
         axes.set_xlabel("generator voltage (mV)")
@@ -168,8 +194,9 @@ def booster_plot(source, target):
     axes.set_xlabel("generator voltage (mV)")
     axes.set_ylabel("booster swing / input clock swing")
     axes.set_title("Clock booster ratio, loaded by the pump", fontsize=10)
+    missing_band(axes, series, ("booster", "ratio"))
     axes.grid(True, alpha=0.3)
-    axes.legend(loc="lower right", fontsize=8)
+    axes.legend(loc="lower right", bbox_to_anchor=(1, BAND), fontsize=8)
 
     note = missing_note(series, ("booster", "ratio"))
     if note:
