@@ -320,8 +320,7 @@ kept in the project.
 - **The driver does not follow the ring at tt from 0.1 V either.** The extracted ring runs at 5.75 kHz
   there (ring bench), but CK stays between 84 and 88 mV through the booster bench's whole 200 ms, so the
   booster and pump get no clock and the macro does not start at tt from 100 mV. The datasheet sweep
-  (`make sweep`) shows it at the booster bench. The driver's fix at ff_hot is expected to cover it, and
-  nothing was tried on it alone.
+  (`make sweep`) shows it at the booster bench. No fix was tried yet.
 - **The 30 pF hold MIM on DX took about 30 pC from VINT when DIS rose** (coldstart at tt, 0.2 V:
   29.4 pC, VINT down 0.17 V). It is 2 pF, and a small pfet pulls DX down while DIS is open. The input now
   takes 2.5 to 3.2 pC (coldstart, dis_charge_pc). A 100 um DX pull-down broke the DIS threshold at
