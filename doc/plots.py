@@ -69,7 +69,7 @@ def coldstart_plot(source, target):
 # SWEEP TABLE
 
 def read_sweep(path):
-    """The sweep's figures as {(bench, figure): {corner: [(vdd, value or None, reason)]}} and its date."""
+    """The sweep's figures as {(bench, figure): {corner: [(vdd, value or None, reason)]}} and its date and commit."""
     if not os.path.isfile(path):
         raise PlotError(f"{path} is missing; `make sweep` writes it")
     with open(path, newline="") as handle:
@@ -98,7 +98,7 @@ def sweep_caption(figure, date, commit):
                 fontsize=7, color="0.3", ha="left", va="bottom")
 
 
-def draw_series(axes, series, key, show_missing):
+def draw_series(axes, series, key):
     if key not in series:
         raise PlotError(f"the sweep has no {key[0]} figure {key[1]}")
     missing_mark = transforms.blended_transform_factory(axes.transData, axes.transAxes)
@@ -110,9 +110,9 @@ def draw_series(axes, series, key, show_missing):
         values = [math.nan if value is None else value for _, value, _ in points]
         axes.plot(volts, values, label=corner, linewidth=1.2, markersize=5, **STYLE[corner])
 
-        # Missing points leave a gap in the line and an open mark on the bottom edge
+        # Missing points leave a gap in the line and an open mark in the band below
         absent = [vdd * 1e3 for vdd, value, _ in points if value is None]
-        if absent and show_missing:
+        if absent:
             axes.plot(absent, [BAND * (place + 1) / 4] * len(absent), transform=missing_mark, linestyle="none",
                       markerfacecolor="none", markeredgecolor=STYLE[corner]["color"],
                       marker=STYLE[corner]["marker"], markersize=6, clip_on=False)
@@ -151,7 +151,7 @@ def strobe_plot(source, target):
     series, date, commit = read_sweep(source)
     figure, (time_axes, vint_axes) = plt.subplots(1, 2, figsize=SIZE)
 
-    draw_series(time_axes, series, ("coldstart", "strobe_ms"), True)
+    draw_series(time_axes, series, ("coldstart", "strobe_ms"))
     time_axes.axhline(5, **LIMIT)
     time_axes.text(0.98, 5, "5 ms max", transform=transforms.blended_transform_factory(
         time_axes.transAxes, time_axes.transData), ha="right", va="bottom", fontsize=8, color="0.3")
@@ -160,7 +160,7 @@ def strobe_plot(source, target):
     time_axes.set_title("Strobe time", fontsize=10)
     missing_band(time_axes, series, ("coldstart", "strobe_ms"))
 
-    draw_series(vint_axes, series, ("coldstart", "vint_v"), True)
+    draw_series(vint_axes, series, ("coldstart", "vint_v"))
     vint_axes.axhline(0.6, **LIMIT)
     vint_axes.text(0.98, 0.6, "0.6 V min", transform=transforms.blended_transform_factory(
         vint_axes.transAxes, vint_axes.transData), ha="right", va="bottom", fontsize=8, color="0.3")
@@ -186,7 +186,7 @@ def booster_plot(source, target):
     series, date, commit = read_sweep(source)
     figure, axes = plt.subplots(figsize=SIZE)
 
-    draw_series(axes, series, ("booster", "ratio"), True)
+    draw_series(axes, series, ("booster", "ratio"))
     axes.axhline(1.6, **LIMIT)
     axes.text(0.98, 1.6, "1.6 min", transform=transforms.blended_transform_factory(
         axes.transAxes, axes.transData), ha="right", va="bottom", fontsize=8, color="0.3")
