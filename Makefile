@@ -9,17 +9,55 @@ export PATH := $(abspath $(VENV))/bin:$(PATH)
 CONFIG := signoff/truss.toml
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: coldstart plots gds extract pictures test pytest signoff tools crossed
+.PHONY: coldstart plots gds extract pictures test pytest signoff tools crossed sweep
 
 # COLD START AT TYPICAL
 coldstart: tools extract
 	@$(PYTHON) -c "import sys; v = sys.argv[1]; ok = v.replace('.', '', 1).isdigit() and 0.05 <= float(v) <= 0.5; sys.exit(0 if ok else 'VG must be a generator voltage in volts from 0.05 to 0.5, not ' + repr(v))" '$(VG)'
 	$(SIGNOFF) sim $(CONFIG) coldstart --corner tt --at vdd=$(VG)
 
-# DATASHEET PLOT
-# Takes the waveform file that the last `make coldstart` left at the default VG.
+# DATASHEET PLOTS
+# The cold start takes the waveform file that the last `make coldstart` left at the default VG, the
+# curves take doc/sweep.csv (make sweep), and the start voltage takes the start-up model's doc/model.csv.
+# The start voltage comes last, so that a missing model leaves the other plots drawn.
 plots:
-	$(PYTHON) doc/plots.py build/signoff/truss.sim.coldstart/spec/coldstart/tt_vdd_0.2/coldstart.dat doc/coldstart_tt.png
+	$(PYTHON) doc/plots.py coldstart build/signoff/truss.sim.coldstart/spec/coldstart/tt_vdd_0.2/coldstart.dat doc/coldstart_tt.png
+	$(PYTHON) doc/plots.py strobe doc/sweep.csv doc/strobe_vs_vin.png
+	$(PYTHON) doc/plots.py booster doc/sweep.csv doc/booster_vs_vin.png
+	$(PYTHON) doc/plots.py vmin doc/model.csv doc/vmin_corners.png
+
+# DATASHEET SWEEP
+# Cold start and booster over the generator voltage at the three corners, on the extracted core, outside
+# CI. A run whose rows miss still leaves its figures, so its exit status is only recorded, and a run that
+# printed no figure at any voltage is listed in build/sweep/sweep.log. Each run keeps its own folder, log
+# and exit status under build/sweep, and doc/sweep.py collects doc/sweep.csv.
+SWEEP_CORNERS := tt ss_cold ff_hot
+SWEEP_VDD_coldstart := 0.15,0.2,0.25,0.3,0.4
+SWEEP_VDD_booster := 0.1,0.15,0.2,0.3,0.4
+
+sweep: tools extract
+	@mkdir -p build/sweep
+	@{ date -u +%Y-%m-%d; git rev-parse --short HEAD; \
+	  git status --porcelain -- benches circuits layout signoff | grep -q . && echo changed || echo clean; \
+	} > build/sweep/stamp
+	@: > build/sweep/sweep.log
+	@for bench in coldstart booster; do \
+	  for corner in $(SWEEP_CORNERS); do \
+	    run=$${bench}_$$corner; \
+	    case $$bench in coldstart) volts=$(SWEEP_VDD_coldstart);; booster) volts=$(SWEEP_VDD_booster);; esac; \
+	    echo "== $$bench at $$corner, vdd=$$volts" | tee -a build/sweep/sweep.log; \
+	    $(SIGNOFF) sim $(CONFIG) $$bench --corner $$corner --samples 0 --at vdd=$$volts -j 2 \
+	      --out build/sweep/$$run > build/sweep/$$run.log 2>&1; \
+	    status=$$?; echo $$status > build/sweep/$$run.status; \
+	    if ! grep -Eq "^$$bench $$corner vdd=[0-9.]+: [a-z0-9_]+=" build/sweep/$$run.log; then \
+	      echo "no figures from $$run (signoff sim exited $$status)" | tee -a build/sweep/sweep.log; \
+	    elif [ $$status -ne 0 ]; then \
+	      echo "$$run: signoff sim exited $$status (a row missed or gave no value)" | tee -a build/sweep/sweep.log; \
+	    fi; \
+	  done; \
+	done
+	$(PYTHON) doc/sweep.py build/sweep doc/sweep.csv coldstart=$(SWEEP_VDD_coldstart) booster=$(SWEEP_VDD_booster) \
+	  --corners $(SWEEP_CORNERS)
 
 # LAYOUT
 # The drawn blocks' GDS, built from the script and never committed.
