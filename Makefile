@@ -9,7 +9,7 @@ export PATH := $(abspath $(VENV))/bin:$(PATH)
 CONFIG := signoff/truss.toml
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: coldstart plots gds extract pictures test pytest signoff tools crossed sweep
+.PHONY: coldstart plots gds extract pictures test pytest signoff tools crossed sweep modelsweep
 
 # COLD START AT TYPICAL
 coldstart: tools extract
@@ -58,6 +58,15 @@ sweep: tools extract
 	done
 	$(PYTHON) doc/sweep.py build/sweep doc/sweep.csv coldstart=$(SWEEP_VDD_coldstart) booster=$(SWEEP_VDD_booster) \
 	  --corners $(SWEEP_CORNERS)
+
+# MODEL SWEEP
+# The start-up model at the three corners, outside CI, for the datasheet's start voltage plot. A corner
+# with no start up to the voltages tried still leaves its figures, so the exit status is not a failure.
+modelsweep: tools extract
+	@rm -rf build/modelsweep
+	-$(SIGNOFF) sim $(CONFIG) model --corner tt,ss_cold,ff_hot --samples 0 -j 3 --out build/modelsweep
+	$(PYTHON) model/collect.py build/modelsweep doc/model.csv \
+	  "on $$(date -u +%Y-%m-%d) from commit $$(git rev-parse --short HEAD), extracted ring, booster and pump"
 
 # LAYOUT
 # The drawn blocks' GDS, built from the script and never committed.
