@@ -121,6 +121,9 @@ pulse (vint_v, vint_hold_v), the mean generator current (iin_ua) and the charge 
 (dis_charge_pc), then the rows they are judged by. VG must be a number from 0.05 to 0.5 V. `.ci/run`
 installs make and ngspice if they are missing, checks the other tools and runs `make test`.
 `make crossed` runs each block's shortest bench at the crossed corners of sweeps/crossed.toml, outside CI.
+`make sweep` (coldstart and booster over the generator voltage) and `make modelsweep` (the start-up model
+at the three corners) write doc/sweep.csv and doc/model.csv, outside CI, and `make plots` draws the
+datasheet's curves from them.
 
 Only SIGNOFF PASS on the last line of `signoff run` is signed off. SIGNOFF OPEN means that every failure
 is on the list of open items, signoff/pending, which CI prints. That list also holds every part of the

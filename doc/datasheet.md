@@ -41,7 +41,7 @@ about 0.55 V, below where the kit's standard cells are characterised, so there i
 
 | Condition | Value |
 |---|---|
-| Generator voltage | 0.1 to 0.4 V, behind 5 ohm |
+| Generator voltage | 0.1 to 0.4 V, behind 5 ohm. The macro starts from its minimum start voltage below; from lower voltages it waits (at tt from 0.1 V the ring runs but CK does not follow) |
 | Inductor | 82 uH, 1 ohm, between the generator and SW, off the macro |
 | Temperature | 0 to 70 C |
 | Corners | tt at 27 C; ss_cold at 0 C with res and cap high; ff_hot at 70 C with res and cap low |
@@ -136,7 +136,7 @@ outside CI, and the CSV records its date and commit.
 
 ![Minimum start voltage per corner](vmin_corners.png)
 
-The model's minimum start voltage per corner, from doc/model.csv, beside the reference design's Table 4
+The model's minimum start voltage per corner, from doc/model.csv (`make modelsweep`, model/collect.py), beside the reference design's Table 4
 ("An integrated cold-start circuit with a Schmitt-trigger clock booster for thermoelectric energy
 harvesting", Section 7, Table 4). The reference figures are nominal simulations with no mismatch, while
 ours take 3 sigma of the untrimmed detector spread against the start.
