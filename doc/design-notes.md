@@ -453,3 +453,61 @@ detector trips at 0.327 V at sf_hot and 0.696 V at fs_hot. The rest of the table
   bootstrap lifts VPULSE only to 0.63 V, so MN0 reaches 0.60 mA and VINT 0.12 V. That needs the trip
   mended. At fs and ss_cold_rclow the strobe bench's ring cannot lift CS from 0.45 V
   to the trip within its 3 ms.
+
+## Weakest strobe at ss_cold
+
+The start-up model fires the weakest strobe at the detector trip less three sigma of its untrimmed
+spread (the trip bench's slow ramp, 12 fixed seeds). At ss_cold and 200 mV the first SGU tripped at
+0.514 V with a sigma of 40.5 mV, so the weakest strobe came at 0.393 V. The bootstrap lifted VPULSE to
+0.73 V, MN0 carried 0.33 mA at the pulse end and VINT reached 0.08 V. VINT of 0.6 V needs about
+1.44 mA into the 169 pF CINT. Figures below are from
+`signoff sim signoff/truss.toml model --corner ss_cold --samples 0` (schematic SGU and switch, drawn
+ring, booster and pump) and from the detector bench on the schematic.
+
+We first found where the spread comes from. The kit draws only a threshold shift per instance, scaled
+by 1/sqrt(l w mult), and an instance written with m keeps one draw. On the trip bench at ss_cold with
+the same seeds, giving a group of devices a large mult (which removes its draw and nothing else) gave:
+
+| Draws removed | Trip sigma |
+|---|---|
+| none | 40.5 mV |
+| tail, ramp diode and ramp copy (all 0.42/0.5) | 18.1 mV |
+| M1, M2, MH, MHS, mirror and divider | 32.3 mV |
+| both groups | 0.8 mV |
+| squaring, stop, latch and gate drive | 40.4 mV |
+
+The tail group matters because the trip on a ramp is partly a lag, and the lag depends on the tail
+current. The 0.42/0.5 tail devices have the largest threshold spread in the SGU (12 mV each).
+
+- **Tail trio at 16 times the area and M2 as 17 instances (not kept).** xtail, xramp and xtailramp at
+  1.68/2 (same W/L), and M2 as 17 instances of 4.2/4. Trip 0.511 V, sigma 26.7 mV, weakest strobe at
+  0.431 V, VPULSE 0.80 V, 0.91 mA and VINT 0.33 V at 200 mV. The detector trips at 0.530, 0.511 and
+  0.580 V (tt, ss_cold, ff_hot), with the fast-ramp copies at or below their former values. Still far
+  short of 0.6 V, because the pair and mirror spread remains.
+- **Pair at four times the area (not kept).** On top of the above, M1 and MH at 0.84/8, MHS at 0.84/2,
+  M2 as 17 instances of 8.4/8, and the divider MIMs at 3.2 pF to stay ten times the gate load. Trip
+  0.621 V, sigma 18.8 mV, weakest strobe at 0.565 V, VPULSE 1.05 V, 4.14 mA and VINT 1.15 V at 200 mV
+  (vmin 135 mV). The slow trip rose because the larger pair lags the ramp, and on fast ramps it lags far
+  more. The detector's fast copies trip at 0.797 and 0.895 V at tt and 0.694 and 0.804 V at ff_hot
+  (0.613, 0.693, 0.607 and 0.622 V before), so the strobe of a cold start from 0.4 V would come above
+  the 0.7 V window. The ramp copy into the tail is the lever. At tt on the detector bench, four times
+  the ramp copy (xtailramp 6.72/2) brings the fast trips to 0.572 and 0.653 V but the slow trip to
+  0.490 V (0.452 V at ss_cold), four times xcramp gives 0.594 and 0.679 V with 0.496 V, and four times
+  the static tail changes nothing.
+- **Pair at four times the area with twice the ramp copy (not kept).** As above, with xtailramp at
+  3.36/2. Trip 0.504 V, sigma 12.3 mV, weakest strobe at 0.467 V, VPULSE 0.86 V, 1.63 mA and VINT
+  0.72 V at 200 mV (vmin 155 mV, strobe 13.9 ms at 200 mV). The detector trips at 0.512, 0.504 and
+  0.588 V (tt, ss_cold, ff_hot), and its fast copies at 0.655 and 0.750 V at tt and 0.586 and 0.680 V
+  at ff_hot. The cold start at ff_hot from 0.4 V strobes at 0.749 V (0.664 V before), outside the 0.45
+  to 0.7 V window, with a pulse of 2.18 us (2.92 us before). From 0.2 V at ff_hot every row holds
+  (0.612 V, 4.8 us, 17.6 mV of droop, VINT 1.11 V).
+
+None of the three attempts was kept. The spread is now understood, but on this detector a smaller
+spread and a fast response pull against each other. Larger pair devices lag the ramp, a larger ramp copy
+removes the lag on fast ramps and lowers the slow trip at ss_cold by about as much as the smaller sigma
+gains. Note also that the trip bench's ramp (0.3 V/ms) is about ten times the ss_cold cold start's
+ramp from 200 mV, so any trip that is partly lag reads higher there than in the cold start. The next
+step is a ramp copy that follows the rate more steeply than in proportion (so the slow trip keeps its
+value while fast ramps are caught up), together with an MN0 of about 80 um and CBOOT scaled with it,
+benched first at ff_hot from 0.4 V, where both the pulse width and the strobe level are closest to
+their limits.
