@@ -499,8 +499,9 @@ current. The 0.42/0.5 tail devices have the largest threshold spread in the SGU 
   0.72 V at 200 mV (vmin 155 mV, strobe 13.9 ms at 200 mV). The detector trips at 0.512, 0.504 and
   0.588 V (tt, ss_cold, ff_hot), and its fast copies at 0.655 and 0.750 V at tt and 0.586 and 0.680 V
   at ff_hot. The cold start at ff_hot from 0.4 V strobes at 0.749 V (0.664 V before), outside the 0.45
-  to 0.7 V window, with a pulse of 2.18 us (2.92 us before). From 0.2 V at ff_hot every row holds
-  (0.612 V, 4.8 us, 17.6 mV of droop, VINT 1.11 V).
+  to 0.7 V window, with a pulse of 2.18 us (2.92 us before). At tt from 0.4 V it strobes at 0.727 V
+  (0.679 V before). From 0.2 V every row holds, at ff_hot (0.612 V, 4.8 us, 17.6 mV of droop, VINT
+  1.11 V) and at tt (0.511 V, 60.6 us, 7.2 mV, VINT 1.01 V).
 
 None of the three attempts was kept. The spread is now understood, but on this detector a smaller
 spread and a fast response pull against each other. Larger pair devices lag the ramp, a larger ramp copy
