@@ -497,7 +497,7 @@ current. The 0.42/0.5 tail devices have the largest threshold spread in the SGU 
 - **Pair at four times the area with twice the ramp copy (not kept).** As above, with xtailramp at
   3.36/2. Trip 0.504 V, sigma 12.3 mV, weakest strobe at 0.467 V, VPULSE 0.86 V, 1.63 mA and VINT
   0.72 V at 200 mV (vmin 155 mV, strobe 13.9 ms at 200 mV). The detector trips at 0.512, 0.504 and
-  0.588 V (tt, ss_cold, ff_hot), and its fast copies at 0.655 and 0.750 V at tt and 0.586 and 0.680 V
+  0.588 V (tt, ss_cold, ff_hot), 0.478 to 0.548 V over 20 samples at tt, and its fast copies at 0.655 and 0.750 V at tt and 0.586 and 0.680 V
   at ff_hot. The cold start at ff_hot from 0.4 V strobes at 0.749 V (0.664 V before), outside the 0.45
   to 0.7 V window, with a pulse of 2.18 us (2.92 us before). At tt from 0.4 V it strobes at 0.727 V
   (0.679 V before). From 0.2 V every row holds, at ff_hot (0.612 V, 4.8 us, 17.6 mV of droop, VINT
