@@ -440,7 +440,8 @@ the SGU and switch schematic.
   seeds), so the strobe level is 0.393 V, VPULSE reaches about 0.73 V and MN0 carries 0.33 mA, against
   1.44 mA for 0.6 V on 169 pF with a 0.74 V rectifier drop. The strobe and trip were sized at tt, where the
   same weakest strobe gives 1.66 mA and 0.87 V. vmin_model fails at ss_cold for that reason, not for the
-  ring. M2's 17 copies share one mismatch draw in the kit, so this spread is pessimistic.
+  ring. Most of the spread comes from the detector's tail devices, and the three attempts on it are under
+  "Weakest strobe at ss_cold" below.
 - **ff_hot gives 188 mV**, between 175 mV, where CK does not follow the ring, and 200 mV. It is the
   driver fault already listed, seen through the model.
 
