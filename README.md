@@ -36,7 +36,7 @@ flow.
 ## Results
 
 The figures below are from `signoff run signoff/truss.toml` within `.ci/run` on a clean clone on
-2026-12-20, on the drawn core: the oscillator, booster and pump extracted by Magic (capacitance only, each
+2026-12-20 at commit e83183e, on the drawn core: the oscillator, booster and pump extracted by Magic (capacitance only, each
 MOSFET's fingers joined by `make extract`), the SGU and switch schematic. The schematic column is from
 `signoff sim signoff/truss.toml BENCH --schematic` on the same design on the same day, and names its
 corner. Those runs simulate the drawn blocks' schematics, which carry no estimated wire loads since the
@@ -149,10 +149,13 @@ Measured on this 8-core machine on 2026-12-20:
 | Run | Wall time | CPU time |
 |---|---|---|
 | `make coldstart` (one coldstart run at tt, 0.2 V, on the drawn core, after `make extract`) | 2 min 36 s | 2 min 40 s |
-| `.ci/run` on a clean clone with an empty HOME (all four configurations, corners, mismatch and faults) | 40 min 46 s | 144.7 min (user 8,632 s, system 52 s) |
+| `.ci/run` on a clean clone with an empty HOME (all four configurations, corners, mismatch and faults), at commit e83183e | 38 min 12 s | 156.9 min (user 9,350 s, system 67 s) |
+| `make modelsweep` (the start-up model at the three corners, 3 jobs) | 4 min 0 s | 7 min 18 s |
 
-Of the CI run, signoff/truss.toml took about 20 minutes (spec 817 s, faults 386 s), and the pump's
-configuration about 12 minutes (spec 681 s), most of it the run at tt, which simulates 100 ms for a settled VCP. The whole run is over the 30-minute aim. The
+Of the CI run, signoff/truss.toml took about 21 minutes (spec 912 s, faults 348 s), and the pump's
+configuration about 9 minutes (spec 542 s), most of it the run at tt, which simulates 100 ms for a settled
+VCP. The model bench took 75 s at tt, 136 s at ss_cold and 64 s at ff_hot, and the agreement bench 113 s,
+most of it its coldstart transient. The whole run is over the 30-minute aim. The
 pump bench stops once the ring has run 2000 periods ahead of CK, which ends the ff_hot run, where CK does
 not follow, after 8 ms of simulated time (the CI run before that stop took 52 min 42 s, 22 minutes of it in
 that one run). Each ngspice run uses one thread. Magic extracts the oscillator as 796 MOSFET fingers and
