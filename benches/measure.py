@@ -15,6 +15,8 @@ DIS_SETTLE_S = 100e-6       # VINT drop window after DIS crosses DIS_LEVEL_V
 DIS_WINDOW_S = 500e-6       # DIS charge window from the pulse end
 TRANSFER_S = 1e-6           # the inductor's transfer into CINT ends within about 200 ns of the pulse end
 DIS_DRIVER_OHM = 1e6        # VINT-domain driver of DIS in coldstart and ramp
+DRIVER_PERIODS = 10         # CK periods, from the first, over which the driver's swing and edges are read
+EDGE_LEVELS = (0.1, 0.9)    # edge thresholds, as shares of VIN
 
 
 class MeasureError(Exception):
@@ -132,6 +134,58 @@ def plateau_swing(time, value, start, stop, points=4000):
     return float(np.percentile(sampled, 90) - np.percentile(sampled, 10))
 
 
+def clock_swings(time, clock, vin, window, points=400):
+    """Swing of a clock over VIN in each period of window: the 95th less the 5th percentile over the
+    period, so that edge spikes shorter than a twentieth of it do not count."""
+    swings = []
+    for start, stop in zip(window[:-1], window[1:]):
+        grid = np.linspace(start, stop, points)
+        sampled = np.interp(grid, time, clock)
+        level = np.interp(grid, time, vin).mean()
+        swings.append(float(np.percentile(sampled, 95) - np.percentile(sampled, 5)) / level)
+    return swings
+
+
+def edge_shares(time, clock, vin, window):
+    """Each 10-to-90 % edge of a clock, rising and falling, whose middle falls in window, as a share of
+    the period that holds it. An edge that does not reach its far level before the clock turns back
+    counts as a whole period."""
+    low, high = EDGE_LEVELS
+    shares = []
+    for sign in (1, -1):
+        level = sign * (clock - vin / 2)
+        turns = rising_edges(time, level, -0.2 * vin, 0.2 * vin)
+        backs = rising_edges(time, -level, -0.2 * vin, 0.2 * vin)
+        near = crossings(time, sign * (clock - (low if sign > 0 else high) * vin), 0.0, rising=True)
+        far = crossings(time, sign * (clock - (high if sign > 0 else low) * vin), 0.0, rising=True)
+        for middle in turns[(turns >= window[0]) & (turns <= window[-1])]:
+            period = np.diff(window)[min(np.searchsorted(window, middle, side="right") - 1, len(window) - 2)]
+            begun = near[near <= middle]
+            ended = far[far >= begun[-1]] if len(begun) else far[:0]
+            back = backs[backs > middle]
+            if not len(begun) or not len(ended) or (len(back) and ended[0] > back[0]):
+                shares.append(1.0)
+                continue
+            shares.append(float(ended[0] - begun[-1]) / period)
+    return shares
+
+
+def driver(waves, vin_name, clock_names, step=STEP_S, periods=DRIVER_PERIODS):
+    """The clock driver's lowest swing over VIN and its slowest edge as a share of the period, over
+    the first periods of CK after the generator step."""
+    time = waves["time"]
+    vin = wave(waves, vin_name)
+    clocks = [wave(waves, name) for name in clock_names]
+    edges = clock_edges(time, clocks[0], vin, step)
+    if len(edges) < periods + 1:
+        raise MeasureError(f"{len(edges)} CK periods, {periods + 1} edges needed for the driver")
+    window = edges[:periods + 1]
+    return {
+        "ck_swing": min(min(clock_swings(time, clock, vin, window)) for clock in clocks),
+        "ck_edge": max(max(edge_shares(time, clock, vin, window)) for clock in clocks),
+    }
+
+
 # BENCHES
 
 def coldstart(waves, step=STEP_S):
@@ -224,10 +278,16 @@ def booster(waves, first=10, count=10, step=STEP_S):
     window = edges[first:first + count + 1]
     swing = {name: plateau_swing(time, value, window[0], window[-1]) for name, value in clocks.items()}
     vin_mean = mean_between(time, vin, window[0], window[-1])
-    return {
+    figures = {
         "ratio": min(swing["ck2"] / swing["ck"], swing["ckb2"] / swing["ckb"]),
         "ck2_over_vin": min(swing["ck2"], swing["ckb2"]) / vin_mean,
     }
+    figures.update(driver(waves, "v(vin)", ("v(xtruss.ck)", "v(xtruss.ckb)"), step))
+    return figures
+
+
+def ring(waves):
+    return driver(waves, "v(vin)", ("v(xtruss.ck)", "v(xtruss.ckb)"))
 
 
 def disabled(waves, start=1.0e-3, stop=1.5e-3, step=STEP_S, switching=1.6e-3):
@@ -254,6 +314,7 @@ BENCHES = {
     "ramp": ramp,
     "detector": detector,
     "booster": booster,
+    "ring": ring,
     "disabled": disabled,
 }
 

@@ -25,17 +25,23 @@ cbpck ck 0 820f
 cbpckb ckb 0 820f
 
 * RUN LENGTH
-* periods holds CK's travel in thousands of periods. A run stops once it has both 500 periods and
-* 100 ms: VCP settles within about 250 periods at ss_cold (4 ms each), while at ff_hot, where CK
-* hardly moves, VCP creeps up through leakage with a time constant of some 20 ms.
+* periods holds CK's travel in thousands of periods. early and late follow VCP as seen at CK's
+* edges, each a low-pass of 25 and 50 periods in CK's own time, so that a slow corner and a fast one
+* settle by the same count of periods and the ripple between edges is not sampled. Their difference is
+* 25 periods of VCP's slope. A run stops once CK has travelled 100 periods and that difference is under
+* 0.5 mV, which leaves VCP within about 2 mV of its settled value where the pump settles in 100 periods.
 bperiods 0 periods i = abs(ddt(v(ck))) / (2 * {vdd}) / 1000
 cperiods periods 0 1
-bguard guard 0 v = min(v(periods) / 0.5, time / 0.1)
+bearly 0 early i = (v(vcp) - v(early)) * abs(ddt(v(ck))) / (2 * {vdd}) / 25
+cearly early 0 1
+blate 0 late i = (v(vcp) - v(late)) * abs(ddt(v(ck))) / (2 * {vdd}) / 50
+clate late 0 1
+bsettled settled 0 v = u(v(periods) - 0.1) * u(0.5e-3 - abs(v(early) - v(late)))
 
 * rings holds the ring's travel in thousands of periods. A run also stops once the ring has travelled
-* 2000 periods more than ten times CK's travel, which happens only where the driver does not follow
-* (ff_hot), so that such a corner does not run to the point limit with no clock. A clock that follows
-* the ring travels as far as the ring, so it never meets this.
+* 2000 periods more than ten times CK's travel, which happens only where the driver does not follow, so
+* that such a corner does not run to the point limit with no clock. A clock that follows the ring
+* travels as far as the ring, so it never meets this.
 brings 0 rings i = abs(ddt(v(xring.r1))) / (2 * {vdd}) / 1000
 crings rings 0 1
 bnoclock noclock 0 v = v(rings) - 10 * v(periods)
@@ -45,33 +51,25 @@ bnoclock noclock 0 v = v(rings) - 10 * v(periods)
 * schematic read 0.83 V, and both read 1.07 V with gmin at 1e-15 S.
 .options gmin=1e-15
 
-* A run also stops after 300,000 time points, more than twice what the longest corner takes
-* (ss_cold, about 100,000), so that a corner stuck in a slow state cannot run for hours.
+* A run also stops after 300,000 time points, so that a corner stuck in a slow state cannot run for
+* hours. A run that ends unsettled prints no voc_v, so that its row fails rather than reads low.
 
 .control
 set num_threads=1
 stop after 300000
-stop when v(guard) > 1
+stop when v(settled) > 0.5
 stop when v(noclock) > 2
-save v(vcp) v(periods) v(guard) v(noclock)
+save v(vcp) v(periods) v(early) v(late) v(settled) v(noclock)
 tran 200n 4 0 20u
-let t_end = time[length(time) - 1]
-let t_early = 0.6 * t_end
-let t_late = 0.8 * t_end
-meas tran vcp_early avg v(vcp) from=$&t_early to=$&t_late
-meas tran vcp_late avg v(vcp) from=$&t_late to=$&t_end
-let run_ms = 1000 * t_end
-let run_periods = 1000 * v(periods)[length(time) - 1]
-let drift_mv = 1000 * (vcp_late - vcp_early)
+let last = length(time) - 1
+let run_ms = 1000 * time[last]
+let run_periods = 1000 * v(periods)[last]
+let drift_mv = 1000 * (v(early)[last] - v(late)[last])
 print run_ms run_periods drift_mv
 rusage time accept
-
-* VCP counts as settled once its mean over the last fifth of the run is within 4 mV of that over the
-* fifth before. At tt the mean over 10 ms still wanders by about 2 mV with the time steps that fall on
-* the ripple, so shorter windows would read a settled VCP as moving. A run that ends unsettled prints
-* no voc_v, so that its row fails rather than reads low.
-if abs(drift_mv) < 4
-  echo voc_v = $&vcp_late
+let voc = v(early)[last]
+if v(settled)[last] > 0.5
+  echo voc_v = $&voc
 end
 .endc
 .end

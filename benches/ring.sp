@@ -33,8 +33,11 @@ vlevel level 0 {vdd}
 set num_threads=1
 stop after 150000
 stop when v(rings) > 60
-save v(rings) v(level) v(xtruss.xring.r1) v(xtruss.ck)
+save v(rings) v(level) v(vin) v(xtruss.xring.r1) v(xtruss.ck) v(xtruss.ckb)
 tran 100n 100m 0 5u
+set wr_singlescale
+set wr_vecnames
+wrdata ring.dat v(vin) v(xtruss.ck) v(xtruss.ckb)
 
 * RING FREQUENCY
 * The ring is taken as settled after 20 periods. A measure that fails leaves no vector, so no figure

@@ -90,17 +90,20 @@ def macro_capacitors(netlist, folder):
             sizes[key] = plate(folder, *key)
         return sizes[key] * m[4]
 
+    # A plate drawn as several units extracts as several MIMs on one flying node, so stages and Cp
+    # are counted by node.
     flying = on_nodes(mims(pump), {"ck2", "ckb2"})
-    if not flying or len(flying) % 2:
-        raise CellError(f"{len(flying)} pump capacitors on CK2 and CKB2, not two a stage")
+    nodes = {m[1] if m[0] in ("ck2", "ckb2") else m[0] for m in flying}
+    if not nodes or len(nodes) % 2:
+        raise CellError(f"{len(nodes)} flying nodes on CK2 and CKB2, not two a stage")
     storage = [m for m in mims(pump) if {m[0], m[1]} == {"vcp", "vss"}]
     tank = [m for m in mims(switch) if {m[0], m[1]} == {"vint", "vss"}]
     if not storage or not tank:
         raise CellError("no CS on VCP or no CINT on VINT")
-    cp = sum(value(m) for m in flying) / sum(m[4] for m in flying)
+    cp = sum(value(m) for m in flying) / len(nodes)
     return {
         "cp_f": cp,
-        "stages": len(flying) // 2,
+        "stages": len(nodes) // 2,
         "cs_f": sum(value(m) for m in storage),
         "vcp_wiring_f": sum(c for a, b, c in capacitors(pump) if "vcp" in (a, b)),
         "cint_f": sum(value(m) for m in tank) + sum(c for a, b, c in capacitors(switch) if "vint" in (a, b)),

@@ -212,6 +212,84 @@ def test_booster_needs_twenty_periods():
         measure.booster(short)
 
 
+# CLOCK DRIVER
+
+def trapezoid(time, period, start, high, rise, fall, top=None):
+    """A clock from 0 V with linear edges of rise and fall (0 to 100 %), high for half the period; top
+    caps the rise, so that an edge that stalls below the rail can be drawn."""
+    phase = np.mod(time - start, period)
+    half = period / 2
+    wave = np.where(phase < rise, phase / rise, np.where(phase < half, 1.0,
+                    np.where(phase < half + fall, 1.0 - (phase - half) / fall, 0.0)))
+    wave = high * np.where(time >= start, wave, 0.0)
+    return np.minimum(wave, top) if top is not None else wave
+
+
+def driver_waves(ck_rise=10e-6, ck_fall=10e-6, ckb_rise=10e-6, ckb_fall=10e-6, ck_top=None, ckb_top=None):
+    time = np.arange(0, 3e-3, 0.1e-6)
+    vin = np.where(time >= 11e-6, 0.15, 0.0)
+    return {
+        "time": time,
+        "v(vin)": vin,
+        "v(xtruss.ck)": trapezoid(time, 100e-6, 20e-6, 0.15, ck_rise, ck_fall, ck_top),
+        "v(xtruss.ckb)": trapezoid(time, 100e-6, 70e-6, 0.15, ckb_rise, ckb_fall, ckb_top),
+    }
+
+
+def test_driver_edge_known_answer():
+    # 10 us from rail to rail is 8 us from 10 to 90 %, 0.08 of the 100 us period
+    figures = measure.ring(driver_waves())
+    assert figures["ck_edge"] == pytest.approx(0.08, abs=2e-3)
+    assert figures["ck_swing"] == pytest.approx(1.0, abs=0.01)
+
+
+@pytest.mark.parametrize("slow", ["ck_rise", "ck_fall", "ckb_rise", "ckb_fall"])
+def test_driver_takes_the_slowest_edge(slow):
+    figures = measure.ring(driver_waves(**{slow: 25e-6}))
+    assert figures["ck_edge"] == pytest.approx(0.20, abs=2e-3)
+
+
+@pytest.mark.parametrize("low, full", [("ck_top", "ckb_top"), ("ckb_top", "ck_top")])
+def test_driver_swing_takes_the_weaker_clock(low, full):
+    figures = measure.ring(driver_waves(**{low: 0.12, full: 0.15}))
+    assert figures["ck_swing"] == pytest.approx(0.8, abs=0.01)
+
+
+def test_driver_edge_that_stalls_counts_as_a_whole_period():
+    figures = measure.ring(driver_waves(ck_top=0.13))
+    assert figures["ck_edge"] == 1.0
+    assert figures["ck_swing"] == pytest.approx(0.13 / 0.15, abs=0.01)
+
+
+def test_driver_reads_the_first_periods():
+    # The edges slow down after the tenth period, which must not count
+    waves = driver_waves()
+    late = driver_waves(ck_rise=40e-6)
+    after = waves["time"] >= 20e-6 + 10 * 100e-6 + 50e-6
+    waves["v(xtruss.ck)"] = np.where(after, late["v(xtruss.ck)"], waves["v(xtruss.ck)"])
+    assert measure.ring(waves)["ck_edge"] == pytest.approx(0.08, abs=2e-3)
+
+
+def test_driver_needs_eleven_edges():
+    waves = driver_waves()
+    short = {name: value[waves["time"] < 0.9e-3] for name, value in waves.items()}
+    with pytest.raises(measure.MeasureError):
+        measure.ring(short)
+
+
+def test_driver_needs_both_clocks():
+    waves = driver_waves()
+    del waves["v(xtruss.ckb)"]
+    with pytest.raises(measure.MeasureError):
+        measure.ring(waves)
+
+
+def test_booster_prints_the_driver_figures():
+    figures = measure.booster(booster_waves(1.7, 1.7))
+    assert figures["ck_swing"] == pytest.approx(1.0, abs=0.01)
+    assert figures["ck_edge"] < 0.01
+
+
 # DETECTOR AND DISABLED
 
 def test_strobe_current_and_vint():

@@ -7,7 +7,7 @@ import pytest
 
 sys.path.insert(0, str(Path(__file__).resolve().parents[1]))
 
-from model import ngspice, truss_model as tm  # noqa: E402
+from model import cells, ngspice, truss_model as tm  # noqa: E402
 
 
 def no_load(v):
@@ -197,3 +197,39 @@ def test_ring_start_comes_before_the_charge():
                     start_s=50e-6)
     assert late.time_s - early.time_s == pytest.approx(50e-6)
     assert late.nominal_s - early.nominal_s == pytest.approx(50e-6)
+
+
+# CELL CAPACITANCES
+
+PUMP_AND_SWITCH = """
+.subckt truss_pump VIN VSS CK2 CKB2 VCP
+xc1x X1 CK2 sky130_fd_pr__cap_mim_m3_1 w=45 l=45
+xc1y Y1 CKB2 sky130_fd_pr__cap_mim_m3_1 w=45 l=45
+xc2x X2 CKB2 sky130_fd_pr__cap_mim_m3_1 w=22 l=22 m=4
+xc2y Y2 CK2 sky130_fd_pr__cap_mim_m3_1 w=22 l=22 m=2
+xc2z Y2 CK2 sky130_fd_pr__cap_mim_m3_1 w=22 l=22 m=2
+xcs VCP VSS sky130_fd_pr__cap_mim_m3_1 w=30 l=30 m=12
+.ends
+.subckt truss_switch SW VINT VPULSE VSS DIS
+xcint VINT VSS sky130_fd_pr__cap_mim_m3_1 w=30 l=30 m=80
+.ends
+"""
+
+
+def test_cell_capacitors_count_stages_by_flying_node(tmp_path, monkeypatch):
+    netlist = tmp_path / "cells.spice"
+    netlist.write_text(PUMP_AND_SWITCH)
+    monkeypatch.setattr(cells, "plate", lambda folder, width, length: 2e-15 * width * length)
+    found = cells.macro_capacitors(netlist, tmp_path)
+    assert found["stages"] == 2
+    assert found["cp_f"] == pytest.approx(2e-15 * (2 * 2025 + 2 * 4 * 484) / 4)
+    assert found["cs_f"] == pytest.approx(2e-15 * 900 * 12)
+    assert found["cint_f"] == pytest.approx(2e-15 * 900 * 80)
+
+
+def test_cell_capacitors_refuse_an_odd_count_of_flying_nodes(tmp_path, monkeypatch):
+    netlist = tmp_path / "cells.spice"
+    netlist.write_text(PUMP_AND_SWITCH.replace("xc1y Y1 CKB2", "xc1y Y1 VSS"))
+    monkeypatch.setattr(cells, "plate", lambda folder, width, length: 2e-15 * width * length)
+    with pytest.raises(cells.CellError):
+        cells.macro_capacitors(netlist, tmp_path)
