@@ -1,6 +1,9 @@
 import contextlib
+import itertools
 import math
 import sys
+from collections import Counter
+from dataclasses import dataclass
 from pathlib import Path
 
 import klayout.db as db
@@ -92,6 +95,129 @@ class Drawing:
         self.rect(METALS[metal], min(x1, x2) - half, min(y1, y2) - half, max(x1, x2) + half, max(y1, y2) + half)
 
 
+# NETLIST
+
+MODELS = {"sky130_fd_pr__nfet_01v8_lvt": "n", "sky130_fd_pr__pfet_01v8_lvt": "p", "sky130_fd_pr__cap_mim_m3_1": "mim"}
+PINS = {"n": 4, "p": 4, "mim": 2}
+PARAMETERS = {"n": {"w", "l", "m", "ad", "as", "pd", "ps"}, "p": {"w", "l", "m", "ad", "as", "pd", "ps"},
+              "mim": {"w", "l", "m"}}
+
+
+class NetlistError(Exception):
+    pass
+
+
+@dataclass(frozen=True)
+class Instance:
+    name: str
+    kind: str  # "n", "p" or "mim"
+    nets: tuple  # drain, gate, source, body; or top plate, bottom plate
+    width: float  # of one copy, um
+    length: float
+    copies: int
+    section: str = ""
+    cluster: int = 0
+
+
+def heading(comment):
+    """A comment in capitals, such as RING SUPPLY or SCHMITT CELL, CK2."""
+    return sum(character.isalpha() for character in comment) >= 2 and comment == comment.upper()
+
+
+def parse_instance(fields, number, section="", cluster=0):
+    name = fields[0]
+    first = next((n for n, field in enumerate(fields) if "=" in field), len(fields))
+    if first < 2:
+        raise NetlistError(f"line {number}: {name} has no nets or model")
+    model, nets = fields[first - 1], tuple(fields[1:first - 1])
+    if model not in MODELS:
+        raise NetlistError(f"line {number}: {name} has unknown model {model}")
+    kind = MODELS[model]
+    if len(nets) != PINS[kind]:
+        raise NetlistError(f"line {number}: {name} has {len(nets)} nets, {model} takes {PINS[kind]}")
+    values = {}
+    for field in fields[first:]:
+        key, equals, value = field.partition("=")
+        key = key.lower()
+        if not equals or key not in PARAMETERS[kind]:
+            raise NetlistError(f"line {number}: {name} has unknown parameter '{field}'")
+        if key in values:
+            raise NetlistError(f"line {number}: {name} gives {key} twice")
+        try:
+            values[key] = float(value)
+        except ValueError:
+            raise NetlistError(f"line {number}: {name} has '{field}', which is not a number") from None
+    for key in ("w", "l"):
+        if key not in values:
+            raise NetlistError(f"line {number}: {name} has no {key}")
+        if values[key] <= 0:
+            raise NetlistError(f"line {number}: {name} has {key} of {values[key]:g}")
+    copies = values.get("m", 1.0)
+    if copies < 1 or copies != int(copies):
+        raise NetlistError(f"line {number}: {name} has m={copies:g}, not a whole count")
+    return Instance(name.lower(), kind, nets, values["w"], values["l"], int(copies), section, cluster)
+
+
+def parse_subcircuit(lines, name):
+    """The instances of subcircuit name, each with the capital heading above it as its section.
+
+    A run of comment lines after an instance starts a new cluster, so each commented group of devices
+    (a driver stage, say) can be kept together. Every line inside the subcircuit must be a comment, a
+    kit instance with its sizes, or .ends."""
+    joined = []
+    for number, line in enumerate(lines, start=1):
+        text = line.strip()
+        if text.startswith("+") and joined:
+            joined[-1] = (joined[-1][0], joined[-1][1] + " " + text[1:])
+        else:
+            joined.append((number, text))
+
+    instances, inside, section, cluster, follows_instance = [], False, "", 0, False
+    for number, text in joined:
+        if not inside:
+            fields = text.split()
+            inside = len(fields) >= 2 and fields[0].lower() == ".subckt" and fields[1] == name
+            continue
+        if text.startswith("*"):
+            comment = text[1:].strip()
+            if heading(comment):
+                section = comment
+                cluster += 1
+            elif follows_instance:
+                cluster += 1
+            follows_instance = False
+            continue
+        code = text.split(";")[0].split(" $ ")[0].strip()
+        if not code:
+            continue
+        fields = code.split()
+        if fields[0].lower() == ".ends":
+            return instances
+        if not fields[0].lower().startswith("x"):
+            raise NetlistError(f"line {number}: '{code}' is not a kit instance")
+        instances.append(parse_instance(fields, number, section, cluster))
+        follows_instance = True
+    if not inside:
+        raise NetlistError(f"no subcircuit {name}")
+    raise NetlistError(f"subcircuit {name} has no .ends")
+
+
+def read_subcircuit(path, name):
+    return parse_subcircuit(Path(path).read_text().splitlines(), name)
+
+
+def by_name(instances, path):
+    found = {instance.name: instance for instance in instances}
+
+    def get(name, nets):
+        if name not in found:
+            raise NetlistError(f"{path}: no instance {name}")
+        if found[name].nets != tuple(nets):
+            raise NetlistError(f"{path}: {name} is on {' '.join(found[name].nets)}, the drawing has {' '.join(nets)}")
+        return found[name]
+    return get
+
+
 # DEVICES
 
 def mosfet(d, kind, x0, y0, width, length, fingers):
@@ -157,7 +283,7 @@ def tap_ring(d, kind, x1, y1, x2, y2, width=0.41):
         tap(d, kind, *box)
 
 
-def wired_mosfet(d, kind, x0, y0, width, length, fingers):
+def wired_mosfet(d, kind, x0, y0, width, length, fingers, source_reach=0.45):
     """mosfet() with its sources joined on met1 below the diffusion and its drains above the gate bar.
 
     Returns the points on met1 from which each pin can rise: the gate pad left of the device, the
@@ -168,14 +294,14 @@ def wired_mosfet(d, kind, x0, y0, width, length, fingers):
     right = x0 + fingers * (length + SOURCE_DRAIN) + SOURCE_DRAIN
     for x in sources:
         d.wire("met1", x, source_y, x, y0 + 0.3, 0.23)
-    d.wire("met1", sources[0], source_y, right + 0.45, source_y, 0.3)
+    d.wire("met1", sources[0], source_y, right + source_reach, source_y, 0.3)
     for x in drains:
         d.wire("met1", x, y0 + width - 0.3, x, drain_y, 0.23)
     d.wire("met1", drains[0], drain_y, drains[-1], drain_y, 0.3)
     gate_y = (gate_bar[1] + gate_bar[3]) / 2
     d.rect(METALS["li"], x0 - 0.53, gate_bar[1], gate_bar[2], gate_bar[3])
     d.via(x0 - 0.35, gate_y, "li", "met1")
-    return {"gate": (x0 - 0.35, gate_y), "drain": (drains[0], drain_y), "source": (right + 0.45, source_y)}, right
+    return {"gate": (x0 - 0.35, gate_y), "drain": (drains[0], drain_y), "source": (right + source_reach, source_y)}, right
 
 
 def isolated_pwell(d, x1, y1, x2, y2, ring=1.1):
@@ -186,12 +312,15 @@ def isolated_pwell(d, x1, y1, x2, y2, ring=1.1):
         d.rect(NWELL, *box)
 
 
-def mim_plate(d, x, y, side, via_pitch=1.6):
-    """One cap_mim_m3_1 plate, lower left corner of its capm at (x, y): bottom plate on met3, top plate on met4."""
-    d.rect(CAPM, x, y, x + side, y + side)
-    d.rect(METALS["met3"], x - 0.2, y - 0.2, x + side + 0.2, y + side + 0.2)
-    d.rect(METALS["met4"], x + 0.2, y + 0.2, x + side - 0.2, y + side - 0.2)
-    d.cuts(CUTS["met3"][0], x + 0.4, y + 0.4, x + side - 0.4, y + side - 0.4, 0.2, via_pitch - 0.2)
+def mim_plate(d, x, y, side, via_pitch=1.6, height=None):
+    """One cap_mim_m3_1 plate, lower left corner of its capm at (x, y): bottom plate on met3, top plate on met4.
+
+    side is the plate's w along x, and height its l (side again unless given)."""
+    height = side if height is None else height
+    d.rect(CAPM, x, y, x + side, y + height)
+    d.rect(METALS["met3"], x - 0.2, y - 0.2, x + side + 0.2, y + height + 0.2)
+    d.rect(METALS["met4"], x + 0.2, y + 0.2, x + side - 0.2, y + height - 0.2)
+    d.cuts(CUTS["met3"][0], x + 0.4, y + 0.4, x + side - 0.4, y + height - 0.4, 0.2, via_pitch - 0.2)
 
 
 def tie_down(d, x, y, side, edge):
@@ -323,55 +452,105 @@ def pump_stage(d, nfet, pfet, reach):
     return x_line, y_line, well_x
 
 
-def truss_pump(layout):
+def pump_sizes(schematic):
+    """Stage count, Cp plate side and plates a Cp, CS plate side and count, and the switches, from the
+    pump's schematic. Every stage must have the sizes of stage 1."""
+    instances = read_subcircuit(schematic, "truss_pump")
+    get = by_name(instances, schematic)
+    stages = sum(1 for i in instances if i.kind == "mim" and i.name.startswith("xc") and i.name.endswith("x"))
+    if stages < 1:
+        raise NetlistError(f"{schematic}: no pump stage")
+    found = []
+    for stage in range(1, stages + 1):
+        previous = "VIN" if stage == 1 else f"V{stage - 1}"
+        output = "VCP" if stage == stages else f"V{stage}"
+        x, y = f"X{stage}", f"Y{stage}"
+        clocks = ("CK2", "CKB2") if stage % 2 else ("CKB2", "CK2")
+        sizes = []
+        for branch, own, other, clock in (("x", x, y, clocks[0]), ("y", y, x, clocks[1])):
+            plate = get(f"xc{stage}{branch}", (own, clock))
+            nfet = get(f"xn{stage}{branch}", (own, other, previous, other))
+            pfet = get(f"xp{stage}{branch}", (own, other, output, output))
+            sizes.append(((plate.width, plate.length, plate.copies), (nfet.width * nfet.copies, nfet.length),
+                          (pfet.width * pfet.copies, pfet.length)))
+        found.append(sizes)
+    if any(sizes != [found[0][0], found[0][0]] for sizes in found):
+        raise NetlistError(f"{schematic}: the drawing needs every pump branch sized alike")
+    (side, height, plates), nfet, pfet = found[0][0]
+    if side != height:
+        raise NetlistError(f"{schematic}: Cp plates are drawn square, not {side:g} by {height:g}")
+    storage = get("xcs", ("VCP", "VSS"))
+    if storage.width != storage.length:
+        raise NetlistError(f"{schematic}: CS plates are drawn square")
+    return stages, side, plates, storage.width, storage.copies, nfet, pfet
+
+
+def truss_pump(layout, schematic="circuits/truss_pump.spice"):
     # SIZES
-    cp_side = 22.0  # Cp, 1 pF
-    cs_side = 30.0
-    cs_plates = 12  # CS, 22 pF
-    cs_columns = 3
-    nfet = (10.0, 0.5, 2)  # width, length, fingers
-    pfet = (4.0, 0.5)
-    stages = 4
+    stages, cp_side, cp_plates, cs_side, cs_plates, (nfet_width, nfet_length), pfet = pump_sizes(schematic)
+    if pfet[0] > FINGER_MOST:
+        raise NetlistError(f"{schematic}: the pump pfet is drawn as one finger, not {pfet[0]:g} um")
+    finger_most = max(5.0, pfet[0])  # the pfet sits beside the nfet fingers and must be no taller
+    fingers = max(1, math.ceil(nfet_width / finger_most - 1e-9))
+    nfet = (nfet_width, nfet_length, fingers)
+    cs_columns = max(3, round(math.sqrt(cs_plates)))
 
     # PLACEMENT
     gap = 2.0  # between plates
     bus_gap = 4.5  # between the Cp columns and their dummies, for the clock buses
-    inner = 13.0  # from the axis to the inner edge of each Cp column
-    reach = 10.5  # from the axis to the top-plate vias
-    stage_offset = 6.0  # from the bottom of a Cp row to the bottom of its stage's deep n-well
-    pitch = cp_side + gap
+    finger = nfet_width / fingers
+    nfet_span = fingers * (nfet_length + SOURCE_DRAIN) + SOURCE_DRAIN
+    half_width = 2.3 + 0.5 + nfet_span + 0.71 + 0.35 + 1.1  # from the axis to the stage's deep n-well edge
+    well_top = 1.6 + finger + GATE_BAR[1] + 0.4 + 1.1
+    reach = max(10.5, half_width + 3.67)  # from the axis to the top-plate vias
+    inner = reach + 2.5  # from the axis to the inner edge of each Cp column
+    pitch = max(cp_side + gap, well_top + 8.0)
+    # The X and Y lines must land on the top plates, so the stage comes down on small plates.
+    stage_offset = min(6.0, cp_side - 0.5 - (well_top + 1.65))
+    cp_width = cp_plates * cp_side + (cp_plates - 1) * gap
     rows = stages + 2
     d = Drawing(layout, "truss_pump")
 
     # CP ARRAY
     # Row 0 and the last row are dummies, and so are the outer columns. The stages sit in the
-    # middle column, between the plates of their two branches.
-    columns = {"dummy_x": -(inner + cp_side + bus_gap + cp_side), "x": -(inner + cp_side), "middle": -cp_side / 2,
-               "y": inner, "dummy_y": inner + cp_side + bus_gap}
+    # middle column, between the plates of their two branches. A Cp of several plates lies along
+    # its row, its plates joined on both metals.
+    columns = {"dummy_x": [-(inner + cp_width + bus_gap + cp_side)],
+               "x": [-(inner + cp_side) - n * (cp_side + gap) for n in range(cp_plates)],
+               "middle": [-cp_side / 2],
+               "y": [inner + n * (cp_side + gap) for n in range(cp_plates)],
+               "dummy_y": [inner + cp_width + bus_gap]}
     dummies = []
     for row in range(rows):
-        for name, left in columns.items():
+        for name, lefts in columns.items():
             if name == "middle" and 0 < row < rows - 1:
                 continue
-            mim_plate(d, left, row * pitch, cp_side)
-            if name.startswith("dummy") or row in (0, rows - 1):
-                dummies.append((row, name, left))
+            for left in lefts:
+                mim_plate(d, left, row * pitch, cp_side)
+                if name.startswith("dummy") or row in (0, rows - 1):
+                    dummies.append((row, left))
+                elif left != min(lefts):
+                    y = row * pitch
+                    d.rect(METALS["met3"], left - gap - 0.2, y - 0.2, left + 0.2, y + cp_side + 0.2)
+                    d.rect(METALS["met4"], left - gap - 1, y + cp_side / 2 - 2, left + 1, y + cp_side / 2 + 2)
 
     # CP DUMMY RING
     # Every dummy has both plates on VSS. Neighbours along the ring are strapped on met4, and each
     # strap is tied down to the bottom plates at both ends.
-    order = list(columns)
-    for row, name, left in dummies:
+    outer = (columns["dummy_x"][0], columns["dummy_y"][0])
+    for row, left in dummies:
         y = row * pitch
-        for other_row, other_name, other_left in dummies:
-            if other_row == row and order.index(other_name) == order.index(name) + 1:
-                d.rect(METALS["met4"], left + cp_side - 1, y + cp_side / 2 - 2, other_left + 1, y + cp_side / 2 + 2)
-                tie_down(d, left, y, cp_side, "right")
-                tie_down(d, other_left, y, cp_side, "left")
-            if other_name == name and other_row == row + 1 and name.startswith("dummy"):
-                d.rect(METALS["met4"], left + cp_side / 2 - 2, y + cp_side - 1, left + cp_side / 2 + 2, y + pitch + 1)
-                tie_down(d, left, y, cp_side, "top")
-                tie_down(d, left, y + pitch, cp_side, "bottom")
+        following = [other for name, lefts in columns.items() for other in lefts
+                     if other > left and (name != "middle" or row in (0, rows - 1))]
+        if following and (row, min(following)) in dummies:
+            other_left = min(following)
+            d.rect(METALS["met4"], left + cp_side - 1, y + cp_side / 2 - 2, other_left + 1, y + cp_side / 2 + 2)
+            tie_down(d, left, y, cp_side, "right")
+            tie_down(d, other_left, y, cp_side, "left")
+        if left in outer and row < rows - 1:
+            d.rect(METALS["met4"], left + cp_side / 2 - 2, y + cp_side - 1, left + cp_side / 2 + 2, y + pitch + 1)
+            tie_down(d, left, y, cp_side, "top")
+            tie_down(d, left, y + pitch, cp_side, "bottom")
 
     # STAGES
     for stage in range(1, stages + 1):
@@ -396,7 +575,7 @@ def truss_pump(layout):
     d.wire("met1", 0, last + 2.0, 0, entry, 0.3)
 
     # SUBSTRATE TIE
-    ring_bottom, ring_top = pitch + 0.5, last - 0.4 + (y_line + 1.5)
+    ring_bottom, ring_top = pitch + stage_offset - 5.5, last - 0.4 + (y_line + 1.5)
     tap_ring(d, "p", well_x - 2.2, ring_bottom, -well_x + 2.2, ring_top)
     d.via(-5.5, ring_bottom + 0.205, "li", "met2")
     d.wire("met2", -5.5, ring_bottom + 0.205, -5.5, cp_side + 0.5, 0.3)
@@ -405,7 +584,7 @@ def truss_pump(layout):
 
     # CLOCK BUSES
     # Each side has CKB2 on the inner bus and CK2 on the outer one. X1 and Y2 (and so on) take CK2.
-    buses = {"CKB2": inner + cp_side + 1.5, "CK2": inner + cp_side + 2.7}
+    buses = {"CKB2": inner + cp_width + 1.5, "CK2": inner + cp_width + 2.7}
     joins = {"CKB2": -2.5, "CK2": -4.0}
     bus_top = stages * pitch + cp_side / 2 + 1.5
     for net, bus in buses.items():
@@ -417,7 +596,7 @@ def truss_pump(layout):
         for side, phase in ((-1, stage % 2), (1, 1 - stage % 2)):
             bus = buses["CK2" if phase else "CKB2"]
             with d.moved(mirror=side > 0):
-                d.rect(METALS["met3"], -(inner + cp_side), middle - 1.5, -bus - 0.35, middle + 1.5)
+                d.rect(METALS["met3"], -(inner + cp_width), middle - 1.5, -bus - 0.35, middle + 1.5)
                 d.via(-bus, middle, "met2", "met3", height=2.4)
 
     # STORAGE CAPACITOR
@@ -436,12 +615,12 @@ def truss_pump(layout):
     d.wire("met4", entry_x, entry, entry_x, cs_bottom + cs_pitch + cs_side / 2, 0.8)
 
     # VSS FROM THE CP RING TO THE STORAGE CAPACITOR
-    right = columns["dummy_y"] + cp_side / 2
-    d.rect(METALS["met4"], right - 4, rows * pitch - gap - 1, right + 4, cs_bottom + 1)
+    right = columns["dummy_y"][0] + cp_side / 2
+    d.rect(METALS["met4"], right - 4, (rows - 1) * pitch + cp_side - 1, right + 4, cs_bottom + 1)
 
     # PORTS
     d.label("met1", "VIN", 0, -5.8)
-    d.label("met4", "VSS", columns["dummy_x"] + cp_side / 2, cp_side / 2)
+    d.label("met4", "VSS", columns["dummy_x"][0] + cp_side / 2, cp_side / 2)
     d.label("met2", "CK2", 0, joins["CK2"])
     d.label("met2", "CKB2", 0, joins["CKB2"])
     d.label("met4", "VCP", entry_x, entry + 1.0)
@@ -495,7 +674,6 @@ def schmitt_half(d, y0, sizes):
 
     Nets are named as in the CK2 cell (A, B, CK2, CKB2, CKB, GA, FA); returns [(net, x, y)], the met1
     points from which each pin rises to its track, and the height of the row's top."""
-    keep, stack, hold, main = sizes["keep"], sizes["stack"], sizes["hold"], sizes["main"]
     pins = []
 
     def place(kind, right, size, nets):
@@ -506,41 +684,79 @@ def schmitt_half(d, y0, sizes):
         return x0
 
     # NFETS ON THE SUBSTRATE
-    x = place("n", -1.5, keep, ("CK2", "VIN", "FA"))
-    pins.append(("VSS", *tap_pin(d, "p", x - 1.305, y0, x - 0.895, y0 + keep[0])))
-    x = place("n", x - 3.0, stack, ("B", "CK2", "FA"))
-    x = place("n", x - 1.6, stack, ("B", "FA", "VSS"))
+    x = place("n", -1.5, sizes["xn2"], ("CK2", "VIN", "FA"))
+    pins.append(("VSS", *tap_pin(d, "p", x - 1.305, y0, x - 0.895, y0 + sizes["xn2"][0] / sizes["xn2"][2])))
+    x = place("n", x - 3.0, sizes["xn1"], ("B", "CK2", "FA"))
+    x = place("n", x - 1.6, sizes["xn0"], ("B", "FA", "VSS"))
     tall = max(size[0] / size[2] for size in sizes.values())
     pins.append(("VSS", *tap_pin(d, "p", x - 2.15, y0, x - 1.74, y0 + tall)))
 
     # PFETS IN THE N-WELL ON A
     well_right = x - 2.65
     pins.append(("A", *tap_pin(d, "n", well_right - 0.71, y0, well_right - 0.3, y0 + tall)))
-    x = place("p", well_right - 1.9, hold, ("CK2", "VSS", "GA"))
-    x = place("p", x - 1.6, main, ("CKB", "CK2", "GA"))
-    x = place("p", x - 1.6, main, ("CKB2", "GA", "A"))
+    x = place("p", well_right - 1.9, sizes["xp2"], ("CK2", "VSS", "GA"))
+    x = place("p", x - 1.6, sizes["xp1"], ("CKB", "CK2", "GA"))
+    x = place("p", x - 1.6, sizes["xp0"], ("CKB2", "GA", "A"))
     d.rect(NWELL, x - 0.9, y0 - 0.75, well_right, y0 + tall + GATE_BAR[1] + 0.4)
-    return pins, y0 + tall
+    return pins, y0 + tall, x - 0.9
+
+
+SCHMITT = {  # the CK2 cell and its mirror in the CKB2 cell, drain, gate, source, body
+    "xn2": ("VIN", "CK2", "FA", "VSS"), "xn1": ("CK2", "B", "FA", "VSS"), "xn0": ("FA", "B", "VSS", "VSS"),
+    "xp2": ("VSS", "CK2", "GA", "A"), "xp1": ("CK2", "CKB", "GA", "A"), "xp0": ("GA", "CKB2", "A", "A"),
+}
+SCHMITT_MIRRORS = {"xn2": "xn5", "xn1": "xn4", "xn0": "xn3", "xp2": "xp5", "xp1": "xp4", "xp0": "xp3"}
+
+
+def booster_sizes(schematic):
+    """The flying capacitors' plate side and count, the precharge pair's fingers and the Schmitt
+    cells' devices, from the booster's schematic. Each mirrored pair must be sized alike."""
+    get = by_name(read_subcircuit(schematic, "truss_booster"), schematic)
+
+    def alike(first, second):
+        if (first.width, first.length, first.copies) != (second.width, second.length, second.copies):
+            raise NetlistError(f"{schematic}: {first.name} and {second.name} are drawn as mirror images and must be sized alike")
+        return first
+
+    plates = alike(get("xcf1", ("A", "CK")), get("xcf2", ("B", "CKB")))
+    if plates.width != plates.length:
+        raise NetlistError(f"{schematic}: CF plates are drawn square, not {plates.width:g} by {plates.length:g}")
+    precharge = alike(get("xn6", ("VIN", "B", "A", "B")), get("xn7", ("VIN", "A", "B", "A")))
+    cells = {}
+    for name, nets in SCHMITT.items():
+        mirror = tuple(MIRRORED.get(net, net) for net in nets)
+        device = alike(get(name, nets), get(SCHMITT_MIRRORS[name], mirror))
+        finger, fingers = fingers_of(device)
+        cells[name] = (finger * fingers, device.length, fingers)
+    return plates.width, plates.copies, precharge, cells
 
 
 MIRRORED = {"A": "B", "B": "A", "CK2": "CKB2", "CKB2": "CK2", "CKB": "CK", "GA": "GB", "FA": "FB"}
 
 
-def truss_booster(layout):
+def truss_booster(layout, schematic="circuits/truss_booster.spice"):
     # SIZES
-    cf_side = 30.0
-    cf_plates = 50  # each flying capacitor, 90 pF
-    cf_columns = 5
-    precharge = (3000.0, 0.35, 10.0)  # xn6 and xn7: width, length, finger width
-    pockets = 15  # p-wells for each precharge device, each within 15 um of its tap
-    cells = {"keep": (10.0, 0.15, 1), "stack": (100.0, 0.5, 10), "hold": (2.0, 0.5, 1), "main": (20.0, 0.35, 2)}
+    cf_side, cf_plates, precharge, cells = booster_sizes(schematic)
+    cf_columns = max(5, math.ceil(math.sqrt(cf_plates / 2) - 1e-9))
+    finger, fingers_total = fingers_of(precharge)
+    length = precharge.length
+
+    # PRECHARGE POCKETS
+    # Each pocket holds at most the fingers that keep its far diffusion within 15 um of its tap, and
+    # every pocket holds the same count, so that the drawn width is exactly the schematic's.
+    most = max(1, math.floor((13.1 - SOURCE_DRAIN) / (length + SOURCE_DRAIN)))
+    pockets = next(count for count in range(-(-fingers_total // most), fingers_total + 1) if fingers_total % count == 0)
+    fingers = fingers_total // pockets
 
     # PLACEMENT
+    # The Schmitt cells set how far the trunks and the flying capacitors sit from the axis.
+    probe = Drawing(db.Layout(), "probe")
+    _, _, cell_left = schmitt_half(probe, 0.0, cells)
     gap = 2.0
-    inner = 43.0  # from the axis to each flying capacitor's dummies
-    trunk = 36.0  # A and B run up here on met4
-    clock = 38.5  # CK and CKB rise here on met3
-    ground = 40.5  # VSS meets the dummy rings here
+    trunk = max(36.0, -cell_left - 0.5)  # A and B run up here on met4
+    clock = trunk + 2.5  # CK and CKB rise here on met3
+    ground = trunk + 4.5  # VSS meets the dummy rings here
+    inner = trunk + 7.0  # from the axis to each flying capacitor's dummies
     well_gap = 6.3
     pitch = cf_side + gap
     d = Drawing(layout, "truss_booster")
@@ -568,8 +784,6 @@ def truss_booster(layout):
     # xn6 (A from VIN, gate and body on B) and xn7 (its mirror) are split into p-wells laid as a
     # checkerboard, so each row holds one of each and the two columns are mirror images. Each deep
     # n-well sits on its own p-well's net, so no well junction is forward-biased while A and B swing.
-    total, length, finger = precharge
-    fingers = round(total / finger / pockets)
     rows = pockets  # each row holds one p-well of each device
     lines = {}
     well_width, well_height = pocket_size(fingers, finger, length)
@@ -601,7 +815,7 @@ def truss_booster(layout):
     pins = []
     for mirror in (False, True):
         with d.moved(mirror=mirror):
-            found, top = schmitt_half(d, cell_y, cells)
+            found, top, _ = schmitt_half(d, cell_y, cells)
         for net, x, y in found:
             if mirror:
                 net = MIRRORED.get(net, net)
@@ -644,220 +858,387 @@ def truss_booster(layout):
 
 # OSCILLATOR
 
-def well_group(d, x, y0, well, body, devices, run=12.0):
-    """Devices side by side from x, on one well: "n" (an n-well on body), "sub" (the substrate) or
-    "pocket" (an isolated p-well whose deep n-well is also on body).
+FINGER_MOST = 10.0  # widest finger, um
+TAP_RUN = 12.0  # most diffusion between taps, so that none is 15 um or more from one
+SUPPLIES = ("VIN", "VSS")
+PERMUTED = 8  # clusters of up to this many cells try every order
+SMALL_NFET = 4.0  # um, total width
+RAIL_LEAST = 7  # a net on this many sources and drains is a rail, which joins no cells
+RING_SECTIONS = ("RING SUPPLY", "RING", "RING TIMING", "GATED STAGE", "TAPS", "DISABLED STATE")
+ROW_WIDTH = 330.0  # clusters wrap to a new row beyond this
 
-    devices lists (kind, width, length, fingers, (drain, gate, source)). A device is split into parts
-    of at most run um, with a tap between parts, so that no diffusion is 15 um or more from a tap.
-    Returns [(net, x, y)], the met1 points from which each pin rises, and the group's extent in x
-    (the well's, or the deep n-well's for a pocket)."""
-    tall = max(width / fingers for _, width, _, fingers, _ in devices)
+# Strip geometry. Upper strips are mirrored and rise on met3, whose pads need wider pin spacing.
+LOWER = {"gap": 1.6, "source_reach": 0.45, "tap_after": 1.0, "device_after_tap": 1.2}
+UPPER = {"gap": 2.0, "source_reach": 0.8, "tap_after": 1.5, "device_after_tap": 1.2}
+
+# Space between the extents of neighbouring items in a strip. A pocket's extent includes its n-well ring.
+SPACING = {("n", "n"): 1.5, ("n", "sub"): 1.0, ("sub", "n"): 1.0, ("sub", "sub"): 1.6,
+           ("pocket", "pocket"): 6.0, ("pocket", "n"): 4.2, ("n", "pocket"): 4.2,
+           ("pocket", "sub"): 2.5, ("sub", "pocket"): 2.5, ("mim", "mim"): 4.0}
+MIM_SPACING = 2.5
+CLUSTER_GAP = 6.5
+WELL_CLEARANCE = 7.0  # between strips that face each other or sit back to back
+TRACK_PITCH = 0.7
+CHANNEL_LEAST = 6.5  # between the faces of a row's strips, for the well spacings
+TRACK_MARGIN = 1.6  # from a strip's face to the nearest track
+SPINE_PITCH = 1.2
+
+
+def fingers_of(instance):
+    """Finger width and count: each copy is split into equal fingers of at most FINGER_MOST."""
+    per_copy = max(1, math.ceil(instance.width / FINGER_MOST - 1e-9))
+    return instance.width / per_copy, per_copy * instance.copies
+
+
+def well_of(instance):
+    """The well an instance sits in: an n-well on its body, the substrate, or an isolated p-well on its body."""
+    if instance.kind == "mim":
+        return ("mim", instance.name)
+    body = instance.nets[3]
+    if instance.kind == "p":
+        return ("n", body)
+    return ("sub", body) if body == "VSS" else ("pocket", body)
+
+
+def group_plan(well, devices, style, at=None):
+    """Where each part of each device goes, and the taps between parts, from the group's x = 0.
+
+    devices lists (kind, finger width, length, fingers, nets), and at gives the least x of some
+    devices. A tap goes in wherever a part would end more than TAP_RUN from the last tap. Returns
+    [(device, fingers, x0)], the x of each tap between parts and the right edge of the last diffusion."""
+    last_tap = POCKET_RING + 0.76 if well == "pocket" else 0.41
+    x = POCKET_RING + 1.6 if well == "pocket" else 1.61
+    parts, taps, right = [], [], x
+    for index, (_, _, length, fingers, _) in enumerate(devices):
+        x = max(x, (at or {}).get(index, x))
+        pitch = length + SOURCE_DRAIN
+        most = max(1, math.floor((TAP_RUN - SOURCE_DRAIN) / pitch))
+        for part in [most] * (fingers // most) + ([fingers % most] if fingers % most else []):
+            span = part * pitch + SOURCE_DRAIN
+            if x + span - last_tap > TAP_RUN and right > last_tap:
+                tap_x = max(right + style["tap_after"], x - style["device_after_tap"] - 0.41)
+                taps.append(tap_x)
+                last_tap = tap_x + 0.41
+                x = max(x, last_tap + style["device_after_tap"])
+            parts.append((index, part, x))
+            right = x + span
+            x = right + style["gap"]
+    return parts, taps, right
+
+
+def group_extent(well, right):
+    if well == "n":
+        return -0.3, right + 0.4
+    if well == "pocket":
+        return -0.4, right + 1.0 + POCKET_RING + 0.4
+    return 0.0, right + 0.6
+
+
+def well_group(d, well, body, devices, style, at=None):
+    """Devices side by side from x = 0 with their diffusion bottom at y = 0, on one well: "n" (an
+    n-well on body), "sub" (the substrate) or "pocket" (an isolated p-well whose deep n-well is also
+    on body). Returns [(net, x, y)], the met1 points from which each pin rises."""
+    tall = max(width for _, width, _, _, _ in devices)
     tap_kind = "n" if well == "n" else "p"
     pins = []
     if well == "pocket":
         ring = POCKET_RING
-        well_tap = tap(d, "n", x + 0.15, y0, x + 0.56, y0 + tall)
-        body_tap = tap(d, "p", x + ring + 0.35, y0, x + ring + 0.76, y0 + tall)
+        well_tap = tap(d, "n", 0.15, 0, 0.56, tall)
+        body_tap = tap(d, "p", ring + 0.35, 0, ring + 0.76, tall)
         d.rect(METALS["li"], well_tap[0], body_tap[1], body_tap[2], body_tap[1] + 0.5)
         middle = (body_tap[0] + body_tap[2]) / 2
         extent = d.cuts(CUTS["li"][0], middle - 0.085, body_tap[1], middle + 0.085, body_tap[3], 0.17, 0.19)
         d.rect(METALS["met1"], middle - 0.145, extent[1] - 0.06, middle + 0.145, extent[3] + 0.06)
         pins.append((body, middle, extent[3] - 0.1))
-        device_x = x + ring + 1.6
     else:
-        pins.append((body, *tap_pin(d, tap_kind, x, y0, x + 0.41, y0 + tall)))
-        device_x = x + 1.61
-    right, since_tap = device_x, 0.0
-    for kind, width, length, fingers, nets in devices:
-        pitch = length + SOURCE_DRAIN
-        most = max(1, math.floor((run - SOURCE_DRAIN) / pitch))
-        parts = [most] * (fingers // most) + ([fingers % most] if fingers % most else [])
-        for part in parts:
-            span = part * pitch + SOURCE_DRAIN
-            if since_tap and since_tap + span > run:
-                pins.append((body, *tap_pin(d, tap_kind, right + 1.0, y0, right + 1.41, y0 + tall)))
-                device_x, since_tap = right + 2.61, 0.0
-            points, right = wired_mosfet(d, kind, device_x, y0, width / fingers, length, part)
-            pins.extend((net, *points[pin]) for pin, net in zip(("drain", "gate", "source"), nets))
-            device_x = right + 1.6
-            since_tap += span + 1.6
-    top = y0 + tall + GATE_BAR[1] + 0.4
+        pins.append((body, *tap_pin(d, tap_kind, 0, 0, 0.41, tall)))
+    parts, taps, right = group_plan(well, devices, style, at)
+    for x in taps:
+        pins.append((body, *tap_pin(d, tap_kind, x, 0, x + 0.41, tall)))
+    for index, fingers, x0 in parts:
+        kind, width, length, _, nets = devices[index]
+        points, _ = wired_mosfet(d, kind, x0, 0, width, length, fingers, style["source_reach"])
+        pins.extend((net, *points[pin]) for pin, net in zip(("drain", "gate", "source"), nets))
+    top = tall + GATE_BAR[1] + 0.4
     if well == "n":
-        d.rect(NWELL, x - 0.3, y0 - 0.5, right + 0.4, top)
-        return pins, (x - 0.3, right + 0.4)
-    if well == "pocket":
+        d.rect(NWELL, -0.3, -0.5, right + 0.4, top)
+    elif well == "pocket":
         # A long pocket also needs an n-tap at its right end.
         edge = right + 1.0 + POCKET_RING
-        isolated_pwell(d, x, y0 - POCKET_RING - 0.5, edge, top + POCKET_RING, POCKET_RING)
-        pins.append((body, *tap_pin(d, "n", edge - 0.9, y0, edge - 0.49, y0 + tall)))
-        return pins, (x - 0.4, edge + 0.4)
-    return pins, (x, right + 0.6)
+        isolated_pwell(d, 0, -POCKET_RING - 0.5, edge, top + POCKET_RING, POCKET_RING)
+        pins.append((body, *tap_pin(d, "n", edge - 0.9, 0, edge - 0.49, tall)))
+    return pins
 
 
-def truss_ro(layout):
-    # SIZES
-    # Widths in um are whole devices, drawn as fingers of at most finger_max.
-    finger_max = 10.0
-    header = (40.0, 0.35)  # xhdx, VRING from VIN
-    driver_header = (20.0, 0.35)  # xhpd, VPD from VIN
-    well_switch = (2.0, 0.35)  # xwell, VBD from VIN
-    stack_length = 0.35
-    feedback = (0.42, 1.0)
-    cells = [  # delay cells: name, input, output, nfet width, nfet length, pfet width
-        ("xr1", "R0", "R1", 30.0, 0.5, 0.42),
-        ("xr2", "R1", "R2", 30.0, 0.5, 0.42),
-        ("xr3", "R2", "R3", 30.0, 0.5, 0.42),
-        ("xr4", "R3", "R4", 30.0, 0.5, 0.42),
-        ("xtap1", "R2", "T0", 30.0, 0.5, 0.42),
-        ("xtap2", "T0", "T1", 60.0, 0.5, 0.84),
-    ]
-    gated = {"cut": (1.68, 0.35), "stack": (0.42, 0.35), "pull": (30.0, 0.5), "stop": (1.0, 0.15)}
-    ring_timing = 3.0  # xcr0 to xcr4, MIM side
-    first_stage = {"pull_up": (2.6, 0.35), "cut": (1.0, 0.35)}  # stacked pull-up with feedback
-    stages = [  # stage, pull-up, pull-down, pull-down body, MIM side, precharge, start-up diode
-        (1, None, (7.8, 0.35), "VBD", 5.0, (4.0, 0.15), (0.42, 1.0)),
-        (2, (8.0, 0.35), (20.0, 0.35), "VBD", 9.0, (6.0, 0.15), (0.42, 1.0)),
-        (3, (40.0, 0.35), (130.0, 0.35), "VBD", 20.0, (4.0, 0.15), (1.6, 0.35)),
-        (4, (120.0, 0.35), (360.0, 0.35), "VSS", 36.0, (7.0, 0.15), (3.14, 0.35)),
-        (5, (460.0, 0.35), (1380.0, 0.35), "VSS", 60.0, (20.0, 0.15), (9.22, 0.35)),
-    ]
-    output_series = (920.0, 0.35)  # xpy5x and xpyb5x, gated by the lagging phase
-    gate_off = (0.42, 0.5)
-    tap_off = (1.0, 0.15)  # xt0off and xt1off
-    threshold = {  # DIS threshold: drain, gate, source, body, width, length
-        "xdispd": ("DIS", "VSS", "VSS", "VSS", 0.42, 1.0),
-        "xls1": ("DIS", "DIS", "LS1", "VSS", 0.42, 4.0),
-        "xls2": ("LS1", "LS1", "LSG", "VSS", 0.42, 4.0),
-        "xlsk": ("LSG", "VSS", "VSS", "VSS", 40.0, 1.0),
-        "xmdis": ("NA", "LSG", "VSS", "VSS", 0.42, 4.0),
-        "xnapu": ("DIS", "NA", "NA", "NA", 1.0, 4.0),
-        "xdxn": ("DX", "NA", "VSS", "VSS", 2.0, 0.15),
-    }
-    threshold_pfets = {"xdxp": ("DX", "NA", "DIS", "DIS", 0.42, 2.0), "xdxk": ("VSS", "DIS", "DX", "DX", 0.42, 1.0)}
-    capacitors = [("xnacap", "NA", "DIS", 5.0), ("xdxhold", "DX", "VSS", 32.0)]  # top plate, bottom plate, side
+def mim_drops(instance):
+    """x of the bottom plate's met3 drop and the top plate's met4 drop, from the plate's left edge."""
+    return 1.0, max(instance.width - 1.5, 2.4)
 
-    # NETLIST
-    devices = []  # (section, kind, drain, gate, source, body, width, length)
-    section = "supply"
 
-    def add(kind, drain, gate, source, body, size):
-        devices.append((section, kind, drain, gate, source, body, *size))
+# PLACEMENT
 
-    add("p", "VRING", "DX", "VIN", "VIN", header)
-    section = "ring"
-    for name, a, y, nfet_width, nfet_length, pfet_width in cells:
-        x = "X" + name[1:].upper()
-        add("p", x, a, "VRING", a, (pfet_width, stack_length))
-        add("p", y, a, x, a, (pfet_width, stack_length))
-        add("p", "VSS", y, x, "VSS", feedback)
-        add("n", y, a, "VSS", "VBD", (nfet_width, nfet_length))
-    add("p", "GS", "STOP", "VRING", "VSS", gated["cut"])
-    add("p", "GX", "R4", "GS", "R4", gated["stack"])
-    add("p", "R0", "R4", "GX", "R4", gated["stack"])
-    add("p", "VSS", "R0", "GX", "VSS", feedback)
-    add("n", "R0", "R4", "VSS", "VBD", gated["pull"])
-    add("n", "R0", "STOP", "VSS", "VSS", gated["stop"])
-    add("n", "T0", "DX", "VSS", "VSS", tap_off)
-    add("n", "T1", "DX", "VSS", "VSS", tap_off)
+def runs(sequence):
+    """Neighbours on the same well join into one item; every MIM is an item of its own."""
+    items = []
+    for instance in sequence:
+        well = well_of(instance)
+        if items and items[-1][0] == well and well[0] != "mim":
+            items[-1][1].append(instance)
+        else:
+            items.append((well, [instance]))
+    return items
 
-    mims = [("R" + str(n), "VSS", ring_timing) for n in range(5)]
-    first, last = stages[0][0], stages[-1][0]
-    for stage, pull_up, pull_down, body, side, precharge, diode in stages:
-        section = f"stage {stage}"
-        for branch, other in (("", "B"), ("B", "")):
-            g, g_other = f"G{branch}{stage}", f"G{other}{stage}"
-            source = ("T1" if not branch else "T0") if stage == first else f"X{branch}{stage}"
-            drain = ("CK" if not branch else "CKB") if stage == last else f"X{branch}{stage + 1}"
-            if stage == first:
-                middle = f"M{branch}{stage}"
-                add("p", middle, source, "VIN", "VIN", first_stage["pull_up"])
-                add("p", drain, source, middle, "VIN", first_stage["pull_up"])
-                add("p", "VSS", drain, middle, "VSS", first_stage["cut"])
-            elif stage == last:
-                middle, lagging = ("CKM", f"XB{stage - 1}") if not branch else ("CKBM", f"X{stage - 1}")
-                add("p", middle, source, "VIN", "VIN", pull_up)
-                add("p", drain, lagging, middle, "VIN", output_series)
-            else:
-                add("p", drain, source, "VIN", "VIN", pull_up)
-            add("n", drain, g, "VSS", body, pull_down)
-            mims.append((g, source, side))
-            add("n", "VIN", g_other, g, g_other, precharge)
-            add("p", g, g, "VPD", g, diode)
-            add("n", g, "DX", "VSS", "VSS", gate_off)
-    section = "supply"
-    add("p", "VPD", "DX", "VIN", "VIN", driver_header)
-    add("p", "VBD", "DX", "VIN", "VIN", well_switch)
-    section = "threshold"
-    for drain, gate, source, body, width, length in threshold.values():
-        add("n", drain, gate, source, body, (width, length))
-    for drain, gate, source, body, width, length in threshold_pfets.values():
-        add("p", drain, gate, source, body, (width, length))
-    mims += [(top, bottom, side) for _, top, bottom, side in capacitors]
 
-    # WELL GROUPS
-    # The supply headers, the ring, each driver stage and the DIS threshold are placed in that order,
-    # so that a bootstrapped gate stays short: its MIM's coupling must not be lost to wiring. Within a
-    # section, pfets share an n-well by body net and nfets on VBD share an isolated p-well, and every
-    # other nfet body off VSS has a p-well of its own.
-    groups = {}
-    for section, kind, drain, gate, source, body, width, length in devices:
-        well = "n" if kind == "p" else "sub" if body == "VSS" else "pocket"
-        fingers = max(1, math.ceil(width / finger_max - 1e-9))
-        groups.setdefault((well, body, section), []).append((kind, width, length, fingers, (drain, gate, source)))
-    sections = ["supply", "ring"] + [f"stage {stage}" for stage, *_ in stages] + ["threshold"]
-    ring_order = [a for _, a, _, _, _, _ in cells] + ["R4"]
+def device_list(members):
+    return [(i.kind, fingers_of(i)[0], i.length, fingers_of(i)[1], i.nets[:3]) for i in members]
 
-    def rank(key):
-        well, body, section = key
-        within = (0 if (well, body) == ("n", "VIN") else 2 if (well, body) == ("n", "VSS") else 1 if well == "n" else
-                  4 if body == "VBD" else 3 if well == "pocket" else 5)
-        return sections.index(section), within, ring_order.index(body) if body in ring_order else 0, body
 
-    order = sorted(groups, key=rank)
-    # Space between the extents of neighbouring groups. A pocket's extent includes its n-well ring.
-    spacing = {("n", "n"): 1.5, ("n", "sub"): 1.0, ("sub", "n"): 1.0, ("sub", "sub"): 1.6,
-               ("pocket", "pocket"): 6.0, ("pocket", "n"): 4.2, ("n", "pocket"): 4.2,
-               ("pocket", "sub"): 2.5, ("sub", "pocket"): 2.5}
-    margin = {"n": 0.3, "sub": 0.0, "pocket": 0.4}  # from a group's x to its extent
+def lay_strip(sequence, style, cell_of, starts):
+    """Places a strip's items from x = 0, no cell's first device left of its start in starts.
 
-    # DEVICE ROW
-    # Groups are aligned at the top, so that the short devices of the ring rise little to the tracks.
-    d = Drawing(layout, "truss_ro")
-    tallest = max(width / fingers for group in groups.values() for _, width, _, fingers, _ in group)
-    pins = []
-    x, previous = 0.0, None
-    for key in order:
+    Returns [(well, members, origin, at)], the rough x of every pin, the x of each cell's first
+    device and the strip's width."""
+    placed, pins, firsts, x, previous = [], [], {}, 0.0, None
+    for well, members in runs(sequence):
+        kind = well[0]
         if previous:
-            x += spacing[(previous, key[0])] + margin[key[0]]
-        tall = max(width / fingers for _, width, _, fingers, _ in groups[key])
-        found, (left, right) = well_group(d, x, tallest - tall, key[0], key[1], groups[key])
-        pins += found
-        x, previous = right, key[0]
+            x += MIM_SPACING if "mim" in (previous, kind) and previous != kind else SPACING[(previous, kind)]
+        if kind == "mim":
+            instance = members[0]
+            origin = max(x + 0.2, starts.get(cell_of[instance.name], 0.0))
+            bottom, top = mim_drops(instance)
+            pins += [(instance.nets[1], origin + bottom), (instance.nets[0], origin + top)]
+            firsts.setdefault(cell_of[instance.name], origin)
+            placed.append((well, members, origin, None))
+            x = origin + instance.width + 0.2
+        else:
+            devices = device_list(members)
+            origin = x - group_extent(kind, 0.0)[0]
+            at = {}
+            for index, instance in enumerate(members):
+                cell = cell_of[instance.name]
+                if cell in starts and (index == 0 or cell_of[members[index - 1].name] != cell):
+                    at[index] = starts[cell] - origin
+            parts, taps, right = group_plan(kind, devices, style, at)
+            pins += [(well[1], origin + tap_x) for tap_x in [0.2] + taps]
+            for index, fingers, x0 in parts:
+                firsts.setdefault(cell_of[members[index].name], origin + x0)
+                span = fingers * (devices[index][2] + SOURCE_DRAIN) + SOURCE_DRAIN
+                pins += [(net, origin + x0 + span / 2) for net in members[index].nets[:3]]
+            placed.append((well, members, origin, at))
+            x = origin + group_extent(kind, right)[1]
+        previous = kind
+    return placed, pins, firsts, x
 
-    # CAPACITORS
-    # One plate each, in a row above the tracks, each placed over the pins of its signal nets. The bottom
-    # plate comes down on met3 at the plate's left edge and the top plate on met4 at its right edge.
-    track_pitch = 0.9
-    track_base = tallest + GATE_BAR[1] + 2.5
 
-    def middle(mim):
-        xs = [px for net, px, _ in pins if net in mim[:2] and net not in ("VIN", "VSS")]
-        return sum(xs) / len(xs)
+def lay_cluster(cells):
+    """Both strips of a cluster with each cell starting at the same x in both, found by pushing
+    cells right until neither strip moves them further."""
+    lower, upper = strips_of(cells)
+    cell_of = {i.name: n for n, cell in enumerate(cells) for i in cell}
+    starts = {}
+    for _ in range(8):
+        plans = [lay_strip(lower, LOWER, cell_of, starts), lay_strip(upper, UPPER, cell_of, starts)]
+        merged = {}
+        for plan in plans:
+            for cell, x in plan[2].items():
+                merged[cell] = max(merged.get(cell, x), x)
+        if all(abs(merged[cell] - starts.get(cell, -1.0)) < 1e-6 for cell in merged):
+            break
+        starts = merged
+    return plans
 
-    drops, places = [], []
-    mim_x = -1e9
-    for top, bottom, side in sorted(mims, key=middle):
-        mim_x = max(mim_x, middle((top, bottom)) - side / 2)
-        drops.append((bottom, mim_x + 1.0, "met3"))
-        drops.append((top, mim_x + side - 1.5, "met4"))
-        places.append((mim_x, side))
-        mim_x += side + 4.0
-    nets = sorted({net for net, _, _ in pins} | {net for net, _, _ in drops})
-    ends = {net: [x for name, x, _ in pins if name == net] + [x for name, x, _ in drops if name == net] for net in nets}
+
+def spread(plans, external=()):
+    """Summed squares of the x spans of the signal nets of a cluster, so that no net is left long,
+    with a small charge for its width. A net that leaves the cluster is drawn to its right edge,
+    where the next cluster and the spine are."""
+    width = max(plans[0][3], plans[1][3])
+    ends = {}
+    pins = plans[0][1] + plans[1][1]
+    pins += [(net, width) for net in {net for net, _ in pins} & set(external)]
+    for net, x in pins:
+        if net not in SUPPLIES:
+            low, high = ends.get(net, (x, x))
+            ends[net] = (min(low, x), max(high, x))
+    return sum((high - low) ** 2 for low, high in ends.values()) / 50.0 + 0.2 * width
+
+
+def cells_of(instances):
+    """Channel-connected groups of a cluster: devices joined through their sources and drains, rails
+    aside, in the schematic's order. A MIM joins the group of its first net that one has."""
+    mosfets = [i for i in instances if i.kind != "mim"]
+    count = Counter(net for i in mosfets for net in (i.nets[0], i.nets[2]))
+    rails = {net for net, n in count.items() if n >= RAIL_LEAST} | set(SUPPLIES)
+    parent = list(range(len(instances)))
+
+    def find(k):
+        while parent[k] != k:
+            k = parent[k]
+        return k
+
+    first = {}
+    for k, instance in enumerate(instances):
+        channel = (instance.nets[0], instance.nets[2]) if instance.kind != "mim" else ()
+        for net in channel:
+            if net in rails:
+                continue
+            if net in first:
+                parent[find(k)] = find(first[net])
+            else:
+                first[net] = k
+    for k, instance in enumerate(instances):
+        if instance.kind == "mim":
+            joined = next((first[net] for net in instance.nets if net in first), None)
+            if joined is not None:
+                parent[find(k)] = find(joined)
+    cells = {}
+    for k, instance in enumerate(instances):
+        cells.setdefault(find(k), []).append(instance)
+    return list(cells.values())
+
+
+def strips_of(cells):
+    """Nfets in the lower strip and pfets and MIMs in the upper one, cell by cell, each cell's
+    devices grouped by well. Small nfets on the substrate join the upper strip, so that they do not
+    split the pockets below."""
+    lower, upper = [], []
+    for cell in cells:
+        ordered = sorted(cell, key=lambda i: (i.kind == "mim", well_of(i)[0], well_of(i)[1], cell.index(i)))
+        for instance in ordered:
+            small = well_of(instance)[0] == "sub" and instance.width * instance.copies <= SMALL_NFET
+            (lower if instance.kind == "n" and not small else upper).append(instance)
+    return lower, upper
+
+
+def rough_order(cells, external):
+    """Every order of up to PERMUTED cells, each cell reduced to its width and the nets at its centre."""
+    if len(cells) > PERMUTED:
+        return cells
+    widths, nets = [], []
+    for cell in cells:
+        plans = lay_cluster([cell])
+        widths.append(max(plans[0][3], plans[1][3]) + 2.0)
+        nets.append({net for net, _ in plans[0][1] + plans[1][1] if net not in SUPPLIES})
+    every = set().union(*nets)
+    outside = every & set(external)
+    best = None
+    for order in itertools.permutations(range(len(cells))):
+        x, centres = 0.0, {}
+        for n in order:
+            centres[n] = x + widths[n] / 2
+            x += widths[n]
+        cost = 0.0
+        for net in every:
+            where = [centres[n] for n in order if net in nets[n]] + ([x] if net in outside else [])
+            cost += (max(where) - min(where)) ** 2
+        if best is None or cost < best[0] - 1e-9:
+            best = (cost, order)
+    return [cells[n] for n in best[1]]
+
+
+def arrange(instances, external=()):
+    """The cells in the order that keeps the signal nets shortest: a local search over swaps and
+    moves of single cells, from the schematic's order and from the best rough order."""
+    cells = cells_of(instances)
+    count = len(cells)
+    best = None
+    for order in (cells, rough_order(cells, external)):
+        cost = spread(lay_cluster(order), external)
+        improved = True
+        while improved:
+            improved = False
+            for source in range(count):
+                for target in range(count):
+                    if source == target:
+                        continue
+                    for move in ("swap", "insert"):
+                        trial = order[:]
+                        if move == "swap":
+                            trial[source], trial[target] = trial[target], trial[source]
+                        else:
+                            trial.insert(target, trial.pop(source))
+                        trial_cost = spread(lay_cluster(trial), external)
+                        if trial_cost < cost - 1e-6:
+                            order, cost, improved = trial, trial_cost, True
+        if best is None or cost < best[0]:
+            best = (cost, order)
+    return best[1]
+
+
+class Item:
+    """One well group or MIM plate, drawn in its own cell with its face (the edge towards the channel) at y = face."""
+
+    def __init__(self, layout, name, well, members, style, at=None):
+        self.well, self.members = well, members
+        d = Drawing(layout, name)
+        self.cell = d.cell
+        if well[0] == "mim":
+            instance = members[0]
+            mim_plate(d, 0, -instance.length, instance.width, height=instance.length)
+            bottom, top = mim_drops(instance)
+            self.pins = [(instance.nets[1], bottom, 0.0, "met3"), (instance.nets[0], top, 0.0, "met4")]
+            self.left, self.right, self.face = -0.2, instance.width + 0.2, 0.0
+        else:
+            devices = [(i.kind, *fingers_of(i)[:1], i.length, fingers_of(i)[1], i.nets[:3]) for i in members]
+            self.devices = devices
+            pins = well_group(d, well[0], well[1], devices, style, at)
+            _, _, right = group_plan(well[0], devices, style, at)
+            self.left, self.right = group_extent(well[0], right)
+            self.face = max(width for _, width, _, _, _ in devices) + GATE_BAR[1] + 0.4
+            self.pins = [(net, x, y, "met1") for net, x, y in pins]
+        box = self.cell.dbbox()
+        self.depth = self.face - box.bottom  # from the face back to the far edge
+        self.height = box.top - self.face
+
+
+class Cluster:
+    def __init__(self, layout, name, instances, external=()):
+        self.name = name
+        self.strips = []
+        for side, (placed, _, _, width) in enumerate(lay_cluster(arrange(instances, external))):
+            style = (LOWER, UPPER)[side]
+            items = [(Item(layout, f"{name}_{side}_{n}", well, members, style, at), origin)
+                     for n, (well, members, origin, at) in enumerate(placed)]
+            self.strips.append((items, width))
+        self.width = max(width for _, width in self.strips)
+
+
+def clusters_of(instances):
+    """The ring's sections form one cluster. Every other commented group is a cluster of its own, in
+    the schematic's order."""
+    ring = [i for i in instances if i.section in RING_SECTIONS]
+    others = {}
+    for instance in instances:
+        if instance.section not in RING_SECTIONS:
+            others.setdefault(instance.cluster, []).append(instance)
+    return ([ring] if ring else []) + [others[key] for key in sorted(others)]
+
+
+def place_row(d, row, base, spine, labelled):
+    """Draws one row of clusters with its lower strip's face at y = base; returns the row's top."""
+    # PINS
+    lower, upper, drops = [], [], []
+    x = 0.0
+    for cluster in row:
+        for side, (items, _) in enumerate(cluster.strips):
+            for item, item_x in items:
+                for net, px, py, metal in item.pins:
+                    if side == 0:
+                        lower.append((net, x + item_x + px, py - item.face))
+                    elif metal == "met1":
+                        upper.append((net, x + item_x + px, item.face - py))
+                    else:
+                        drops.append((net, x + item_x + px, metal))
+        x += cluster.width + CLUSTER_GAP
+    nets = sorted({net for net, *_ in lower + upper + drops})
+    ends = {net: [px for name, px, *_ in lower + upper + drops if name == net] for net in nets}
+    for net in nets:
+        if net in spine:
+            ends[net].append(spine[net])
 
     # TRACKS
-    # Short nets take the lowest tracks, and nets whose spans do not overlap share a height.
+    # Short nets take the tracks nearest the lower strip, and nets whose spans do not overlap share one.
     heights, tracks = {}, []
     for net in sorted(nets, key=lambda net: (max(ends[net]) - min(ends[net]), net)):
         left, right = min(ends[net]), max(ends[net])
@@ -868,21 +1249,95 @@ def truss_ro(layout):
             n = len(tracks)
             tracks.append([])
         tracks[n].append((left, right))
-        heights[net] = track_base + track_pitch * n
-        d.wire("met2", left, heights[net], right, heights[net], 0.38)
-    for net, px, py in pins:
-        d.wire("met1", px, py, px, heights[net], 0.29)
+        heights[net] = n
+    pull = {net: sum(1 for name, *_ in upper + drops if name == net) - sum(1 for name, *_ in lower if name == net)
+            for net in nets}
+    order = sorted(range(len(tracks)), key=lambda n: (sum(pull[net] for net in nets if heights[net] == n)
+                                                      / sum(1 for net in nets if heights[net] == n), n))
+    level = {track: position for position, track in enumerate(order)}
+    heights = {net: base + TRACK_MARGIN + TRACK_PITCH * level[n] for net, n in heights.items()}
+    upper_face = max(base + 2 * TRACK_MARGIN + TRACK_PITCH * (len(tracks) - 1), base + CHANNEL_LEAST)
+
+    # CELLS
+    x, top = 0.0, upper_face
+    for cluster in row:
+        for side, (items, _) in enumerate(cluster.strips):
+            for item, item_x in items:
+                if side == 0:
+                    move = db.DCplxTrans(1, 0, False, snap(x + item_x), snap(base - item.face))
+                else:
+                    move = db.DCplxTrans(1, 0, True, snap(x + item_x), snap(upper_face + item.face))
+                    top = max(top, upper_face + item.depth)
+                d.cell.insert(db.DCellInstArray(item.cell.cell_index(), move))
+        x += cluster.width + CLUSTER_GAP
+
+    # WIRES
+    for net in nets:
+        d.wire("met2", min(ends[net]), heights[net], max(ends[net]), heights[net], 0.38)
+    for net, px, py in lower:
+        d.wire("met1", px, base + py, px, heights[net], 0.29)
         d.via(px, heights[net], "met1", "met2")
-    mim_y = track_base + track_pitch * len(tracks) + 3.0
+    for net, px, py in upper:
+        d.via(px, upper_face + py, "met1", "met3")
+        d.wire("met3", px, heights[net], px, upper_face + py, 0.3)
+        d.via(px, heights[net], "met2", "met3")
     for net, px, metal in drops:
         d.via(px, heights[net], "met2", metal)
-        d.wire(metal, px, heights[net], px, mim_y + 1.0, 0.6 if metal == "met3" else 0.8)
-    for mim_x, side in places:
-        mim_plate(d, mim_x, mim_y, side)
+        d.wire(metal, px, heights[net], px, upper_face + 1.0, 0.6 if metal == "met3" else 0.8)
+    for net in nets:
+        if net in spine:
+            d.via(spine[net], heights[net], "met2", "met3")
+        if net not in labelled:
+            d.label("met2", net, max(ends[net]) - 0.1, heights[net])
+            labelled.add(net)
+    return top, heights
 
-    # PORTS
-    for net in ("VIN", "VSS", "DIS", "STOP", "CK", "CKB"):
-        d.label("met2", net, min(ends[net]), heights[net])
+
+def truss_ro(layout, schematic="circuits/truss_ro.spice"):
+    instances = read_subcircuit(schematic, "truss_ro")
+    groups = clusters_of(instances)
+    clusters = []
+    for n, group in enumerate(groups):
+        inside = {net for instance in group for net in instance.nets}
+        outside = {net for other in groups if other is not group for instance in other for net in instance.nets}
+        clusters.append(Cluster(layout, f"cluster{n}", group, inside & outside))
+
+    # ROWS
+    # Clusters are laid in the schematic's order and wrap to a new row beyond ROW_WIDTH. The ring
+    # comes first, so its taps meet the first driver stage.
+    rows = [[]]
+    for cluster in clusters:
+        width = sum(c.width + CLUSTER_GAP for c in rows[-1]) + cluster.width
+        if rows[-1] and width > ROW_WIDTH:
+            rows.append([])
+        rows[-1].append(cluster)
+
+    # SPINE
+    # A net in more than one row rises on met3 right of the rows, away from the ring.
+    found = {}
+    for n, row in enumerate(rows):
+        for cluster in row:
+            for items, _ in cluster.strips:
+                for item, _ in items:
+                    for pin in item.pins:
+                        found.setdefault(pin[0], set()).add(n)
+    shared = sorted((net for net, where in found.items() if len(where) > 1), key=lambda net: (min(found[net]), net))
+    right = max(sum(cluster.width + CLUSTER_GAP for cluster in row) - CLUSTER_GAP for row in rows)
+    spine = {net: right + 2.0 + SPINE_PITCH * n for n, net in enumerate(shared)}
+
+    d = Drawing(layout, "truss_ro")
+    base, labelled, levels = 0.0, set(), {}
+    for n, row in enumerate(rows):
+        depth = max(item.depth for cluster in row for item, _ in cluster.strips[0][0]) if any(
+            cluster.strips[0][0] for cluster in row) else 0.0
+        if n:
+            base = top + WELL_CLEARANCE + depth
+        top, heights = place_row(d, row, base, spine, labelled)
+        for net, height in heights.items():
+            levels.setdefault(net, []).append(height)
+    for net, x in spine.items():
+        d.wire("met3", x, min(levels[net]), x, max(levels[net]), 0.4)
+    d.cell.flatten(True)
     return d.cell
 
 

@@ -1,0 +1,105 @@
+import os
+import sys
+
+import pytest
+
+sys.path.insert(0, os.path.join(os.path.dirname(__file__), "..", "layout"))
+import truss_layout  # noqa: E402
+
+ROOT = os.path.join(os.path.dirname(__file__), "..")
+NFET = "sky130_fd_pr__nfet_01v8_lvt"
+PFET = "sky130_fd_pr__pfet_01v8_lvt"
+MIM = "sky130_fd_pr__cap_mim_m3_1"
+
+
+def parse(*body):
+    return truss_layout.parse_subcircuit([".subckt cell A B VIN VSS", *body, ".ends"], "cell")
+
+
+def test_mosfet_line_gives_its_device():
+    (device,) = parse(f"xny3 X4 G3 VSS VBD {NFET} w=10 l=0.35 ad=2.9 as=2.9 pd=20.58 ps=20.58 m=13 ; sized at ss_cold")
+    assert device.name == "xny3" and device.kind == "n"
+    assert device.nets == ("X4", "G3", "VSS", "VBD")
+    assert (device.width, device.length, device.copies) == (10.0, 0.35, 13)
+    assert truss_layout.fingers_of(device) == (10.0, 13)
+    assert truss_layout.well_of(device) == ("pocket", "VBD")
+
+
+def test_mim_line_and_wide_pfet():
+    mim, pfet = parse(f"xcb5 G5 X5 {MIM} w=60 l=60", f"xhdx VRING DX VIN VIN {PFET} w=40 l=0.35 ad=1 as=1 pd=1 ps=1")
+    assert mim.kind == "mim" and mim.nets == ("G5", "X5") and (mim.width, mim.length, mim.copies) == (60.0, 60.0, 1)
+    assert truss_layout.fingers_of(pfet) == (10.0, 4)
+    assert truss_layout.well_of(pfet) == ("n", "VIN")
+
+
+def test_sections_clusters_and_continuations():
+    devices = parse(
+        "* DRIVER",
+        "* Bootstrapped stages.",
+        "* stage 1",
+        f"xa X1 G1 VSS VSS {NFET}",
+        "+ w=1 l=0.15",
+        f"xb X1 G1 VIN VIN {PFET} w=1 l=0.35",
+        "* stage 2",
+        f"xc X2 X1 VSS VSS {NFET} w=1 l=0.15",
+        "* DIS THRESHOLD",
+        f"xd DX DIS VSS VSS {NFET} w=1 l=0.15",
+    )
+    assert [d.section for d in devices] == ["DRIVER", "DRIVER", "DRIVER", "DIS THRESHOLD"]
+    assert devices[0].cluster == devices[1].cluster != devices[2].cluster != devices[3].cluster
+    assert devices[0].width == 1.0
+
+
+@pytest.mark.parametrize("line", [
+    f"xa X1 G1 VSS VSS {NFET} w=ten l=0.15",
+    f"xa X1 G1 VSS VSS {NFET} l=0.15",
+    f"xa X1 G1 VSS VSS {NFET} w=1",
+    f"xa X1 G1 VSS VSS {NFET} w=1 l=0.15 m=2.5",
+    f"xa X1 G1 VSS VSS {NFET} w=1 l=0.15 nf=2",
+    f"xa X1 G1 VSS VSS {NFET} w=1 w=2 l=0.15",
+    f"xa X1 G1 VSS {NFET} w=1 l=0.15",
+    f"xa X1 G1 VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15",
+    f"xa G1 X1 {MIM} w=5",
+    "c1 X1 VSS 10f",
+    "m1 X1 G1 VSS VSS nmos w=1u l=0.15u",
+    "xa X1 G1 VSS VSS",
+])
+def test_garbled_or_unknown_line_fails(line):
+    with pytest.raises(truss_layout.NetlistError):
+        parse(line)
+
+
+def test_missing_subcircuit_or_end_fails():
+    with pytest.raises(truss_layout.NetlistError):
+        truss_layout.parse_subcircuit([".subckt other A", ".ends"], "cell")
+    with pytest.raises(truss_layout.NetlistError):
+        truss_layout.parse_subcircuit([".subckt cell A", f"xa A A A A {NFET} w=1 l=0.15"], "cell")
+
+
+@pytest.mark.parametrize("cell", ["truss_ro", "truss_booster", "truss_pump"])
+def test_every_instance_of_the_drawn_schematics_is_read(cell):
+    path = os.path.join(ROOT, "circuits", f"{cell}.spice")
+    with open(path) as schematic:
+        written = sum(1 for line in schematic if line.strip().lower().startswith("x"))
+    assert len(truss_layout.read_subcircuit(path, cell)) == written
+
+
+def test_booster_and_pump_sizes_follow_their_schematics():
+    side, plates, precharge, cells = truss_layout.booster_sizes(os.path.join(ROOT, "circuits", "truss_booster.spice"))
+    assert (side, plates) == (30.0, 50)
+    assert truss_layout.fingers_of(precharge) == (10.0, 300)
+    assert cells["xn1"] == (100.0, 0.5, 10)
+    stages, cp_side, cp_plates, cs_side, cs_plates, nfet, pfet = truss_layout.pump_sizes(
+        os.path.join(ROOT, "circuits", "truss_pump.spice"))
+    assert (stages, cp_side, cp_plates, cs_side, cs_plates) == (4, 22.0, 1, 30.0, 12)
+    assert nfet == (10.0, 0.5) and pfet == (4.0, 0.5)
+
+
+def test_mismatched_branches_fail(tmp_path):
+    with open(os.path.join(ROOT, "circuits", "truss_booster.spice")) as schematic:
+        text = schematic.read()
+    path = tmp_path / "truss_booster.spice"
+    path.write_text(text.replace("xcf2 B CKB sky130_fd_pr__cap_mim_m3_1 w=30 l=30 m=50",
+                                 "xcf2 B CKB sky130_fd_pr__cap_mim_m3_1 w=30 l=30 m=49"))
+    with pytest.raises(truss_layout.NetlistError):
+        truss_layout.booster_sizes(str(path))
