@@ -74,8 +74,10 @@ class Drawing:
                 self.rect(layer, left + i * pitch, bottom + j * pitch, left + i * pitch + size, bottom + j * pitch + size)
         return left, bottom, left + (columns - 1) * pitch + size, bottom + (rows - 1) * pitch + size
 
-    def via(self, x, y, lower, upper, width=0.0, height=0.0):
-        """Cuts from metal lower up to metal upper, centred on (x, y), with a pad on every metal between."""
+    def via(self, x, y, lower, upper, width=0.0, height=0.0, pads=None):
+        """Cuts from metal lower up to metal upper, centred on (x, y), with a pad on every metal between.
+
+        pads overrides the least pad of some metals, as (width, height)."""
         spans = {}
         for metal in STACK[STACK.index(lower):STACK.index(upper)]:
             layer, size, space, below, above = CUTS[metal]
@@ -85,7 +87,7 @@ class Drawing:
                 spans[side] = (min(box[0], extent[0] - enclosure), min(box[1], extent[1] - enclosure),
                                max(box[2], extent[2] + enclosure), max(box[3], extent[3] + enclosure))
         for metal, (x1, y1, x2, y2) in spans.items():
-            least_x, least_y = PADS[metal]
+            least_x, least_y = (pads or {}).get(metal, PADS[metal])
             grow_x, grow_y = max(0, least_x - (x2 - x1)) / 2, max(0, least_y - (y2 - y1)) / 2
             self.rect(METALS[metal], x1 - grow_x, y1 - grow_y, x2 + grow_x, y2 + grow_y)
 
@@ -351,9 +353,19 @@ def plate_array(d, left, bottom, side, columns, rows, units, gap=2.0, shared=Fal
     if shared:
         d.rect(METALS["met3"], left - 0.5, bottom - 0.5, left + columns * pitch - gap + 0.5, bottom + rows * pitch - gap + 0.5)
     else:
-        corners = [places[place] for place in units]
-        d.rect(METALS["met3"], min(x for x, _ in corners) - 0.2, min(y for _, y in corners) - 0.2,
-               max(x for x, _ in corners) + side + 0.2, max(y for _, y in corners) + side + 0.2)
+        # One sheet a row of units, joined to the next row over the columns that both fill, so that
+        # a dummy that finishes a short last row keeps its own bottom plate.
+        spans = {}
+        for row, column in units:
+            low, high = spans.get(row, (column, column))
+            spans[row] = (min(low, column), max(high, column))
+        for row, (low, high) in spans.items():
+            y = places[(row, low)][1]
+            d.rect(METALS["met3"], places[(row, low)][0] - 0.2, y - 0.2, places[(row, high)][0] + side + 0.2, y + side + 0.2)
+            if row + 1 in spans:
+                above = spans[row + 1]
+                d.rect(METALS["met3"], places[(row, max(low, above[0]))][0] - 0.2, y + side,
+                       places[(row, min(high, above[1]))][0] + side + 0.2, y + pitch)
     for x, y in places.values():
         mim_plate(d, x, y, side)
     for (row, column), (x, y) in places.items():
@@ -490,8 +502,11 @@ def truss_pump(layout, schematic="circuits/truss_pump.spice"):
     stages, cp_side, cp_plates, cs_side, cs_plates, (nfet_width, nfet_length), pfet = pump_sizes(schematic)
     if pfet[0] > FINGER_MOST:
         raise NetlistError(f"{schematic}: the pump pfet is drawn as one finger, not {pfet[0]:g} um")
-    finger_most = max(5.0, pfet[0])  # the pfet sits beside the nfet fingers and must be no taller
-    fingers = max(1, math.ceil(nfet_width / finger_most - 1e-9))
+    # The pfet stands beside the nfet's fingers, between the source line and the X line, so a
+    # finger must be at least 0.4 um taller than the pfet.
+    fingers = max(1, min(math.ceil(nfet_width / 5.0 - 1e-9), math.floor(nfet_width / (pfet[0] + 0.4) + 1e-9)))
+    if nfet_width / fingers < pfet[0] + 0.4:
+        raise NetlistError(f"{schematic}: a pump nfet of {nfet_width:g} um is too narrow beside a {pfet[0]:g} um pfet")
     nfet = (nfet_width, nfet_length, fingers)
     cs_columns = max(3, round(math.sqrt(cs_plates)))
 
@@ -503,7 +518,7 @@ def truss_pump(layout, schematic="circuits/truss_pump.spice"):
     half_width = 2.3 + 0.5 + nfet_span + 0.71 + 0.35 + 1.1  # from the axis to the stage's deep n-well edge
     well_top = 1.6 + finger + GATE_BAR[1] + 0.4 + 1.1
     reach = max(10.5, half_width + 3.67)  # from the axis to the top-plate vias
-    inner = reach + 2.5  # from the axis to the inner edge of each Cp column
+    inner = max(reach + 2.5, cp_side / 2 + gap)  # from the axis to the inner edge of each Cp column
     pitch = max(cp_side + gap, well_top + 8.0)
     # The X and Y lines must land on the top plates, so the stage comes down on small plates.
     stage_offset = min(6.0, cp_side - 0.5 - (well_top + 1.65))
@@ -615,7 +630,13 @@ def truss_pump(layout, schematic="circuits/truss_pump.spice"):
     d.wire("met4", entry_x, entry, entry_x, cs_bottom + cs_pitch + cs_side / 2, 0.8)
 
     # VSS FROM THE CP RING TO THE STORAGE CAPACITOR
-    right = columns["dummy_y"][0] + cp_side / 2
+    # The strap lands on a dummy of the Cp array's last row and on one of CS's first row, away from
+    # the VCP entry.
+    centres = [left + cp_side / 2 for name, lefts in columns.items() for left in lefts]
+    centres.sort(key=lambda x: x != columns["dummy_y"][0] + cp_side / 2)
+    plates = [cs_left + column * cs_pitch for column in range(grid_columns)]
+    right = next(x for x in centres if abs(x - entry_x) > 6.0
+                 and any(min(x + 4, left + cs_side - 0.2) - max(x - 4, left + 0.2) >= 1.0 for left in plates))
     d.rect(METALS["met4"], right - 4, (rows - 1) * pitch + cp_side - 1, right + 4, cs_bottom + 1)
 
     # PORTS
@@ -737,7 +758,6 @@ MIRRORED = {"A": "B", "B": "A", "CK2": "CKB2", "CKB2": "CK2", "CKB": "CK", "GA":
 def truss_booster(layout, schematic="circuits/truss_booster.spice"):
     # SIZES
     cf_side, cf_plates, precharge, cells = booster_sizes(schematic)
-    cf_columns = max(5, math.ceil(math.sqrt(cf_plates / 2) - 1e-9))
     finger, fingers_total = fingers_of(precharge)
     length = precharge.length
 
@@ -759,6 +779,16 @@ def truss_booster(layout, schematic="circuits/truss_booster.spice"):
     inner = trunk + 7.0  # from the axis to each flying capacitor's dummies
     well_gap = 6.3
     pitch = cf_side + gap
+
+    # The flying capacitors take the column count that gives the smallest block beside the
+    # precharge column, which is about 60 um taller for the Schmitt cells and tracks.
+    column_height = pockets * (pocket_size(fingers, finger, length)[1] + well_gap) + 60.0
+
+    def block_area(columns):
+        height = max((-(-cf_plates // columns) + 2) * pitch, column_height)
+        return 2 * (inner + (columns + 2) * pitch) * height
+
+    cf_columns = min(range(3, max(3, cf_plates) + 1), key=block_area)
     d = Drawing(layout, "truss_booster")
 
     # FLYING CAPACITORS
@@ -844,7 +874,7 @@ def truss_booster(layout, schematic="circuits/truss_booster.spice"):
     for side in (-1, 1):
         d.via(side * ground, heights["VSS"], "met2", "met4")
         d.wire("met4", side * (inner + 0.5), heights["VSS"], side * ground, heights["VSS"], 0.8)
-    d.wire("met2", 0, -2.0, 0, heights["VIN"], 0.3)
+    d.wire("met2", 0, min(-2.0, base), 0, heights["VIN"], 0.3)
 
     # PORTS
     d.label("met2", "VIN", 0, -1.5)
@@ -869,7 +899,8 @@ ROW_WIDTH = 330.0  # clusters wrap to a new row beyond this
 
 # Strip geometry. Upper strips are mirrored and rise on met3, whose pads need wider pin spacing.
 LOWER = {"gap": 1.6, "source_reach": 0.45, "tap_after": 1.0, "device_after_tap": 1.2}
-UPPER = {"gap": 2.0, "source_reach": 0.8, "tap_after": 1.5, "device_after_tap": 1.2}
+UPPER = {"gap": 1.7, "source_reach": 0.6, "tap_after": 1.3, "device_after_tap": 1.2}
+RISER_PAD = {"met3": (0.37, 0.66)}  # narrow met3 pads, so that upper pins can be 0.75 um apart
 
 # Space between the extents of neighbouring items in a strip. A pocket's extent includes its n-well ring.
 SPACING = {("n", "n"): 1.5, ("n", "sub"): 1.0, ("sub", "n"): 1.0, ("sub", "sub"): 1.6,
@@ -880,7 +911,7 @@ CLUSTER_GAP = 6.5
 WELL_CLEARANCE = 7.0  # between strips that face each other or sit back to back
 TRACK_PITCH = 0.7
 CHANNEL_LEAST = 6.5  # between the faces of a row's strips, for the well spacings
-TRACK_MARGIN = 1.6  # from a strip's face to the nearest track
+TRACK_MARGIN = 1.0  # from a strip's face to the nearest track
 SPINE_PITCH = 1.2
 
 
@@ -1051,12 +1082,12 @@ def lay_cluster(cells):
 
 def spread(plans, external=()):
     """Summed squares of the x spans of the signal nets of a cluster, so that no net is left long,
-    with a small charge for its width. A net that leaves the cluster is drawn to its right edge,
-    where the next cluster and the spine are."""
+    with a small charge for its width. A net that leaves the cluster is drawn to its left edge,
+    where the spine is."""
     width = max(plans[0][3], plans[1][3])
     ends = {}
     pins = plans[0][1] + plans[1][1]
-    pins += [(net, width) for net in {net for net, _ in pins} & set(external)]
+    pins += [(net, 0.0) for net in {net for net, _ in pins} & set(external)]
     for net, x in pins:
         if net not in SUPPLIES:
             low, high = ends.get(net, (x, x))
@@ -1103,8 +1134,11 @@ def strips_of(cells):
     devices grouped by well. Small nfets on the substrate join the upper strip, so that they do not
     split the pockets below."""
     lower, upper = [], []
-    for cell in cells:
+    for n, cell in enumerate(cells):
         ordered = sorted(cell, key=lambda i: (i.kind == "mim", well_of(i)[0], well_of(i)[1], cell.index(i)))
+        if n % 2:
+            # Every other cell is reversed, so that neighbours meet on like wells, which then merge.
+            ordered.reverse()
         for instance in ordered:
             small = well_of(instance)[0] == "sub" and instance.width * instance.copies <= SMALL_NFET
             (lower if instance.kind == "n" and not small else upper).append(instance)
@@ -1130,7 +1164,7 @@ def rough_order(cells, external):
             x += widths[n]
         cost = 0.0
         for net in every:
-            where = [centres[n] for n in order if net in nets[n]] + ([x] if net in outside else [])
+            where = [centres[n] for n in order if net in nets[n]] + ([0.0] if net in outside else [])
             cost += (max(where) - min(where)) ** 2
         if best is None or cost < best[0] - 1e-9:
             best = (cost, order)
@@ -1278,9 +1312,9 @@ def place_row(d, row, base, spine, labelled):
         d.wire("met1", px, base + py, px, heights[net], 0.29)
         d.via(px, heights[net], "met1", "met2")
     for net, px, py in upper:
-        d.via(px, upper_face + py, "met1", "met3")
+        d.via(px, upper_face + py, "met1", "met3", pads=RISER_PAD)
         d.wire("met3", px, heights[net], px, upper_face + py, 0.3)
-        d.via(px, heights[net], "met2", "met3")
+        d.via(px, heights[net], "met2", "met3", pads=RISER_PAD)
     for net, px, metal in drops:
         d.via(px, heights[net], "met2", metal)
         d.wire(metal, px, heights[net], px, upper_face + 1.0, 0.6 if metal == "met3" else 0.8)
@@ -1288,7 +1322,7 @@ def place_row(d, row, base, spine, labelled):
         if net in spine:
             d.via(spine[net], heights[net], "met2", "met3")
         if net not in labelled:
-            d.label("met2", net, max(ends[net]) - 0.1, heights[net])
+            d.label("met2", net, min(ends[net]) + 0.1, heights[net])
             labelled.add(net)
     return top, heights
 
@@ -1303,9 +1337,16 @@ def truss_ro(layout, schematic="circuits/truss_ro.spice"):
         clusters.append(Cluster(layout, f"cluster{n}", group, inside & outside))
 
     # ROWS
-    # Clusters are laid in the schematic's order and wrap to a new row beyond ROW_WIDTH. The ring
-    # comes first, so its taps meet the first driver stage.
+    # The ring shares its row only with the cluster that takes most of its nets (the first driver
+    # stage), placed on its left, so that its channel stays short. The other clusters follow in the
+    # schematic's order and wrap to a new row beyond ROW_WIDTH.
     rows = [[]]
+    if any(instance.section in RING_SECTIONS for instance in instances) and len(clusters) > 1:
+        ring = {net for instance in groups[0] for net in instance.nets} - set(SUPPLIES)
+        shared = [len(ring & {net for instance in group for net in instance.nets}) for group in groups[1:]]
+        partner = clusters[1 + shared.index(max(shared))]
+        rows = [[partner, clusters[0]], []]
+        clusters = [cluster for cluster in clusters[1:] if cluster is not partner]
     for cluster in clusters:
         width = sum(c.width + CLUSTER_GAP for c in rows[-1]) + cluster.width
         if rows[-1] and width > ROW_WIDTH:
@@ -1313,7 +1354,8 @@ def truss_ro(layout, schematic="circuits/truss_ro.spice"):
         rows[-1].append(cluster)
 
     # SPINE
-    # A net in more than one row rises on met3 right of the rows, away from the ring.
+    # A net in more than one row rises on met3 left of the rows, where the ring's taps and the first
+    # driver stage are.
     found = {}
     for n, row in enumerate(rows):
         for cluster in row:
@@ -1322,8 +1364,7 @@ def truss_ro(layout, schematic="circuits/truss_ro.spice"):
                     for pin in item.pins:
                         found.setdefault(pin[0], set()).add(n)
     shared = sorted((net for net, where in found.items() if len(where) > 1), key=lambda net: (min(found[net]), net))
-    right = max(sum(cluster.width + CLUSTER_GAP for cluster in row) - CLUSTER_GAP for row in rows)
-    spine = {net: right + 2.0 + SPINE_PITCH * n for n, net in enumerate(shared)}
+    spine = {net: -2.0 - SPINE_PITCH * n for n, net in enumerate(shared)}
 
     d = Drawing(layout, "truss_ro")
     base, labelled, levels = 0.0, set(), {}
