@@ -1080,14 +1080,14 @@ def lay_cluster(cells):
     return plans
 
 
-def spread(plans, external=()):
+def spread(plans, external=None):
     """Summed squares of the x spans of the signal nets of a cluster, so that no net is left long,
-    with a small charge for its width. A net that leaves the cluster is drawn to its left edge,
-    where the spine is."""
+    with a small charge for its width. A net that leaves the cluster is drawn to the edge that
+    external gives it, towards the spine or a neighbour."""
     width = max(plans[0][3], plans[1][3])
     ends = {}
     pins = plans[0][1] + plans[1][1]
-    pins += [(net, 0.0) for net in {net for net, _ in pins} & set(external)]
+    pins += [(net, width if (external or {})[net] == "right" else 0.0) for net in {net for net, _ in pins} & set(external or {})]
     for net, x in pins:
         if net not in SUPPLIES:
             low, high = ends.get(net, (x, x))
@@ -1164,14 +1164,16 @@ def rough_order(cells, external):
             x += widths[n]
         cost = 0.0
         for net in every:
-            where = [centres[n] for n in order if net in nets[n]] + ([0.0] if net in outside else [])
+            where = [centres[n] for n in order if net in nets[n]]
+            if net in outside:
+                where.append(x if external[net] == "right" else 0.0)
             cost += (max(where) - min(where)) ** 2
         if best is None or cost < best[0] - 1e-9:
             best = (cost, order)
     return [cells[n] for n in best[1]]
 
 
-def arrange(instances, external=()):
+def arrange(instances, external=None):
     """The cells in the order that keeps the signal nets shortest: a local search over swaps and
     moves of single cells, from the schematic's order and from the best rough order."""
     cells = cells_of(instances)
@@ -1227,7 +1229,7 @@ class Item:
 
 
 class Cluster:
-    def __init__(self, layout, name, instances, external=()):
+    def __init__(self, layout, name, instances, external=None):
         self.name = name
         self.strips = []
         for side, (placed, _, _, width) in enumerate(lay_cluster(arrange(instances, external))):
@@ -1330,24 +1332,33 @@ def place_row(d, row, base, spine, labelled):
 def truss_ro(layout, schematic="circuits/truss_ro.spice"):
     instances = read_subcircuit(schematic, "truss_ro")
     groups = clusters_of(instances)
-    clusters = []
-    for n, group in enumerate(groups):
-        inside = {net for instance in group for net in instance.nets}
-        outside = {net for other in groups if other is not group for instance in other for net in instance.nets}
-        clusters.append(Cluster(layout, f"cluster{n}", group, inside & outside))
 
     # ROWS
     # The ring shares its row only with the cluster that takes most of its nets (the first driver
     # stage), placed on its left, so that its channel stays short. The other clusters follow in the
-    # schematic's order and wrap to a new row beyond ROW_WIDTH.
-    rows = [[]]
-    if any(instance.section in RING_SECTIONS for instance in instances) and len(clusters) > 1:
+    # schematic's order and wrap to a new row beyond ROW_WIDTH. Nets that leave a cluster are
+    # pulled towards the spine on the left, or towards the ring and its partner.
+    partner = None
+    if any(instance.section in RING_SECTIONS for instance in instances) and len(groups) > 1:
         ring = {net for instance in groups[0] for net in instance.nets} - set(SUPPLIES)
         shared = [len(ring & {net for instance in group for net in instance.nets}) for group in groups[1:]]
-        partner = clusters[1 + shared.index(max(shared))]
-        rows = [[partner, clusters[0]], []]
-        clusters = [cluster for cluster in clusters[1:] if cluster is not partner]
-    for cluster in clusters:
+        partner = 1 + shared.index(max(shared))
+    clusters = []
+    for n, group in enumerate(groups):
+        inside = {net for instance in group for net in instance.nets}
+        sides = {}
+        for m, other in enumerate(groups):
+            if other is not group:
+                towards = "right" if (n, m) == (partner, 0) else "left"
+                for net in inside & {net for instance in other for net in instance.nets}:
+                    sides[net] = "right" if towards == "right" or sides.get(net) == "right" else "left"
+        clusters.append(Cluster(layout, f"cluster{n}", group, sides))
+    rows = [[]]
+    others = clusters
+    if partner is not None:
+        rows = [[clusters[partner], clusters[0]], []]
+        others = [cluster for n, cluster in enumerate(clusters) if n not in (0, partner)]
+    for cluster in others:
         width = sum(c.width + CLUSTER_GAP for c in rows[-1]) + cluster.width
         if rows[-1] and width > ROW_WIDTH:
             rows.append([])
