@@ -891,6 +891,7 @@ def truss_booster(layout, schematic="circuits/truss_booster.spice"):
 FINGER_MOST = 10.0  # widest finger, um
 TAP_RUN = 12.0  # most diffusion between taps, so that none is 15 um or more from one
 SUPPLIES = ("VIN", "VSS")
+BOOTSTRAP_WEIGHT = 4.0  # a MIM's top plate net counts this many times, to keep bootstrapped gates short
 PERMUTED = 8  # clusters of up to this many cells try every order
 SMALL_NFET = 4.0  # um, total width
 RAIL_LEAST = 7  # a net on this many sources and drains is a rail, which joins no cells
@@ -907,11 +908,13 @@ SPACING = {("n", "n"): 1.5, ("n", "sub"): 1.0, ("sub", "n"): 1.0, ("sub", "sub")
            ("pocket", "pocket"): 6.0, ("pocket", "n"): 4.2, ("n", "pocket"): 4.2,
            ("pocket", "sub"): 2.5, ("sub", "pocket"): 2.5, ("mim", "mim"): 4.0}
 MIM_SPACING = 2.5
+MIM_GAP = 2.0  # between the copies of one MIM
 CLUSTER_GAP = 6.5
 WELL_CLEARANCE = 7.0  # between strips that face each other or sit back to back
 TRACK_PITCH = 0.7
 CHANNEL_LEAST = 6.5  # between the faces of a row's strips, for the well spacings
 TRACK_MARGIN = 1.0  # from a strip's face to the nearest track
+MIM_MARGIN = 1.6  # from a MIM's capm to the nearest track, so that a via's met3 pad on it is 1.34 um away
 SPINE_PITCH = 1.2
 
 
@@ -1006,6 +1009,11 @@ def mim_drops(instance):
     return 1.0, max(instance.width - 1.5, 2.4)
 
 
+def mim_span(instance):
+    """Width of a MIM's plates, its copies side by side."""
+    return instance.copies * instance.width + (instance.copies - 1) * MIM_GAP
+
+
 # PLACEMENT
 
 def runs(sequence):
@@ -1041,7 +1049,7 @@ def lay_strip(sequence, style, cell_of, starts):
             pins += [(instance.nets[1], origin + bottom), (instance.nets[0], origin + top)]
             firsts.setdefault(cell_of[instance.name], origin)
             placed.append((well, members, origin, None))
-            x = origin + instance.width + 0.2
+            x = origin + mim_span(instance) + 0.2
         else:
             devices = device_list(members)
             origin = x - group_extent(kind, 0.0)[0]
@@ -1080,7 +1088,7 @@ def lay_cluster(cells):
     return plans
 
 
-def spread(plans, external=None):
+def spread(plans, external=None, weights=None):
     """Summed squares of the x spans of the signal nets of a cluster, so that no net is left long,
     with a small charge for its width. A net that leaves the cluster is drawn to the edge that
     external gives it, towards the spine or a neighbour."""
@@ -1092,7 +1100,7 @@ def spread(plans, external=None):
         if net not in SUPPLIES:
             low, high = ends.get(net, (x, x))
             ends[net] = (min(low, x), max(high, x))
-    return sum((high - low) ** 2 for low, high in ends.values()) / 50.0 + 0.2 * width
+    return sum((weights or {}).get(net, 1.0) * (high - low) ** 2 for net, (low, high) in ends.items()) / 50.0 + 0.2 * width
 
 
 def cells_of(instances):
@@ -1145,7 +1153,7 @@ def strips_of(cells):
     return lower, upper
 
 
-def rough_order(cells, external):
+def rough_order(cells, external, weights):
     """Every order of up to PERMUTED cells, each cell reduced to its width and the nets at its centre."""
     if len(cells) > PERMUTED:
         return cells
@@ -1167,7 +1175,7 @@ def rough_order(cells, external):
             where = [centres[n] for n in order if net in nets[n]]
             if net in outside:
                 where.append(x if external[net] == "right" else 0.0)
-            cost += (max(where) - min(where)) ** 2
+            cost += weights.get(net, 1.0) * (max(where) - min(where)) ** 2
         if best is None or cost < best[0] - 1e-9:
             best = (cost, order)
     return [cells[n] for n in best[1]]
@@ -1178,9 +1186,10 @@ def arrange(instances, external=None):
     moves of single cells, from the schematic's order and from the best rough order."""
     cells = cells_of(instances)
     count = len(cells)
+    weights = {instance.nets[0]: BOOTSTRAP_WEIGHT for instance in instances if instance.kind == "mim"}
     best = None
-    for order in (cells, rough_order(cells, external)):
-        cost = spread(lay_cluster(order), external)
+    for order in (cells, rough_order(cells, external or {}, weights)):
+        cost = spread(lay_cluster(order), external, weights)
         improved = True
         while improved:
             improved = False
@@ -1194,7 +1203,7 @@ def arrange(instances, external=None):
                             trial[source], trial[target] = trial[target], trial[source]
                         else:
                             trial.insert(target, trial.pop(source))
-                        trial_cost = spread(lay_cluster(trial), external)
+                        trial_cost = spread(lay_cluster(trial), external, weights)
                         if trial_cost < cost - 1e-6:
                             order, cost, improved = trial, trial_cost, True
         if best is None or cost < best[0]:
@@ -1211,10 +1220,17 @@ class Item:
         self.cell = d.cell
         if well[0] == "mim":
             instance = members[0]
-            mim_plate(d, 0, -instance.length, instance.width, height=instance.length)
+            side, length = instance.width, instance.length
+            for copy in range(instance.copies):
+                x = copy * (side + MIM_GAP)
+                mim_plate(d, x, -length, side, height=length)
+                if copy:
+                    d.rect(METALS["met3"], x - MIM_GAP - 0.2, -length - 0.2, x + 0.2, 0.2)
+                    d.rect(METALS["met4"], x - MIM_GAP - 1.0, -length / 2 - min(2.0, length / 2 - 0.2), x + 1.0,
+                           -length / 2 + min(2.0, length / 2 - 0.2))
             bottom, top = mim_drops(instance)
             self.pins = [(instance.nets[1], bottom, 0.0, "met3"), (instance.nets[0], top, 0.0, "met4")]
-            self.left, self.right, self.face = -0.2, instance.width + 0.2, 0.0
+            self.left, self.right, self.face = -0.2, mim_span(instance) + 0.2, 0.0
         else:
             devices = [(i.kind, *fingers_of(i)[:1], i.length, fingers_of(i)[1], i.nets[:3]) for i in members]
             self.devices = devices
@@ -1292,7 +1308,8 @@ def place_row(d, row, base, spine, labelled):
                                                       / sum(1 for net in nets if heights[net] == n), n))
     level = {track: position for position, track in enumerate(order)}
     heights = {net: base + TRACK_MARGIN + TRACK_PITCH * level[n] for net, n in heights.items()}
-    upper_face = max(base + 2 * TRACK_MARGIN + TRACK_PITCH * (len(tracks) - 1), base + CHANNEL_LEAST)
+    margin = MIM_MARGIN if drops else TRACK_MARGIN
+    upper_face = max(base + TRACK_MARGIN + margin + TRACK_PITCH * (len(tracks) - 1), base + CHANNEL_LEAST)
 
     # CELLS
     x, top = 0.0, upper_face
