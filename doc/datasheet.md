@@ -158,7 +158,7 @@ writes.
 
 | Block | Area | Picture |
 |---|---|---|
-| truss_ro | 1041 x 97 um | ![truss_ro](truss_ro.png) |
+| truss_ro | 400 x 245 um | ![truss_ro](truss_ro.png) |
 | truss_booster | 530 x 384 um | ![truss_booster](truss_booster.png) |
 | truss_pump | 55,117 um2 | ![truss_pump](truss_pump.png) |
 

@@ -410,6 +410,46 @@ kept in the project.
   wide device failed, because the kit's model bins stop far below a driver's width ("could not find a
   valid modelname"). Note that m copies share one mismatch draw.
 
+The oscillator is now drawn from its schematic. The script reads circuits/truss_ro.spice, groups the
+devices by their capital headings (the ring's sections form one cluster, every other commented group
+of devices is a cluster of its own) and by channel-connected cells within a cluster. Each cluster has
+its nfets in a lower strip and its pfets, small substrate nfets and MIMs in a mirrored upper strip,
+with a met2 channel between them, and each cell starts at the same x in both strips. Clusters are laid
+in rows about 330 um wide, and nets that span rows rise on met3 left of the rows. The booster and pump
+keep their drawings and take every size from their schematics. Wiring figures below are the summed
+coupling capacitance of each net in Magic's extraction before the finger merge
+(build/extracted/truss_ro.spice, `make extract`).
+
+- **The first folded drawing left the ring nodes at 31 to 48 fF**, no better than the strip. Every net
+  that leaves a row ran through the ring's channel to the rows' spine, the row's channel was as tall as
+  its busiest cluster, and the ring's nfets drifted up to 45 um from their pfets because a tap between
+  parts discarded the alignment. The ring now shares its row only with the first driver stage, cells
+  are aligned across the channel after every tap, and the tracks with more upper pins lie nearest the
+  upper strip. With today's schematic R0 to R4 carry 24 to 35 fF, T0 43 fF and T1 36 fF (34 to 48,
+  59 and 43 fF on the strip), and without the ring's timing MIMs R0 to R4 carry 21 to 32 fF. That is
+  still above the 20 fF aimed at, because each cell is 13 to 17 um wide in its upper strip and the
+  interleaved ring spans about three cells on every node. The extracted ring now runs at 2.84 kHz at
+  ss_cold and 200 mV, against 2.66 kHz on the strip and 3.42 kHz on the schematic, and CK rises in
+  54 us against 75 us (`signoff sim signoff/truss_ro.toml ring --corner ss_cold --at vdd=0.2
+  --samples 0`).
+- **A pump with 45 um Cp plates failed DRC (via3.2, 672 places).** The middle dummy column overlapped
+  the Cp columns, which sat 13 um from the axis whatever the plate. They now sit at least half a plate
+  and a gap from it.
+- **The same pump failed LVS, with CS's bottom plates off VSS.** The met4 strap from the Cp array's
+  dummies to CS's first row landed beyond CS. It now lands on a dummy of both arrays, away from the
+  VCP entry.
+- **Pump switches of 20/0.5 um and 8/0.5 um shorted VIN to VCP**, because the pfet stood taller than
+  the nfet's fingers and reached the source line. The nfet's finger count now keeps each finger 0.4 um
+  taller than the pfet, and a pfet too wide for that stops the script.
+- **A precharge pair of m = 900 failed LVS.** Its 45 pocket rows reach below the flying capacitors,
+  and the VIN wire started at y = -2 um, so the lower rows lost VIN. The wire now starts at the lowest
+  row.
+- **Flying capacitors of m = 110 and 170 shorted CK and CKB to VSS.** The units' bottom-plate sheet
+  covered their bounding box, which took in the dummies that finish a short last row. Each row of
+  units now has its own sheet, joined to the next over the columns that both fill.
+- **A top-plate via on the last track broke capm.11 and capm.2b_a** (1.34 um from capm) once the track
+  margin went from 1.6 to 1.0 um, on a test schematic with a lifted rail. Rows with MIMs keep 1.6 um.
+
 ## Start-up model
 
 The model (model/truss_model.py) runs on block figures that its bench simulates at the corner. It
