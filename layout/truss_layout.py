@@ -892,6 +892,8 @@ FINGER_MOST = 10.0  # widest finger, um
 TAP_RUN = 12.0  # most diffusion between taps, so that none is 15 um or more from one
 SUPPLIES = ("VIN", "VSS")
 BOOTSTRAP_WEIGHT = 4.0  # a MIM's top plate net counts this many times, to keep bootstrapped gates short
+SEARCHED = 12  # larger clusters move a cell only MOVE_REACH places at a time, to bound the run time
+MOVE_REACH = 4
 PERMUTED = 8  # clusters of up to this many cells try every order
 SMALL_NFET = 4.0  # um, total width
 RAIL_LEAST = 7  # a net on this many sources and drains is a rail, which joins no cells
@@ -1193,8 +1195,9 @@ def arrange(instances, external=None):
         improved = True
         while improved:
             improved = False
+            reach = count if count <= SEARCHED else MOVE_REACH
             for source in range(count):
-                for target in range(count):
+                for target in range(max(0, source - reach), min(count, source + reach + 1)):
                     if source == target:
                         continue
                     for move in ("swap", "insert"):
