@@ -1244,12 +1244,10 @@ class Item:
             self.pins = [(net, x, y, "met1") for net, x, y in pins]
         box = self.cell.dbbox()
         self.depth = self.face - box.bottom  # from the face back to the far edge
-        self.height = box.top - self.face
 
 
 class Cluster:
     def __init__(self, layout, name, instances, external=None):
-        self.name = name
         self.strips = []
         for side, (placed, _, _, width) in enumerate(lay_cluster(arrange(instances, external))):
             style = (LOWER, UPPER)[side]
