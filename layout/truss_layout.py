@@ -694,32 +694,26 @@ def schmitt_half(d, y0, sizes):
     """The devices of one Schmitt output cell, left of x = 0 and facing it, on one row from y0 up.
 
     Nets are named as in the CK2 cell (A, B, CK2, CKB2, CKB, GA, FA); returns [(net, x, y)], the met1
-    points from which each pin rises to its track, and the height of the row's top."""
+    points from which each pin rises to its track, the height of the row's top and the row's left edge."""
     pins = []
 
-    def place(kind, right, size, nets):
-        width, length, fingers = size
-        x0 = right - (fingers * (length + SOURCE_DRAIN) + SOURCE_DRAIN)
-        points, _ = wired_mosfet(d, kind, x0, y0, width / fingers, length, fingers)
-        pins.extend((net, *points[pin]) for pin, net in zip(("gate", "drain", "source"), nets))
-        return x0
+    def group(well, body, names, right):
+        devices = [("n" if well == "sub" else "p", sizes[name][0] / sizes[name][2], sizes[name][1], sizes[name][2],
+                    SCHMITT[name][:3]) for name in names]
+        _, _, last = group_plan(well, devices, LOWER)
+        left, edge = group_extent(well, last)
+        origin = right - edge
+        with d.moved(origin, y0):
+            found = well_group(d, well, body, devices, LOWER)
+        pins.extend((net, origin + x, y0 + y) for net, x, y in found)
+        return origin + left
 
     # NFETS ON THE SUBSTRATE
-    x = place("n", -1.5, sizes["xn2"], ("CK2", "VIN", "FA"))
-    pins.append(("VSS", *tap_pin(d, "p", x - 1.305, y0, x - 0.895, y0 + sizes["xn2"][0] / sizes["xn2"][2])))
-    x = place("n", x - 3.0, sizes["xn1"], ("B", "CK2", "FA"))
-    x = place("n", x - 1.6, sizes["xn0"], ("B", "FA", "VSS"))
-    tall = max(size[0] / size[2] for size in sizes.values())
-    pins.append(("VSS", *tap_pin(d, "p", x - 2.15, y0, x - 1.74, y0 + tall)))
+    x = group("sub", "VSS", ("xn0", "xn1", "xn2"), -1.5)
 
     # PFETS IN THE N-WELL ON A
-    well_right = x - 2.65
-    pins.append(("A", *tap_pin(d, "n", well_right - 0.71, y0, well_right - 0.3, y0 + tall)))
-    x = place("p", well_right - 1.9, sizes["xp2"], ("CK2", "VSS", "GA"))
-    x = place("p", x - 1.6, sizes["xp1"], ("CKB", "CK2", "GA"))
-    x = place("p", x - 1.6, sizes["xp0"], ("CKB2", "GA", "A"))
-    d.rect(NWELL, x - 0.9, y0 - 0.75, well_right, y0 + tall + GATE_BAR[1] + 0.4)
-    return pins, y0 + tall, x - 0.9
+    x = group("n", "A", ("xp0", "xp1", "xp2"), x - SPACING[("n", "sub")])
+    return pins, y0 + max(size[0] / size[2] for size in sizes.values()), x
 
 
 SCHMITT = {  # the CK2 cell and its mirror in the CKB2 cell, drain, gate, source, body

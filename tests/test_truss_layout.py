@@ -86,20 +86,45 @@ def test_every_instance_of_the_drawn_schematics_is_read(cell):
 
 def test_booster_and_pump_sizes_follow_their_schematics():
     side, plates, precharge, cells = truss_layout.booster_sizes(os.path.join(ROOT, "circuits", "truss_booster.spice"))
-    assert (side, plates) == (30.0, 50)
-    assert truss_layout.fingers_of(precharge) == (10.0, 300)
-    assert cells["xn1"] == (100.0, 0.5, 10)
+    assert (side, plates) == (30.0, 190)
+    assert truss_layout.fingers_of(precharge) == (10.0, 1140)
+    assert cells["xn1"] == (400.0, 0.5, 40) and cells["xp1"] == (80.0, 0.35, 8)
     stages, cp_side, cp_plates, cs_side, cs_plates, nfet, pfet = truss_layout.pump_sizes(
         os.path.join(ROOT, "circuits", "truss_pump.spice"))
-    assert (stages, cp_side, cp_plates, cs_side, cs_plates) == (4, 22.0, 1, 30.0, 12)
-    assert nfet == (10.0, 0.5) and pfet == (4.0, 0.5)
+    assert (stages, cp_side, cp_plates, cs_side, cs_plates) == (4, 22.0, 4, 30.0, 12)
+    assert nfet == (40.0, 0.5) and pfet == (8.0, 0.5)
 
 
 def test_mismatched_branches_fail(tmp_path):
     with open(os.path.join(ROOT, "circuits", "truss_booster.spice")) as schematic:
         text = schematic.read()
     path = tmp_path / "truss_booster.spice"
-    path.write_text(text.replace("xcf2 B CKB sky130_fd_pr__cap_mim_m3_1 w=30 l=30 m=50",
-                                 "xcf2 B CKB sky130_fd_pr__cap_mim_m3_1 w=30 l=30 m=49"))
+    mismatched = text.replace("xcf2 B CKB sky130_fd_pr__cap_mim_m3_1 w=30 l=30 m=190",
+                              "xcf2 B CKB sky130_fd_pr__cap_mim_m3_1 w=30 l=30 m=189")
+    assert mismatched != text
+    path.write_text(mismatched)
     with pytest.raises(truss_layout.NetlistError):
         truss_layout.booster_sizes(str(path))
+
+
+@pytest.mark.parametrize("nfet_fingers, pfet_fingers", [(10, 2), (40, 8), (160, 32)])
+def test_every_schmitt_diffusion_has_a_tap_within_15_um(nfet_fingers, pfet_fingers):
+    # Latch-up rules LU.2 and LU.3
+    side, plates, precharge, cells = truss_layout.booster_sizes(os.path.join(ROOT, "circuits", "truss_booster.spice"))
+    for names, fingers in ((("xn0", "xn1"), nfet_fingers), (("xp0", "xp1"), pfet_fingers)):
+        for name in names:
+            width, length, count = cells[name]
+            cells[name] = (width / count * fingers, length, fingers)
+    layout = truss_layout.db.Layout()
+    layout.dbu = 0.001
+    drawing = truss_layout.Drawing(layout, "half")
+    truss_layout.schmitt_half(drawing, 0.0, cells)
+
+    def region(first, second):
+        found = [truss_layout.db.Region(drawing.cell.begin_shapes_rec(layout.layer(*layer))) for layer in (first, second)]
+        return found[0] & found[1]
+
+    for implant, tap_implant in ((truss_layout.NSDM, truss_layout.PSDM), (truss_layout.PSDM, truss_layout.NSDM)):
+        devices, taps = region(truss_layout.DIFF, implant), region(truss_layout.TAP, tap_implant)
+        assert not devices.is_empty() and not taps.is_empty()
+        assert (devices - taps.sized(14900)).is_empty()
