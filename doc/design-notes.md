@@ -449,6 +449,18 @@ coupling capacitance of each net in Magic's extraction before the finger merge
   units now has its own sheet, joined to the next over the columns that both fill.
 - **A top-plate via on the last track broke capm.11 and capm.2b_a** (1.34 um from capm) once the track
   margin went from 1.6 to 1.0 um, on a test schematic with a lifted rail. Rows with MIMs keep 1.6 um.
+- **The booster failed latch-up DRC once its output cells were four times wider** (LU.2 in 96 places
+  and LU.3 in 6, `signoff run signoff/truss_booster.toml --only drc,lvs`). Each Schmitt cell had a
+  p-tap at either end of the run of xn1 and xn0 and one n-tap at the inner end of its pfets, so most
+  of the 40 fingers of xn0 and xn1 (32 um each) and the far pfet fingers lay 15 um or more from a tap.
+  The cells are now drawn as the oscillator's well groups, in the same order from the axis, with a tap
+  every 12 um. The same check is now clean in DRC and LVS with CF of m = 190, the pair at m = 1140 and
+  the wider cells, and also with the earlier m = 50, m = 300 and narrower cells. The taps widen each
+  cell from 91 to 107 um, which moves the trunks and flying capacitors outwards. That check gives
+  truss_booster.area_um2 of 8.598e5 um2, where the drawing before the change had a bounding box of
+  8.191e5 um2 (2.039e5 um2 at the earlier sizes, unchanged). In the drawing, FA's pins span 81 um
+  instead of 69 um and GA's 16 um instead of 15 um. `make gds extract` took 70 s of wall-clock time
+  for the three blocks on the shared machine.
 
 ## Start-up model
 
