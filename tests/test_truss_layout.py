@@ -1,4 +1,5 @@
 import os
+import re
 import sys
 
 import pytest
@@ -84,27 +85,51 @@ def test_every_instance_of_the_drawn_schematics_is_read(cell):
     assert len(truss_layout.read_subcircuit(path, cell)) == written
 
 
-def test_booster_and_pump_sizes_follow_their_schematics():
-    side, plates, precharge, cells = truss_layout.booster_sizes(os.path.join(ROOT, "circuits", "truss_booster.spice"))
-    assert (side, plates) == (30.0, 190)
-    assert truss_layout.fingers_of(precharge) == (10.0, 1140)
-    assert cells["xn1"] == (400.0, 0.5, 40) and cells["xp1"] == (80.0, 0.35, 8)
-    stages, cp_side, cp_plates, cs_side, cs_plates, nfet, pfet = truss_layout.pump_sizes(
-        os.path.join(ROOT, "circuits", "truss_pump.spice"))
-    assert (stages, cp_side, cp_plates, cs_side, cs_plates) == (4, 22.0, 4, 30.0, 12)
-    assert nfet == (40.0, 0.5) and pfet == (8.0, 0.5)
+def resized(cell, sizes, folder):
+    """A copy of a drawn block's schematic with the named instances given new parameters."""
+    with open(os.path.join(ROOT, "circuits", f"{cell}.spice")) as schematic:
+        text = schematic.read()
+    for name, changes in sizes.items():
+        pattern = re.compile(rf"^({name} .*)$", re.MULTILINE | re.IGNORECASE)
+        line = pattern.search(text).group(1).split(";")[0].rstrip()
+        for key, value in changes.items():
+            if re.search(rf"\b{key}=", line):
+                line = re.sub(rf"\b{key}=\S+", f"{key}={value}", line)
+            else:
+                line += f" {key}={value}"
+        text = pattern.sub(line, text, count=1)
+    path = folder / f"{cell}.spice"
+    path.write_text(text)
+    return str(path)
+
+
+def test_booster_sizes_follow_its_schematic(tmp_path):
+    path = resized("truss_booster", {
+        "xcf1": {"m": 77}, "xcf2": {"m": 77},
+        "xn6": {"m": 333}, "xn7": {"m": 333},
+        "xn1": {"w": 10, "l": 0.5, "m": 13}, "xn4": {"w": 10, "l": 0.5, "m": 13},
+        "xp1": {"w": 20, "l": 0.35, "m": 3}, "xp4": {"w": 20, "l": 0.35, "m": 3},
+    }, tmp_path)
+    side, plates, precharge, cells = truss_layout.booster_sizes(path)
+    assert (side, plates) == (30.0, 77)
+    assert truss_layout.fingers_of(precharge) == (10.0, 333)
+    assert cells["xn1"] == (130.0, 0.5, 13) and cells["xp1"] == (60.0, 0.35, 6)  # pfet fingers of at most 10 um
+
+
+def test_pump_sizes_follow_its_schematic(tmp_path):
+    plates = {f"xc{stage}{side}": {"w": 22, "l": 22, "m": 3} for stage in range(1, 5) for side in "xy"}
+    nfets = {f"xn{stage}{side}": {"w": 10, "l": 0.5, "m": 5} for stage in range(1, 5) for side in "xy"}
+    pfets = {f"xp{stage}{side}": {"w": 4, "l": 0.5, "m": 3} for stage in range(1, 5) for side in "xy"}
+    path = resized("truss_pump", {**plates, **nfets, **pfets, "xcs": {"w": 30, "l": 30, "m": 11}}, tmp_path)
+    stages, cp_side, cp_plates, cs_side, cs_plates, nfet, pfet = truss_layout.pump_sizes(path)
+    assert (stages, cp_side, cp_plates, cs_side, cs_plates) == (4, 22.0, 3, 30.0, 11)
+    assert nfet == (50.0, 0.5) and pfet == (12.0, 0.5)
 
 
 def test_mismatched_branches_fail(tmp_path):
-    with open(os.path.join(ROOT, "circuits", "truss_booster.spice")) as schematic:
-        text = schematic.read()
-    path = tmp_path / "truss_booster.spice"
-    mismatched = text.replace("xcf2 B CKB sky130_fd_pr__cap_mim_m3_1 w=30 l=30 m=190",
-                              "xcf2 B CKB sky130_fd_pr__cap_mim_m3_1 w=30 l=30 m=189")
-    assert mismatched != text
-    path.write_text(mismatched)
+    path = resized("truss_booster", {"xcf1": {"m": 60}, "xcf2": {"m": 59}}, tmp_path)
     with pytest.raises(truss_layout.NetlistError):
-        truss_layout.booster_sizes(str(path))
+        truss_layout.booster_sizes(path)
 
 
 @pytest.mark.parametrize("nfet_fingers, pfet_fingers", [(10, 2), (40, 8), (160, 32)])
