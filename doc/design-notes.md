@@ -604,3 +604,140 @@ step is a ramp copy that follows the rate more steeply than in proportion (so th
 value while fast ramps are caught up), together with an MN0 of about 80 um and CBOOT scaled with it,
 benched first at ff_hot from 0.4 V, where both the pulse width and the strobe level are closest to
 their limits.
+
+## Clock chain, second pass
+
+The pump now has Cp of 4 pF, and the booster and the driver load grew with it. Unless a project bench
+is named, a figure below comes from one of three scratch testbenches on the schematic, run through
+`signoff sim` at the corner and generator voltage named and not kept in the project.
+
+- The clean-clock pump bench drives the pump alone from the generator behind 5 ohm, with two-phase
+  clocks of 1.75 VIN behind 100 ohm whose edges take 1 us (5% of the period above 50 kHz). One copy
+  charges CS from 0 V, and others hold VCP at 0.53, 0.64 and 0.9 V, at the clock frequency and at one
+  eighth of it.
+- The clean-clock booster bench loads the booster with the pump and drives CK and CKB from sources of
+  VIN behind 100 ohm, whose edges take a tenth of the period, with no dead time.
+- The free-ring bench runs the oscillator, booster and pump with STOP and DIS low and no SGU, so the
+  ring runs on at 0.3 and 0.4 V, where the ring bench stops at the strobe.
+
+### Clock booster and pump
+
+We take the share of a transfer completed in the half period as the charge per period into the held
+VCP over the charge at a clock eight times slower. The pump's switches run in weak inversion, where a
+transfer slows as it closes and never ends cleanly, so that share stays near 0.7 for every switch size
+and for Cp of 1, 2 and 4 pF alike. The final pump (nfets 40/0.5 um, pfets two 4/0.5 um fingers) gives:
+
+| Corner | Generator | Clock | Periods to 0.53 V | Periods to 0.64 V | Share at 0.53 V | Share at 0.64 V |
+|---|---|---|---|---|---|---|
+| ss_cold | 200 mV | 5 kHz | 6.5 | 9.4 | 0.71 | 0.71 |
+| ss_cold | 200 mV | 3.53 kHz (ring) | 6.0 | 8.6 | 0.73 | 0.73 |
+| tt | 200 mV | 60 kHz | 5.8 | 8.6 | 0.72 | 0.74 |
+| tt | 200 mV | 77.4 kHz (ring) | 6.1 | 8.9 | 0.70 | 0.72 |
+| ff_hot | 150 mV | 318 kHz (ring), 0.1 us dead time | 14.6 | 20.1 | 0.65 | 0.88 |
+
+With VCP held at 0.9 V the pump still delivers charge at 150 mV on every corner (0.49, 0.44 and 0.26 pC
+per period at ss_cold, tt and ff_hot at the ring's frequency), so its clean-clock open-circuit voltage
+stays above the 0.9 V row.
+
+- **The pump's switches set little of the ss_cold time.** At ss_cold, 200 mV and 5 kHz the 4 pF pump
+  with the old switches (10/0.5 and 4/0.5 um) took 7.1 periods to 0.53 V. Nfets of 20 or 40 um gave
+  7.1 and 7.5, pfets of 16/0.5 um 6.5 and 4/0.35 um 6.0. With the same switches Cp of 1, 2 and 4 pF
+  took 22.0, 12.1 and 7.1 periods and moved 0.35, 0.65 and 1.16 pC a period at 0.53 V, close to in
+  proportion to Cp.
+- **Short or wide pfets conduct backwards at ff_hot.** At ff_hot, 150 mV and 200 kHz with a 0.1 us
+  dead time, the time to 0.53 V grew from 18.0 periods (4/0.5 um) to 25.1 (4/0.35 um), 25.5 (16/0.5 um)
+  and 42 (16/0.35 um). The pfets stay at L = 0.5 um. At tt and 60 kHz the 4/0.35 um pfet was also
+  slower (8.1 against 7.1 periods).
+- **A pfet of w = 8 um falls in a weaker model bin.** With 10 um nfets it gave the same 7.1 periods
+  as 4 um, while a second 4 um finger took the pump with 40 um nfets from 7.5 to 6.5 periods. The
+  pfets are written as two 4 um fingers.
+- **The ff_hot transfer is nfet-limited.** At ff_hot, 150 mV and 363 kHz the time to 0.53 V went from
+  25.2 periods with 10 um nfets to 17.6, 14.1 and 12.6 with 20, 40 and 80 um. 80 um cut the charge
+  into a held 0.9 V by a quarter, so the nfets are 40 um.
+- **The booster's output cells could not drive the 4 pF pump (ratio 0.61 at tt, 150 mV).** With CF
+  and the precharge pair scaled and the cells unchanged, CK2 swung only 0.47 VIN (booster bench, tt,
+  150 mV, without the ring's timing MIMs). The pfets and nfets of both cells are four times wider.
+- **The present CK driver cannot drive 342 pF flying capacitors.** `signoff sim signoff/truss.toml
+  booster --corner tt,ss_cold --at vdd=0.15 --schematic --samples 0` reads 1.309 at tt and 1.409 at
+  ss_cold. With a scratch copy of the driver whose stage 5 is six times and stage 4 three times wider
+  (not kept), it reads 1.725 at tt and 1.777 at ss_cold. At tt the CK edges then take about 15% of
+  the period and overlap CKB's, plate A rests at 0.75 VIN while B reaches only 1.54 VIN, and the
+  pair's gate drive (B less A, 0.12 V) cannot lift A to VIN. With clean clocks A rests at 0.92 VIN.
+  Wider copies of the driver did worse (stage 5 and 4 at ten and five times: 1.404), as did a doubled
+  precharge pair (1.332 against 1.525) and CF at forty times the load (1.335).
+- **booster_ratio_mismatch fails with the present driver.** With the wider scratch driver, the 20
+  samples of `signoff sim signoff/truss.toml booster --corner tt --at vdd=0.15 --schematic --samples 20`
+  read 1.160 to 1.741 without the ring's timing MIMs (11 below 1.6) and 1.527 to 1.783 with them (one
+  below 1.6, sample 9). Without the MIMs the ring ran at 31.3 kHz on the lowest sample (14) and at
+  24.4 kHz on the highest (5). The booster with clean clocks reads 1.830 to 1.842 over 20 fixed-seed
+  samples at tt, 150 mV and 29 kHz, so the spread comes from the driver and the ring. CF stays at
+  twenty times its load, because no lower ratio was shown to hold.
+
+| Booster with clean clocks | Clock | Ratio |
+|---|---|---|
+| tt, 150 mV, CF 171, 252 and 342 pF, precharge pair scaled with CF | 29 kHz | 1.774, 1.815, 1.838 |
+| tt, 150 mV, 20 samples, CF 342 pF | 29 kHz | 1.830 to 1.842 |
+| ss_cold, 150 mV | 1.09 kHz | 1.868 |
+| ss_cold, 200 mV | 4.28 kHz | 1.858 |
+| ff_hot, 150 mV | 363 kHz | 1.670 (1.690 with output cells six times today's) |
+
+### Ring oscillator
+
+The ring keeps its five timing MIMs, because the booster does not hold booster_ratio_mismatch without
+them on the present driver (above). `signoff sim signoff/truss_ro.toml ring --corner CORNER --at
+vdd=0.15,0.2 --schematic --samples 0` with the 4 pF pump and the larger booster reads:
+
+| Ring | tt | ss_cold | ff_hot |
+|---|---|---|---|
+| ring_khz at 150 mV, with the timing MIMs | 24.7 | 0.894 | 318 |
+| ring_khz at 200 mV, with the timing MIMs | 77.3 | 3.52 | 667 |
+| ring_khz at 150 mV, without them, before the pump and booster changed | 29.4 | 1.09 | 363 |
+| ring_khz at 200 mV, without them, before the pump and booster changed | 91.1 | 4.28 | 759 |
+
+The ring starts from rest at 150 mV at all three corners with and without the MIMs. At ss_cold the
+present driver no longer lifts CK to 90% of VIN into the new CF, so the bench prints no CK edge times
+there, and at ff_hot and 150 mV CK does not follow the ring, as before.
+
+### VCP slope at the trip
+
+The slope is the clean-clock pump's ramp from 0.55 to 0.68 V (130 mV over its time) at the free ring's
+frequency for each corner and generator voltage (schematic, ring with its timing MIMs):
+
+| Corner | 0.2 V | 0.3 V | 0.4 V |
+|---|---|---|---|
+| tt | 77.4 kHz, 2.9 mV/us | 472 kHz, 41 mV/us | 1436 kHz, 186 mV/us |
+| ss_cold | 3.53 kHz, 0.15 mV/us | 40.0 kHz, 3.0 mV/us | 268 kHz, 34 mV/us |
+| ff_hot | 668 kHz, 22 mV/us | 2044 kHz, 172 mV/us | 3955 kHz, 513 mV/us |
+
+Above about 1 MHz VCP crosses 0.55 to 0.68 V in one or two periods, so the figure is the mean slope of
+a staircase. The detector bench's fast ramps are set at about 180 and 514 mV/us. `signoff sim
+signoff/truss.toml detector --corner CORNER --schematic --samples 0` reads:
+
+| Corner | trip_v | trip_fast1_v (180 mV/us) | trip_fast2_v (514 mV/us) |
+|---|---|---|---|
+| tt | 0.536 V | 0.815 V | 0.847 V |
+| ss_cold | 0.514 V | 0.867 V | 0.869 V |
+| ff_hot | 0.581 V | 0.731 V | 0.822 V |
+
+- **The trip rises above 0.68 V on the 4 pF pump's ramps.** Every fast trip is 0.73 to 0.87 V, so cold
+  starts from 0.3 and 0.4 V would strobe above the 0.7 V window unless the slope near the trip is
+  limited. The SGU was not changed.
+
+### Charge per period
+
+The free ring's testbench at tt and 200 mV feeds the oscillator (ring and driver), the booster and the
+pump from VIN through separate 0 V sources. The charge from each is taken from the ring's third rising
+edge until VCP reaches 0.53 V and divided by the ring periods in that time. The run uses the wider
+scratch driver, because the present one leaves VCP at 0.21 V after 25 periods.
+
+| Block | Charge per period | Current at 77.6 kHz |
+|---|---|---|
+| Oscillator (ring and driver) | 37.5 pC | 2.91 uA |
+| Booster | 7.2 pC | 0.56 uA |
+| Pump (its VIN pin) | 0.54 pC | 0.04 uA |
+| Total | 45.3 pC | 3.51 uA |
+
+VCP took 26.1 periods to 0.53 V in that run, against 6.1 with clean clocks. At the extracted ring's
+58.8 kHz (CI run of 2026-12-20, ring bench, tt, 200 mV) the same charge is 2.66 uA, inside the 4.5 uA
+budget without the SGU. With the present driver the three blocks took 20.1, 6.5 and 0.23 pC per period
+over the ring's 5th to 25th periods.
