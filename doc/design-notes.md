@@ -607,9 +607,13 @@ their limits.
 
 ## Clock chain, second pass
 
-The pump now has Cp of 4 pF, and the booster and the driver load grew with it. Unless a project bench
-is named, a figure below comes from one of three scratch testbenches on the schematic, run through
-`signoff sim` at the corner and generator voltage named and not kept in the project.
+We sized a pump with Cp of 4 pF and a booster scaled with it (CF of 342 pF, a precharge pair of
+11.4 mm, output cells four times wider) on copies of the schematic. These sizes are not in the
+committed schematics yet. With the present clock driver the larger booster reads only 1.31 at tt and
+150 mV, so they wait for a driver that swings beyond its rails (see "Ring oscillator, driver and
+booster" for the attempts at it). Unless a project bench is named, a figure below comes from one of
+three scratch testbenches on the schematic, run through `signoff sim` at the corner and generator
+voltage named and not kept in the project.
 
 - The clean-clock pump bench drives the pump alone from the generator behind 5 ohm, with two-phase
   clocks of 1.75 VIN behind 100 ohm whose edges take 1 us (5% of the period above 50 kHz). One copy
