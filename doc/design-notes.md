@@ -714,8 +714,9 @@ frequency for each corner and generator voltage (schematic, ring with its timing
 | ff_hot | 668 kHz, 22 mV/us | 2044 kHz, 172 mV/us | 3955 kHz, 513 mV/us |
 
 Above about 1 MHz VCP crosses 0.55 to 0.68 V in one or two periods, so the figure is the mean slope of
-a staircase. The detector bench's fast ramps are set at about 180 and 514 mV/us. `signoff sim
-signoff/truss.toml detector --corner CORNER --schematic --samples 0` reads:
+a staircase. A copy of the detector bench with its fast ramps at about 180 and 514 mV/us (the
+committed bench keeps 12 and 42 mV/us until the pump grows) reads, through `signoff sim
+signoff/truss.toml detector --corner CORNER --schematic --samples 0`:
 
 | Corner | trip_v | trip_fast1_v (180 mV/us) | trip_fast2_v (514 mV/us) |
 |---|---|---|---|
