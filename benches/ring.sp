@@ -43,23 +43,9 @@ wrdata ring.dat v(vin) v(xtruss.ck) v(xtruss.ckb)
 * The ring is taken as settled after 20 periods. A measure that fails leaves no vector, so no figure
 * that rests on it is printed.
 let half = 0.5 * v(level)[0]
-let low = 0.1 * v(level)[0]
-let high = 0.9 * v(level)[0]
 meas tran ring_start when v(xtruss.xring.r1)=$&half rise=20
 meas tran ring_stop when v(xtruss.xring.r1)=$&half rise=30
 let ring_khz = 10 / (ring_stop - ring_start) / 1e3
 print ring_khz
-
-* CK EDGES, 10 TO 90 %
-* Each edge is the first one after the ring has settled, and its upper crossing is sought only after
-* its lower one, so that a partial edge cannot pair with the next.
-meas tran rise_low when v(xtruss.ck)=$&low rise=1 td=$&ring_start
-meas tran rise_high when v(xtruss.ck)=$&high rise=1 td=$&rise_low
-let ck_rise_us = (rise_high - rise_low) * 1e6
-print ck_rise_us
-meas tran fall_high when v(xtruss.ck)=$&high fall=1 td=$&ring_start
-meas tran fall_low when v(xtruss.ck)=$&low fall=1 td=$&fall_high
-let ck_fall_us = (fall_low - fall_high) * 1e6
-print ck_fall_us
 .endc
 .end
