@@ -148,8 +148,8 @@ def clock_swings(time, clock, vin, window, points=400):
 
 def edge_shares(time, clock, vin, window):
     """Each 10-to-90 % edge of a clock, rising and falling, whose middle falls in window, as a share of
-    the period that holds it. An edge that does not reach its far level before the clock turns back
-    counts as a whole period."""
+    the period that holds it. An edge that does not reach its far level before the clock turns back,
+    or that lasts longer than its period, counts as a whole period."""
     low, high = EDGE_LEVELS
     shares = []
     for sign in (1, -1):
@@ -166,7 +166,7 @@ def edge_shares(time, clock, vin, window):
             if not len(begun) or not len(ended) or (len(back) and ended[0] > back[0]):
                 shares.append(1.0)
                 continue
-            shares.append(float(ended[0] - begun[-1]) / period)
+            shares.append(min(1.0, float(ended[0] - begun[-1]) / period))
     return shares
 
 

@@ -261,6 +261,16 @@ def test_driver_edge_that_stalls_counts_as_a_whole_period():
     assert figures["ck_swing"] == pytest.approx(0.13 / 0.15, abs=0.01)
 
 
+def test_driver_edge_longer_than_its_period_counts_as_one():
+    # CKB hangs at half of VIN for three periods before its first full rise
+    waves = driver_waves()
+    time = waves["time"]
+    hang = (time >= 40e-6) & (time < 375e-6)
+    waves["v(xtruss.ckb)"] = np.where(hang, 0.075, waves["v(xtruss.ckb)"])
+    waves["v(xtruss.ckb)"] = np.where((time >= 30e-6) & (time < 40e-6), 0.0, waves["v(xtruss.ckb)"])
+    assert measure.ring(waves)["ck_edge"] == 1.0
+
+
 def test_driver_reads_the_first_periods():
     # The edges slow down after the tenth period, which must not count
     waves = driver_waves()
