@@ -3,7 +3,9 @@ Design review
 
 The plan was reviewed before any design work by reviewers who had no part in it and worked from the
 requirements and the plan alone. Each row below is a failing case they showed, with its fix and the bench
-figure or row that covers it. Rows 15 to 18 come from a second reading of the plan and the specification.
+figure or row that covers it. Rows 15 to 18 come from a second reading of the plan and the specification,
+and the last seven from a review of the second clock-chain pass, which worked from the plan, the design
+as built and the figures measured on copies of the schematic.
 Row names are those of signoff/truss.toml and its included limits.
 
 .. list-table::
@@ -178,3 +180,55 @@ and the design notes. Each row is a failing case shown there.
      - The pump bench puts the booster's CF bottom plates back on CK and CKB, and each analog
        configuration's row judges its own drawn block, with the neighbours as drive and load
      - pump_voc, booster_ratio and ring_frequency in the analog configurations
+   * - CF at ten times the per-phase load cannot hold the booster ratio once the ring loses its timing
+       MIMs (1.64 nominal at twenty times, and k/(k+1) costs another 4.5% at ten times)
+     - serious
+     - CF is sized by booster_ratio_mismatch at tt and 150 mV with the ring and Cp that are kept, at
+       twenty times the load unless the samples show less. For the 4 pF pump that is 342 pF, which
+       reads 1.830 to 1.842 over 20 samples with clean clocks but 1.31 with the present driver, so CF,
+       Cp and the ring's MIMs stay as they are until the driver is replaced (Design notes, Clock chain,
+       second pass)
+     - booster_ratio_mismatch (20 samples, extracted booster) and booster_ratio at every corner
+   * - A faster pump lifts the trip out of its window on cold starts from 0.4 V, because the detector
+       lags VCP slopes of tens of mV/us
+     - serious
+     - The VCP slope at the trip is computed for every cold start from 0.2 to 0.4 V with the 4 pF pump
+       (up to 513 mV/us at ff_hot, 0.4 V), and the detector's trip at those slopes is 0.73 to 0.87 V.
+       Cp is not raised until the trip holds there. The committed pump keeps Cp of 1 pF, whose
+       fastest cold start trips at 0.679 V
+     - vcp_strobe and pulse_width at 0.4 V on every corner, detector bench fast ramps
+   * - A lift of 0.15 V above VIN cannot come from a doubler at 150 mV, and the stage that switches the
+       doubler's plates is the failed kind
+     - serious
+     - The driver's rules take the lift as what a loaded doubler gives (about 1.75 VIN), with the nfets
+       sized against the pfet leakage there, and budget the plate stage first. Two lifted-gate
+       attempts are recorded, neither clocks at ff_hot and 150 mV, so the bootstrapped driver stays
+       and its rows are open
+     - driver_swing and driver_edge on the booster bench at ss_cold (150 and 200 mV), ff_hot
+       (150 mV) and tt (100 mV), driver_swing in the oscillator's configuration, booster_ratio at
+       ff_hot and 150 mV extracted
+   * - The ss_cold strobe budget left out the start and the model's higher trip
+     - serious
+     - The budget runs from the generator step, with 0.5 ms to the first full CK2 edge, and the pump's
+       transfers are shown with clean clocks up to the trip plus 3 sigma (9.4 periods to 0.64 V at
+       ss_cold, 200 mV and 5 kHz with Cp of 4 pF). Not built yet, because Cp waits for the driver
+     - strobe_time and strobe_periods at ss_cold, model_strobe_time at ss_cold
+   * - MN0 sized for the weakest strobe breaks the droop and overloads the limiter at the strong end
+     - serious
+     - MN0's width is to be bounded by the droop at ff_hot and by SW at ss_cold and tt from 0.4 V at the
+       trip plus 3 sigma, and the weakest strobe closed inside that bound by a smaller trip spread.
+       Not built yet
+     - cs_droop at ff_hot, node_voltage at every corner from 0.4 V, vmin_model at ss_cold
+   * - The weakest strobe at sf and 0 C misses the 0.66 V budget, because the limiter's knee falls to
+       1.3 V while MP1 drops 0.77 to 0.84 V
+     - minor
+     - sf_cold joins the weakest-strobe budget in `make crossed`, with the limiter's knee held above
+       0.66 V plus MP1's drop. Not built yet
+     - `make crossed`, strobe bench at sf_cold at the weakest trip
+   * - The CI budget assumed 5.5 busy cores, and the pump's tt run took most of its configuration's
+       nine minutes
+     - minor
+     - The pump bench stops on a settling test counted in CK periods, the booster bench stops once the
+       ring runs 300 periods ahead of a CK that does not follow, and the measured CI time and its
+       longest runs are recorded
+     - README, Run time

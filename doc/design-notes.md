@@ -726,7 +726,96 @@ signoff/truss.toml detector --corner CORNER --schematic --samples 0`:
 
 - **The trip rises above 0.68 V on the 4 pF pump's ramps.** Every fast trip is 0.73 to 0.87 V, so cold
   starts from 0.3 and 0.4 V would strobe above the 0.7 V window unless the slope near the trip is
-  limited. The SGU was not changed.
+  limited. The slope limiter below, tried on a copy of the SGU, held them on the detector bench but
+  failed elsewhere, so it is not in the committed SGU.
+
+### Slope limiter
+
+The detector lags fast ramps because its mirror copies M2's drain displacement current. A probe copy
+of the SGU on a 180 mV/us ramp at tt (current-fed scratch testbench, below) showed M2 drawing 2.06 nA
+at VCP of 0.539 V, where its channel carries about 0.03 nA and M1 0.02 nA, so M1 only wins about 0.2 V
+later. The pair runs at pA near the trip for the SGU's draw budget, so it cannot be made fast enough,
+and we tried to limit the slope instead. The limiter was built on a copy of the SGU with the 4 pF pump
+and the larger booster, and is not kept, for the failures listed at the end of this section.
+
+XCLIM (0.45 pF) copies the ramp current onto LIM against XLEAK (110 um at L = 0.5 um, gate on tap1).
+Below a threshold slope XLEAK holds LIM near VSS. Above it LIM rises and XSHUNT (60 um at L = 0.15 um)
+takes what the pump gives beyond that slope, so the detector sees a limited ramp. XLIMOFF empties LIM
+once STOP rises. The threshold follows XLEAK's current over the corners. On the 180 mV/us copy of the
+scratch testbench VCP rises from 0.45 V to the trip at 15 mV/us at ss_cold, 14 at tt and 61 at ff_hot.
+
+The scratch testbench holds copies of the SGU alone, each on 22 pF fed from a 3 V source through the
+resistance that gives the named slope at 0.6 V (the slow copy of 0.15 mV/us runs to 4.2 ms), and is run
+through `signoff sim` at the corner named on the schematic. It is not kept in the project. A copy of
+the detector bench fed its fast copies the same way, with the current cut off once STOP rises, so that
+a limiter on VCP can act on them (the committed bench keeps its voltage ramps).
+
+| Run | tt | ss_cold | ff_hot |
+|---|---|---|---|
+| detector bench, trip_v | 0.515 V | 0.516 V | 0.576 V |
+| detector bench, trip_fast1_v (180 mV/us) | 0.594 V | 0.625 V | 0.653 V |
+| detector bench, trip_fast2_v (514 mV/us) | 0.622 V | 0.664 V | 0.674 V |
+| scratch, time to the trip at 0.15 mV/us, against the SGU without the limiter | +0.7% | +4.0% | |
+
+The slow start could not be checked on the whole macro. `signoff sim signoff/truss.toml coldstart
+--corner ss_cold --at vdd=0.2 --schematic --samples 0` with the limiter leaves VCP at 17 mV after the
+8 ms run, where the limiter cannot conduct, because today's CK driver does not clock the new booster
+there (Ring oscillator, above).
+
+The detector bench figures come from that copy, through `signoff sim signoff/truss.toml detector
+--corner CORNER --schematic --samples 0`. Without the limiter the same bench reads 0.779 and 0.867 V for the fast
+copies at tt, and the scratch testbench 0.831 and 0.941 V at ss_cold and 0.708 and 0.813 V at ff_hot.
+
+Cold starts with the limiter, from `signoff sim signoff/truss.toml coldstart --corner CORNER --at
+vdd=VDD --schematic --samples 0` (schematic pump and booster, today's CK driver):
+
+| Corner, generator | vcp_strobe_v | pulse_us | droop_mv | vmax_v | strobe_count | vint_v |
+|---|---|---|---|---|---|---|
+| tt, 0.3 V | 0.575 | 14.8 | 17.7 | 1.71 | 1 | 1.17 |
+| tt, 0.4 V | 0.589 | 11.4 | 29.7 | 1.75 | 1 | 1.22 |
+| ff_hot, 0.3 V | 0.656 | 1.82 | 15.2 | 1.54 | 2 | 1.12 |
+| ff_hot, 0.4 V | 0.574 | 3.81 | 52.4 | 1.59 | 1 | 1.21 |
+
+Without the limiter the same runs read vcp_strobe_v of 0.783 V (tt, 0.4 V), 0.703 V (ff_hot, 0.3 V)
+and 0.802 V (ff_hot, 0.4 V, with a pulse of 1.23 us and 20.0 mV of droop). At ff_hot from 0.3 V two
+strobes of 1.78 us came without the limiter as well.
+
+- **A compensating capacitance on sense moved the slow trip.** To cancel the mirrored displacement,
+  5 to 20 fF from sense to VSS were added (scratch testbench). At tt 5 fF took the fast trips to 0.643
+  and 0.766 V, but at ss_cold the slow trip fell to 0.454 V, at ff_hot the fast trips did not move, and
+  10 fF tripped at 0.29 V at tt, because sense then lags VCP while the pair's currents are still pA. A
+  dummy of M2's drain on sense did the same. Neither was kept.
+- **A leak gated by tap1 follows VCP, so the limiter slowed the slow start at low VCP.** With a 30 um
+  leak the current-fed ramp of 0.15 mV/us at ss_cold reached the trip 6.5% late, most of it between 0.25
+  and 0.35 V, where tap1 is low. Its threshold also spreads widely over the corners: it held the
+  3 mV/us copy to 0.23 mV/us at ss_cold, but let the 180 mV/us copy reach 84 mV/us at ff_hot. The leak
+  is 110 um, which leaves 4.0% at ss_cold. A leak gated by tap2 was worse (13%).
+- **A shunt at L = 0.5 um regulated too late at ff_hot.** Its gate load on LIM kept LIM from rising within
+  the fast ramp, and the 514 mV/us copy tripped at 0.722 V (30 um) or 0.710 V (60 um at L = 0.25 um). At
+  L = 0.15 um the gate is lighter and the trip is 0.677 V.
+- **The shunt drained CS after the trip.** Without XLIMOFF, LIM stayed high once the ring stopped, and
+  the cold start at tt from 0.4 V read a droop of 205 mV, a pulse of 128 us and VINT of 0.25 V
+  (ff_hot, 0.4 V: 71 mV). XLIMOFF pulls LIM to VSS once STOP rises (29.7 mV and 11.4 us at tt).
+- **No strobe at ss_cold from 0.4 V.** `signoff sim signoff/truss.toml coldstart --corner ss_cold --at
+  vdd=0.4 --schematic --samples 0` with the limiter: VCP reached 0.44 V after 0.1 ms, fell back to
+  0.36 to 0.38 V and stayed there until the period guard ended the run at 2.31 ms (strobe_count 0,
+  vmax_v 0.463). The pump charges CS in one burst per clock edge, and the limiter responds to the
+  slope within each burst rather than to the mean slope, which would explain the stall but was not
+  confirmed (LIM was not saved). The limiter is not fit to keep until this is solved.
+- **CS droop of 52 mV at ff_hot from 0.4 V.** CK stops about 2.3 us before the strobe, but VCP still
+  rises in steps of 30 to 40 mV every 0.1 to 0.15 us for another microsecond, and the shunt pulls each
+  step back, so VCP saws between 0.575 and 0.618 V. The droop figure counts the highest VCP of the 5 us before the pulse, so the sawtooth
+  counts in full (the pulse itself loses 8 mV). It is not fixed.
+- **The 60 um shunt at L = 0.15 um leaks at ff_hot.** With VCP held at 0.45 V for 5 ms (scratch
+  testbench), the SGU drew 8.30 nA at ff_hot against 2.96 nA without the limiter (5.34 nA in XSHUNT),
+  above 1% of the pump's 0.48 uA there (22 pF at 22 mV/us, ff_hot from 0.2 V). At ss_cold it drew
+  14.6 pA against 11.8 pA (0.44% of 3.3 nA from 200 mV) and at tt 170 pA against 74 pA.
+- **The fast trips spread above the window over mismatch.** `signoff sim signoff/truss.toml detector
+  --corner tt --schematic --samples 20 -j 2` reads trip_v of 0.458 to 0.565 V (sigma 30.1 mV, against
+  0.473 to 0.586 V before), trip_fast1_v of 0.567 to 0.723 V and trip_fast2_v of 0.607 to 0.733 V. The
+  limiter's threshold rests on XLEAK's current, so it carries that device's threshold spread.
+- **The slow trip at tt fell by 21 mV** on the detector bench (0.536 to 0.515 V), while ss_cold and
+  ff_hot moved by 2 and 5 mV. Its cause was not looked into.
 
 ### Charge per period
 
