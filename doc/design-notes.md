@@ -389,6 +389,71 @@ kept in the project.
   as many time points as the unguarded run, and coldstart at tt, 0.2 V again 1.047 V. Its pulse there
   still reads 30.3 us against 29.0 us at 0.1 us.
 
+- **Lifted-gate driver, first attempts.** The figures in this entry and the four below come from a
+  scratch copy of the booster testbench with probes on the driver nodes, an ammeter on the VIN pin of
+  truss_ro and 3 pF of CF bottom plate on CK and CKB, with the booster at CF 300 pF (precharge pair at
+  m=600) and the pump at Cp 4 pF. Each was run as
+  `signoff sim <scratch configuration> boost --corner CORNER --at vdd=VDD --schematic --samples 0` at
+  the corner and generator voltage named. The driver tried in them lifts each gate node from a MIM plate
+  (VIN to about 2 VIN) through a pfet switch and grounds it through an nfet, so that every pull-up gate
+  sits near 1.75 VIN while off and every pull-down gate rests at 0 V. None gave a clock at every corner,
+  so the committed driver is still the bootstrapped one.
+- **With the coming load, CK looks like about 70 pF at ss_cold and 200 mV, not 20 to 25 pF.** A 1 mm
+  pull-up (L = 0.35 um) with its gate at 0 V raised CK in 37 to 39 us (10 to 90%), 0.13 of the 284 us
+  period. Plate A carries the 6 mm precharge pair, and the charge that CK2 takes into the pump's plates
+  flows through CF, so every CK rise pays for both. Not fixed yet. The final pull-up needs about twice
+  the width, or its gate taken below VSS while on.
+- **Plates precharged only by cross-coupled nfets stayed near 0 V at ss_cold.** Those nfets see only VIN
+  on their gates until the plates are lifted, and the lift needs the precharge. After 1.5 ms (five ring
+  periods) at 200 mV the lowest plate levels were 0.01 to 0.1 V. A pfet from VIN, gated by the plate's own
+  lifted node, precharges the plates before the ring starts and turns off once that node follows the
+  plate.
+- **That precharge pfet conducted backwards when T0 and T1 drove the plates directly.** T0 rises while
+  T1 is still high, for about 40 us at ss_cold and 200 mV, so the lifted node, steered by T1, was still
+  at 0 V while the plate rose. The tap then drove the plate through the pfet into VIN and T0 stopped
+  swinging. Pass cells that hold each plate clock low until the other tap has fallen (a 2 um pfet from
+  T0 gated by T1, an nfet gated by T1) did not work either. The precharge pfet holds the plate's top
+  at VIN, so the cell drives the whole plate, and the clock stayed near VIN with a 6 or 20 um nfet and
+  swung only to 0.05 V with a 40 um one.
+- **Non-overlapping plate clocks from a cross-coupled pair of Schmitt NOR cells worked at ss_cold only.**
+  With three lifted stages behind them CK swung from 0.002 to 0.214 V at ss_cold and 200 mV, CK and CKB
+  rose in 36 to 39 us (see the load entry above) and fell in 9 to 11 us. At 150 mV the booster read
+  1.65, with CK's low level at 0.27 VIN. At ff_hot and 150 mV the taps swing only from 0.075 to 0.142 V,
+  so the NOR pull-ups, whose gates sit at T0 and T1, leak, and the NOR outputs stayed between 0.126
+  and 0.147 V and between 0.025 and 0.054 V. No stage was lifted and CK and CKB rested at VIN. At tt and
+  100 mV the NOR outputs swung only from 0.067 to 0.097 V and from 0.011 to 0.041 V, with the same
+  result. These cells have gates that swing only from 0 to VIN, which this driver must avoid, so the
+  first lifted stage needs plate clocks that come from the taps without such a cell.
+
+Driver node voltages at ff_hot and 150 mV, today's bootstrapped driver (scratch booster testbench as
+above, `signoff sim <scratch configuration> boost --corner ff_hot --at vdd=0.15 --schematic
+--samples 0`, lowest and highest level over the last six ring periods of 3.15 us). Stage 2 fails
+first. G2 starts from 0.116 V (0.77 VIN) and reaches only 0.209 V (1.39 VIN), so X3 never falls below
+0.115 V and every later stage rests near VIN. No lifted-gate driver gave a clock at this corner yet,
+so there is no second column.
+
+| Stage | Node | Low (V) | High (V) | Node | Low (V) | High (V) |
+|---|---|---|---|---|---|---|
+| Taps | T0 | 0.067 | 0.144 | T1 | 0.013 | 0.142 |
+| 1 | M1 | 0.058 | 0.139 | | | |
+| 1 | G1 | 0.122 | 0.199 | GB1 | 0.130 | 0.169 |
+| 1 | X2 | 0.012 | 0.139 | XB2 | 0.033 | 0.127 |
+| 2 | G2 | 0.116 | 0.209 | GB2 | 0.127 | 0.193 |
+| 2 | X3 | 0.115 | 0.149 | XB3 | 0.133 | 0.149 |
+| 3 | G3 | 0.137 | 0.165 | GB3 | 0.143 | 0.155 |
+| 3 | X4 | 0.131 | 0.144 | XB4 | 0.135 | 0.141 |
+| 4 | G4 | 0.144 | 0.155 | GB4 | 0.148 | 0.153 |
+| 4 | X5 | 0.145 | 0.147 | XB5 | 0.145 | 0.146 |
+| 5 | G5 | 0.149 | 0.151 | GB5 | 0.150 | 0.150 |
+| 5 | CKM | 0.145 | 0.145 | CKBM | 0.145 | 0.145 |
+| 5 | CK | 0.142 | 0.143 | CKB | 0.142 | 0.143 |
+| Well | VBD | 0.149 | 0.150 | | | |
+
+With the same load at tt and 200 mV, truss_ro takes 18.7 pC per ring period from VIN (1.45 uA at a
+12.9 us period, the six periods before the run stopped at 0.51 ms, same scratch testbench,
+`--corner tt --at vdd=0.2`). That charge includes what CK and CKB carry into the booster. There is no
+figure for a lifted-gate driver yet.
+
 ### Oscillator layout
 
 - **The drawing named each ring cell's inner node after the cell**, which shorted R2 to the cell's inner
