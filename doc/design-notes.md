@@ -454,6 +454,105 @@ With the same load at tt and 200 mV, truss_ro takes 18.7 pC per ring period from
 `--corner tt --at vdd=0.2`). That charge includes what CK and CKB carry into the booster. There is no
 figure for a lifted-gate driver yet.
 
+- **Lifted-rail driver, second attempts.** These runs use today's load (CF 90 pF with the precharge pair
+  at m=300, Cp 1 pF), with 0.82 pF of CF bottom plate and 20 fF of wire on CK and CKB, in the same
+  scratch copy of the booster testbench, run as
+  `signoff sim <scratch configuration> boost2 --corner CORNER --at vdd=VDD --schematic --samples 0` at
+  ff_hot 150 mV, ss_cold 200 mV and tt 100 mV. The driver tried in them has a latch on a lifted rail VH
+  whose two nodes X2 and XB2 are kicked by MIMs from T0 and T1 (stage 1), three inverters on VH
+  (stages 2 to 4) and a final stage of a 1 mm pfet from VIN and a 0.3 to 0.5 mm nfet to VSS, both gated
+  from stage 4. VH carries a reservoir MIM of 1 to 10 pF, a diode-connected pfet from VPD, a small
+  cross-coupled doubler and a second one with 5 pF plates on CK and CKB. No run gave a CK edge at any of
+  the three corners, so the committed driver is unchanged. The entries below are in the order met.
+- **Plates and kicks on the taps spoil their swing at ff_hot.** With 200 fF doubler plates and 100 fF
+  kick MIMs on each tap, T0 swung from 0.094 to 0.140 V and T1 from 0.037 to 0.107 V at ff_hot and
+  150 mV, and both latch nodes stayed under 0.03 V. Stronger tap pull-downs (60 and 120 um) with only
+  50 fF of kick gave 0.031 to 0.123 V and 0.021 to 0.146 V, so T0 lost at the top what it gained at the
+  bottom. The tap cells were left as they are, and the taps carry only the kick MIMs (50 to 100 fF).
+- **A diode-connected pfet charges the VH reservoir far too slowly at ss_cold.** Through a 2 um diode a
+  10 pF reservoir reached 0.023 V at 0.1 ms, 0.090 V at 1 ms and 0.131 V at 10 ms at 200 mV. The diode
+  carries only a fraction of a nA within 0.1 V of VIN there. Not fixed. VH needs a switched precharge,
+  and a diode from VPD leaks back from VH once VH passes VIN at ff_hot (up to 26 nA per um at L = 0.35 um,
+  table below).
+- **The set nfet of X2 fought its own kick.** Its gate was T1, which stays high for about 40 us after T0
+  rises at ss_cold and 200 mV, so X2 never rose above 0.044 V. X2 is now held low only by a weak
+  cross-coupled nfet (0.42/4 um) and only XB2 has a set nfet, gated by T0, which falls before T1 rises.
+  The latch then toggled from about -0.013 to 0.17 V on both nodes at ss_cold.
+- **A doubler whose plates are switched from VH adds no charge to VH.** The plate driver draws from VH
+  the same charge that the flying node returns, so the plates must be switched from VIN. Switching them
+  from a VIN inverter gated by stage 2 deadlocked at ff_hot, because stage 2 does not switch until VH is
+  up, and the flying nodes stayed flat at VH. The small doubler was then clocked by a copy of today's
+  bootstrapped stage 1 on the taps (outputs P and PB, lifted gates GQ and GQB).
+- **Its flying nodes were not precharged at ss_cold.** With cross-coupled precharge nfets alone the node
+  HS swung only from -0.007 to 0.161 V at 200 mV and VH stayed at 0.118 to 0.137 V. Precharge nfets
+  gated from GQ and GQB, beside the cross-coupled ones and 2 um diodes, gave HS from 0.12 to 0.28 V and
+  VH at 0.24 to 0.25 V (1.2 VIN).
+- **VH inverters at L = 0.35 um leak as much as they drive at ff_hot.** With VH at 1.75 VIN an off pfet
+  leaks 26 nA per um there, against 16 nA per um for the on nfet (table below). The chain's own leakage
+  would then take about 20 nA per um of pfet width from VH, far beyond what a doubler of a few hundred
+  fF gives. At L = 0.5 um the pfet leaks 2.3 nA per um and still carries 2.4 nA per um at ss_cold, so the
+  VH inverters need pfets at L = 0.5 um or longer, about as wide as their nfets, and not W_n of three
+  times W_p.
+- **The small doubler cannot carry the final stage's gate charge.** With the latch and stage 2 switching
+  fully at ss_cold and 200 mV, VH fell to 0.16 to 0.17 V, X5 stayed between 0.118 and 0.124 V and XB5
+  between 0.023 and 0.032 V, so CK and CKB never switched and the CK doubler never started. The final
+  gates (1 mm pfet and 0.5 mm nfet) are about 1.4 pF and take about 0.24 pC from VH every phase, while
+  200 fF plates kicked by 0.17 V return about 20 fC. At ff_hot P swung from 0.044 to 0.138 V but HS
+  only from 0.140 to 0.159 V, and VH stayed at 0.143 to 0.145 V, below VIN. At tt and 100 mV P swung
+  only from 0.039 to 0.094 V and VH stayed at 0.092 to 0.095 V. Not fixed. The doubler that feeds VH before CK runs needs
+  plates of a few pF, so its plate buffer is a driver stage of about a tenth of the final one and must
+  itself hold its swing at ff_hot, which today's bootstrapped stage 1 does not.
+- **With pfets of L = 1 um on VH the chain held clean levels at ff_hot, but the latch stopped.** At
+  150 mV X4 sat at 0.144 to 0.149 V, XB4 at 0.016 to 0.020 V and X5 at 0.005 V, so the VH stages no
+  longer fought their own leakage. But X2 stayed between 0.110 and 0.159 V and XB2 between -0.014 and
+  0.086 V. The taps swing about 0.07 V there, so each kick moves a latch node by about 0.05 V, short of
+  the latch's trip, and with a set nfet on XB2 alone nothing flips it. VH stayed at 0.148 to 0.150 V.
+  HS swung only from 0.142 to 0.162 V. By the table below its 2 um diodes can leak up to about 50 nA
+  back into VPD once the node passes VIN, against about 12 nA that 200 fF plates kicked by 0.09 V carry
+  at the 3.1 us period.
+- **A set nfet on both latch nodes and long diodes did not help either.** With the T1-gated set nfet
+  back on X2, X2 swung only from -0.049 to 0.112 V at ss_cold and 200 mV, because it fights the kick
+  again for the T1 lag. With the diodes of VH and the flying nodes at L = 1 um, VH fell to 0.102 to
+  0.106 V at ff_hot and 150 mV.
+
+Driver node voltages at ff_hot and 150 mV for the lifted-rail attempt with L = 1 um pfets on VH (the
+scratch booster testbench with today's load, `signoff sim <scratch configuration> boost2 --corner ff_hot
+--at vdd=0.15 --schematic --samples 0`, lowest and highest level over the last six ring periods of
+3.14 us). CK never switched, so this is the state of a failed driver, not a working one. truss_ro took
+0.53 uA from VIN in that state.
+
+| Stage | Node | Low (V) | High (V) | Node | Low (V) | High (V) |
+|---|---|---|---|---|---|---|
+| Taps | T0 | 0.075 | 0.142 | T1 | 0.016 | 0.140 |
+| Tap buffer | P | 0.046 | 0.138 | PB | 0.063 | 0.121 |
+| Tap buffer | GQ | 0.125 | 0.196 | | | |
+| Small doubler | HS | 0.142 | 0.162 | HSB | 0.146 | 0.154 |
+| CK doubler | HL | 0.149 | 0.149 | HLB | 0.149 | 0.149 |
+| Rail | VH | 0.148 | 0.150 | VPD | 0.150 | 0.150 |
+| 1 (latch) | X2 | 0.110 | 0.159 | XB2 | -0.014 | 0.086 |
+| 2 | X3 | 0.008 | 0.079 | XB3 | 0.139 | 0.149 |
+| 3 | X4 | 0.144 | 0.149 | XB4 | 0.016 | 0.020 |
+| 4 | X5 | 0.005 | 0.005 | XB5 | 0.147 | 0.148 |
+| 5 | CK | 0.150 | 0.150 | CKB | 0.149 | 0.149 |
+
+Device currents on the lifted rail (schematic, single devices W = 10 um, VH = 1.75 VIN, drain at the
+other rail, nA per um), from a scratch operating-point testbench run as
+`signoff sim <scratch configuration> leakvh --corner CORNER --at vdd=VDD --schematic --samples 0`:
+
+| Device | ff_hot 150 mV | tt 150 mV | ss_cold 200 mV |
+|---|---|---|---|
+| pfet L 0.35 off, gate at VH | 26 | 0.22 | 0.0014 |
+| pfet L 0.5 off, gate at VH | 2.3 | 0.014 | 0.00009 |
+| pfet L 1 off, gate at VH | 0.32 | 0.0023 | 0.00002 |
+| pfet L 0.35 on, gate at 0 | 1130 | 89 | 24 |
+| pfet L 0.5 on, gate at 0 | 247 | 10 | 2.4 |
+| pfet L 1 on, gate at 0 | 48 | 1.9 | 0.47 |
+| nfet L 0.35 on, gate at VH, body at VSS | 7.5 | 0.92 | 2.0 |
+| nfet L 0.35 on, gate at VH, body at VIN | 16 | 2.3 | 7.2 |
+| nfet L 0.35 off, gate at 0, body at VIN | 0.033 | 0.0018 | 0.0002 |
+
+No lifted-rail driver gave a clock, so there is no charge per period at tt and 200 mV for one.
+
 ### Oscillator layout
 
 - **The drawing named each ring cell's inner node after the cell**, which shorted R2 to the cell's inner
