@@ -999,3 +999,23 @@ VCP took 26.1 periods to 0.53 V in that run, against 6.1 with clean clocks. At t
 58.8 kHz (CI run of 2026-12-20, ring bench, tt, 200 mV) the same charge is 2.66 uA, inside the 4.5 uA
 budget without the SGU. With the present driver the three blocks took 20.1, 6.5 and 0.23 pC per period
 over the ring's 5th to 25th periods.
+
+### Run time
+
+- **The pump bench simulated 100 ms at tt** to settle VCP, which took most of its configuration's nine
+  minutes in CI. It now stops once CK has travelled 100 periods and two low-pass copies of VCP, of 25
+  and 50 periods in CK's own time, differ by less than 0.5 mV. On the schematic at tt and 150 mV
+  (`signoff sim signoff/truss_pump.toml pump --corner tt --at vdd=0.15 --schematic --samples 0`) the run
+  ends at 20 ms after 187 s of analysis and reads 1.0261 V, against 1.0276 V from the 100 ms run of the
+  former bench. The 1.5 mV is the rest of the settling, as the criterion allows.
+- **The booster bench ran about ten minutes at ff_hot and 150 mV**, where CK does not follow, until the
+  ring had travelled 2000 periods. It now stops once the ring has travelled 300 periods more than ten
+  times CK's travel, which took 100 s of CPU on the extracted core
+  (`signoff sim signoff/truss.toml booster --corner ff_hot --at vdd=0.15 --samples 0`). The 20 mismatch
+  samples at tt and 150 mV are unchanged by it (1.735 to 1.817 on the extracted core with the folded
+  oscillator).
+- **The ring bench's CK edge measures failed where CK does not reach 90% of VIN** (ss_cold, 150 mV), and
+  signoff then took every figure of the run as missing, ring_khz included. CK's swing and edges are now
+  read by benches/measure.py over the first ten CK periods (ck_swing, ck_edge), as on the booster bench,
+  and the deck keeps only the ring frequency.
+
