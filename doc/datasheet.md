@@ -52,8 +52,8 @@ Min, typical and max are taken over the three corners, and the corner of each ex
 source says where a figure comes from:
 
 - extracted: ngspice on the drawn oscillator, booster and pump as Magic extracts them (capacitance only),
-  with the SGU and switch schematic, in the clean-clone CI run of 2026-12-20 at commit e83183e (`signoff run
-  signoff/truss.toml`, recorded in the README);
+  with the SGU and switch schematic, in the clean-clone CI run of 2026-12-20 at commit 37c09d9 (`signoff run
+  signoff/truss.toml` and the blocks' own configurations, recorded in the README);
 - model: the start-up model on block figures that its bench simulates on the same netlists, in the same
   CI run (`model` and `agreement` benches);
 - schematic: `signoff sim signoff/truss.toml BENCH --corner tt --schematic` of 2026-12-20.
@@ -63,25 +63,26 @@ source says where a figure comes from:
 | Parameter | Conditions | Min | Typ (tt) | Max | Unit | Source |
 |---|---|---|---|---|---|---|
 | Minimum start voltage | strobe at the trip plus 3 sigma less half the ripple, VINT at the trip less 3 sigma of 0.6 V or more | 129 (tt) | 129 | above 300 (ss_cold) | mV | model |
-| Time to strobe | 200 mV step | 0.20 (ff_hot) | 0.95 | none in 8 ms (ss_cold) | ms | extracted |
-| Time to strobe | 200 mV, to the trip plus 3 sigma less half the ripple | 0.22 (ff_hot) | 1.09 | 19.7 (ss_cold) | ms | model |
+| Time to strobe | 200 mV step | 0.20 (ff_hot) | 0.94 | none in 8 ms (ss_cold) | ms | extracted |
+| Time to strobe | 200 mV, to the trip plus 3 sigma less half the ripple | 0.22 (ff_hot) | 1.04 | 19.3 (ss_cold) | ms | model |
 | Time to strobe | 200 mV step | | 0.78 | | ms | schematic |
-| Model against transistors | 200 mV, nominal trip | | 1.8 | | % | model and extracted |
-| Oscillator periods to strobe | 200 mV step | 52 (tt) | 52 | none (ss_cold) | periods | extracted |
-| VINT after the strobe | 0.2 to 0.4 V | 1.02 (ss_cold, 0.3 V) | 1.05 to 1.23 | 1.24 (ff_hot) | V | extracted |
-| VINT after the strobe, 20 samples | 200 mV | 1.111 | | 1.182 | V | extracted, tt |
-| Mean generator current to the strobe | 200 mV | | 0.88 | | uA | extracted |
+| Model against transistors | 200 mV, nominal trip | | 4.5 | | % | model and extracted |
+| Oscillator periods to strobe | 200 mV step | 55 (tt) | 55 | 105 (ff_hot), none (ss_cold) | periods | extracted |
+| VINT after the strobe | 0.2 to 0.4 V | 1.00 (ss_cold, 0.3 V) | 1.05 to 1.25 | 1.25 (tt, 0.4 V) | V | extracted |
+| VINT after the strobe, 20 samples | 200 mV | 1.118 | | 1.184 | V | extracted, tt |
+| Mean generator current to the strobe | 200 mV | | 0.91 | | uA | extracted |
 | Generator current, DIS asserted | 0.4 V | 0.009 (ss_cold) | 0.101 | 1.48 (ff_hot) | uA | extracted |
 | VINT current, DIS asserted | 0.4 V | 0.000001 (ss_cold) | 0.001 | 0.171 (ff_hot) | uA | extracted |
-| Ring frequency | 200 mV | 2.66 (ss_cold) | 58.8 | 516 (ff_hot) | kHz | extracted |
-| Booster ratio | 150 mV | 1.79 (tt) | 1.79 | 1.86 (ss_cold), no clock at ff_hot | | extracted |
-| Pump open-circuit voltage | 150 mV, CS only | 0.990 (ss_cold) | 1.017 | no clock at ff_hot | V | extracted |
+| Ring frequency | 200 mV | 2.84 (ss_cold) | 63.7 | 558 (ff_hot) | kHz | extracted |
+| CK swing over VIN, first ten periods | 150 mV, into the booster | 0.55 (tt) | 0.55 | 0.75 (ss_cold), no clock at ff_hot | | extracted |
+| Booster ratio | 150 mV | 1.79 (tt) | 1.79 | 1.85 (ss_cold), no clock at ff_hot | | extracted |
+| Pump open-circuit voltage | 150 mV, CS only | 0.989 (ss_cold) | 1.014 | no clock at ff_hot | V | extracted |
 | Detector trip | slow VCP ramp | 0.514 (ss_cold) | 0.536 | 0.580 (ff_hot) | V | extracted |
 | Detector trip spread, untrimmed (1 sigma, 12 seeds) | slow VCP ramp | 26.6 (ff_hot) | 32.2 | 40.5 (ss_cold) | mV | model |
-| Pulse width | 0.2 to 0.4 V | 2.92 (ff_hot, 0.4 V) | 12.3 to 47 | 126 (ss_cold, 0.3 V) | us | extracted |
-| CS droop over the pulse | 0.2 to 0.4 V | 3.7 (ss_cold) | 7.2 to 7.9 | 16.8 (ff_hot, 0.2 V) | mV | extracted |
-| Inductor current at the pulse end | 200 mV, strobe bench | 4.77 (ff_hot) | 5.98 | none (ss_cold) | mA | extracted |
-| Highest of VCP, SW and VINT | cold start | 1.62 (ff_hot) | 1.76 | 1.79 (ss_cold) | V | extracted |
+| Pulse width | 0.2 to 0.4 V | 2.47 (ff_hot, 0.4 V) | 10.2 to 46 | 153 (ss_cold, 0.3 V) | us | extracted |
+| CS droop over the pulse | 0.2 to 0.4 V | 0.8 (tt, 0.3 V) | 0.8 to 9.6 | 16.6 (ff_hot, 0.2 V) | mV | extracted |
+| Inductor current at the pulse end | 200 mV, strobe bench | 4.77 (ff_hot) | 6.03 | none (ss_cold) | mA | extracted |
+| Highest of VCP, SW and VINT | cold start | 1.61 (ff_hot) | 1.77 | 1.79 (ss_cold) | V | extracted |
 
 ## Start-up model
 
@@ -101,14 +102,14 @@ Its parameters at 200 mV, from the model bench in the same CI run:
 
 | Parameter | tt | ss_cold | ff_hot | Unit |
 |---|---|---|---|---|
-| Ring frequency | 58.7 | 2.67 | 512 | kHz |
-| Booster ratio (peak-to-peak) | 1.93 | 2.00 | 1.93 | |
+| Ring frequency | 63.6 | 2.87 | 555 | kHz |
+| Booster ratio (peak-to-peak) | 1.97 | 2.08 | 1.92 | |
 | Cp (each of 8) | 0.98 | 1.10 | 0.87 | pF |
 | Capacitance on VCP (CS, wiring, SGU, ladder N Cp) | 30.8 | 31.9 | 27.6 | pF |
-| Ring start, step to the first CK edge | 0.096 | 0.91 | 0.014 | ms |
-| Pump line: Voc, Rout | 11.5 V, 571 Mohm | 2.43 V, 1943 Mohm | 9.0 V, 97 Mohm | |
-| Rout over N / (f Cp) | 8.2 | 1.4 | 10.8 | |
-| Ripple on VCP | 4.8 | 4.2 | 5.2 | mV |
+| Ring start, step to the first CK edge | 0.105 | 1.37 | 0.015 | ms |
+| Pump line: Voc, Rout | 11.4 V, 533 Mohm | 2.58 V, 1994 Mohm | 6.5 V, 67 Mohm | |
+| Rout over N / (f Cp) | 8.3 | 1.6 | 8.0 | |
+| Ripple on VCP | 4.0 | 3.6 | 4.1 | mV |
 | SGU draw at 0.4 V | 0.05 | 0.003 | 2.6 | nA |
 | Detector trip, spread | 0.536, 32 mV | 0.514, 40 mV | 0.583, 27 mV | V |
 | VPULSE and inductor current at the trip less 3 sigma | 0.81 V, 1.66 mA | 0.73 V, 0.33 mA | 0.90 V, 3.34 mA | |
@@ -132,7 +133,9 @@ pulse ends. The plot is drawn by doc/plots.py (`make coldstart`, then `make plot
 
 These two are drawn by doc/plots.py (`make plots`) from doc/sweep.csv, which `make sweep` (doc/sweep.py)
 collects from coldstart and booster runs on the extracted core at the three corners. The sweep runs
-outside CI, and the CSV records its date and commit.
+outside CI, and the CSV records its date and commit. The sweep in the CSV (commit 9900c50) was run on the
+former oscillator drawing, a 1041 um strip, and was not run again on the folded one, whose ring runs
+about 7% faster (2.84 against 2.66 kHz at ss_cold and 200 mV, ring bench).
 
 ![Minimum start voltage per corner](vmin_corners.png)
 
@@ -166,4 +169,7 @@ writes.
 
 Every row not met is listed with its reason in signoff/pending. The corners are not closed: at ss_cold
 the oscillator is too slow for a strobe within 5 ms from 200 mV and the weakest strobe is too weak for
-0.6 V, and at ff_hot the CK driver does not follow the ring at 150 mV.
+0.6 V, and at ff_hot the CK driver does not follow the ring at 150 mV. The CK driver's gates swing only
+from 0 to VIN, so CK and CKB reach 0.55 to 0.82 of VIN in the first ten periods where it runs (driver
+rows on the booster bench). A pump of Cp 4 pF, which the ss_cold strobe needs, waits for a driver whose
+gates swing beyond its rails and for a detector that holds its trip on the faster VCP ramps it brings.
