@@ -582,7 +582,8 @@ with a met2 channel between them, and each cell starts at the same x in both str
 in rows about 330 um wide, and nets that span rows rise on met3 left of the rows. The booster and pump
 keep their drawings and take every size from their schematics. Wiring figures below are the summed
 coupling capacitance of each net in Magic's extraction before the finger merge
-(build/extracted/truss_ro.spice, `make extract`).
+(build/extracted/truss_ro.spice, `make extract`). Entries below that name sizes other than the committed
+ones come from test copies of the schematics, which are not committed.
 
 - **The first folded drawing left the ring nodes at 31 to 48 fF**, no better than the strip. Every net
   that leaves a row ran through the ring's channel to the rows' spine, the row's channel was as tall as
@@ -613,7 +614,8 @@ coupling capacitance of each net in Magic's extraction before the finger merge
   units now has its own sheet, joined to the next over the columns that both fill.
 - **A top-plate via on the last track broke capm.11 and capm.2b_a** (1.34 um from capm) once the track
   margin went from 1.6 to 1.0 um, on a test schematic with a lifted rail. Rows with MIMs keep 1.6 um.
-- **The booster failed latch-up DRC once its output cells were four times wider** (LU.2 in 96 places
+- **The booster failed latch-up DRC once its output cells were four times wider** (the 4 pF study's
+  sizes) (LU.2 in 96 places
   and LU.3 in 6, `signoff run signoff/truss_booster.toml --only drc,lvs`). Each Schmitt cell had a
   p-tap at either end of the run of xn1 and xn0 and one n-tap at the inner end of its pfets, so most
   of the 40 fingers of xn0 and xn1 (32 um each) and the far pfet fingers lay 15 um or more from a tap.
