@@ -124,7 +124,7 @@ not the open-circuit voltage, which the pump bench gives.
 ![Cold start at tt](coldstart_tt.png)
 
 The cold start at tt from a 200 mV step, extracted. VCP climbs until the detector trips near 0.53 V and
-the ring stops. The bootstrapped VPULSE fires one pulse of about 47 us, and VINT is 1.05 V 20 us after the
+the ring stops. The bootstrapped VPULSE fires one pulse of about 46 us, and VINT is 1.05 V 20 us after the
 pulse ends. The plot is drawn by doc/plots.py (`make coldstart`, then `make plots`).
 
 ![Time to strobe and VINT against generator voltage](strobe_vs_vin.png)
@@ -133,9 +133,10 @@ pulse ends. The plot is drawn by doc/plots.py (`make coldstart`, then `make plot
 
 These two are drawn by doc/plots.py (`make plots`) from doc/sweep.csv, which `make sweep` (doc/sweep.py)
 collects from coldstart and booster runs on the extracted core at the three corners. The sweep runs
-outside CI, and the CSV records its date and commit. The sweep in the CSV (commit 9900c50) was run on the
-former oscillator drawing, a 1041 um strip, and was not run again on the folded one, whose ring runs
-about 7% faster (2.84 against 2.66 kHz at ss_cold and 200 mV, ring bench).
+outside CI, and the CSV records its date and commit. The sweep in the CSV (commit c010fe3, the folded
+oscillator) ran the make target's commands with its six bench and corner groups side by side, which
+changes nothing in the runs. At tt from 150 mV the strobe comes at 5.68 ms, and at ss_cold the first
+strobe comes from 250 mV (3.52 ms).
 
 ![Minimum start voltage per corner](vmin_corners.png)
 
