@@ -126,24 +126,19 @@ def pulses(time, vpulse, level=STROBE_LEVEL_V):
     return [(rise, falls[falls > rise][0] if np.any(falls > rise) else None) for rise in rises]
 
 
-def plateau_swing(time, value, start, stop, points=4000):
-    """High plateau less low plateau: the 90th less the 10th percentile over time, so that edge spikes
-    shorter than a tenth of the window and slow edges do not count."""
+def plateau_swing(time, value, start, stop, points=4000, tail=10):
+    """High plateau less low plateau: the (100 - tail)th less the tail-th percentile over time, so that
+    edge spikes shorter than tail percent of the window and slow edges do not count."""
     grid = np.linspace(start, stop, points)
     sampled = np.interp(grid, time, value)
-    return float(np.percentile(sampled, 90) - np.percentile(sampled, 10))
+    return float(np.percentile(sampled, 100 - tail) - np.percentile(sampled, tail))
 
 
-def clock_swings(time, clock, vin, window, points=400):
-    """Swing of a clock over VIN in each period of window: the 95th less the 5th percentile over the
-    period, so that edge spikes shorter than a twentieth of it do not count."""
-    swings = []
-    for start, stop in zip(window[:-1], window[1:]):
-        grid = np.linspace(start, stop, points)
-        sampled = np.interp(grid, time, clock)
-        level = np.interp(grid, time, vin).mean()
-        swings.append(float(np.percentile(sampled, 95) - np.percentile(sampled, 5)) / level)
-    return swings
+def clock_swings(time, clock, vin, window):
+    """Swing of a clock over VIN in each period of window, spikes shorter than a twentieth of the
+    period left out."""
+    return [plateau_swing(time, clock, start, stop, points=400, tail=5) / mean_between(time, vin, start, stop)
+            for start, stop in zip(window[:-1], window[1:])]
 
 
 def edge_shares(time, clock, vin, window):
@@ -180,9 +175,10 @@ def driver(waves, vin_name, clock_names, step=STEP_S, periods=DRIVER_PERIODS):
     if len(edges) < periods + 1:
         raise MeasureError(f"{len(edges)} CK periods, {periods + 1} edges needed for the driver")
     window = edges[:periods + 1]
+    # A clock with no edge in the window reads as one whole period, not as a crash.
     return {
         "ck_swing": min(min(clock_swings(time, clock, vin, window)) for clock in clocks),
-        "ck_edge": max(max(edge_shares(time, clock, vin, window)) for clock in clocks),
+        "ck_edge": max(max(edge_shares(time, clock, vin, window), default=1.0) for clock in clocks),
     }
 
 

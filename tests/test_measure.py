@@ -287,6 +287,14 @@ def test_driver_needs_eleven_edges():
         measure.ring(short)
 
 
+def test_driver_clock_that_never_switches_reads_one_period():
+    waves = driver_waves()
+    waves["v(xtruss.ckb)"] = np.zeros_like(waves["time"])
+    figures = measure.ring(waves)
+    assert figures["ck_edge"] == 1.0
+    assert figures["ck_swing"] == pytest.approx(0.0, abs=1e-6)
+
+
 def test_driver_needs_both_clocks():
     waves = driver_waves()
     del waves["v(xtruss.ckb)"]
