@@ -37,7 +37,7 @@ flow.
 ## Results
 
 The figures below are from `signoff run` on each configuration within `.ci/run` on a clean clone on
-2026-12-20 at commit 37c09d9, on the drawn core: the oscillator, booster and pump extracted by Magic
+2026-12-20 at commit c35315c, on the drawn core: the oscillator, booster and pump extracted by Magic
 (capacitance only, each MOSFET's fingers joined by `make extract`), the SGU and switch schematic. The
 schematic column is from `signoff sim signoff/truss.toml BENCH --schematic` on the same schematics, and
 names its corner. Those runs simulate the drawn blocks' schematics, which carry no estimated wire loads
@@ -162,28 +162,28 @@ Measured on this 8-core machine on 2026-12-20:
 | Run | Wall time | CPU time |
 |---|---|---|
 | `make coldstart` (`make extract`, then one coldstart run at tt, 0.2 V, on the drawn core) | 2 min 23 s | 2 min 38 s |
-| `.ci/run` on a clean clone with an empty HOME (all four configurations, corners, mismatch and faults), at commit 37c09d9 | 36 min 18 s | 193.3 min (user 11,516 s, system 81 s), 5.3 busy cores |
+| `.ci/run` on a clean clone with an empty HOME (all four configurations, corners, mismatch and faults), at commit c35315c | 27 min 40 s | 142.0 min (user 8,456 s, system 65 s), 5.1 busy cores |
 | `make modelsweep` (the start-up model at the three corners, 3 jobs), at commit 512358a | 4 min 0 s | 7 min 18 s |
 
-Of the CI run, signoff/truss.toml took about 29 minutes (spec 1,264 s, faults 449 s), and the three
-analog configurations about 3 minutes each (spec 95 s for the booster, 111 s for the pump, 136 s for the
-oscillator). The whole run is over the 30-minute aim. The longest single runs, by their folders' times
-with eight runs side by side, were:
+Of the CI run, signoff/truss.toml took about 21 minutes (spec 843 s, faults 377 s), and the three
+analog configurations about 3 minutes each (spec 120 s for the booster, 101 s for the pump, 111 s for the
+oscillator). The whole run meets the 30-minute aim. A clean-clone run of the same benches at commit
+37c09d9, on the machine while other simulations ran, took 36 min 18 s and 193.3 CPU minutes. The longest
+single runs, by their folders' times with eight runs side by side, were:
 
 | Run | Wall time | What it simulates |
 |---|---|---|
-| coldstart at ff_hot, 0.4 V | 10.6 min | the cold start, which strobes at 8 us and then ends at its 80,000-point limit at 2.37 of its 8 ms, the solver keeping short steps after the strobe |
-| disabled at ss_cold and at tt, 0.4 V | 6.6 and 6.1 min | DIS asserted from the start, with the main converter switching SW from 1.6 ms |
-| model at ss_cold | 3.3 min | block decks at four generator voltages, then the model |
-| agreement at tt | 3.0 min | its coldstart transient |
+| coldstart at ff_hot, 0.4 V | 7.2 min | the cold start, which strobes at 8 us and then ends at its 80,000-point limit at 2.37 of its 8 ms, the solver keeping short steps after the strobe |
+| disabled at ss_cold and at tt, 0.4 V | 4.2 and 3.9 min | DIS asserted from the start, with the main converter switching SW from 1.6 ms |
+| model at ss_cold | 2.5 min | block decks at four generator voltages, then the model |
+| agreement at tt | 2.1 min | its coldstart transient |
 
-Three runs are therefore over the 5 minutes that the plan allows one run. The pump bench now stops on a
+One run is therefore over the 5 minutes that the plan allows one run. The pump bench now stops on a
 settling test counted in CK periods instead of simulating 100 ms (its configuration took 9 minutes
-before, under 3 now), and the booster bench stops once the ring has run 300 periods ahead of a CK that does not
-follow (about 10 minutes before at ff_hot and 150 mV, 100 s of CPU now). The CPU time grew from 156.9 to 193.3
-minutes, because the booster bench now also runs at 0.2 V on every corner and at 0.1 V at tt for the
-driver rows, the ring bench runs at 150 mV for the oscillator's driver row, and the folded oscillator runs
-faster. Each ngspice run uses one thread. Magic extracts the oscillator as several hundred MOSFET fingers,
+before, under 3 now), and the booster bench stops once the ring has run 300 periods ahead of a CK that
+does not follow (about 10 minutes before at ff_hot and 150 mV, 100 s of CPU now). The booster bench
+also runs at 0.2 V on every corner and at 0.1 V at tt for the driver rows, and the ring bench at 150 mV
+for the oscillator's driver row. Each ngspice run uses one thread. Magic extracts the oscillator as several hundred MOSFET fingers,
 and a cold start on the raw netlist took more than ten times as long as on the schematic, so
 `make extract` joins each MOSFET's parallel fingers into one device of m fingers before simulation. The
 cold-start benches carry a step guard that holds the step short during the strobe pulse and the

@@ -52,7 +52,7 @@ Min, typical and max are taken over the three corners, and the corner of each ex
 source says where a figure comes from:
 
 - extracted: ngspice on the drawn oscillator, booster and pump as Magic extracts them (capacitance only),
-  with the SGU and switch schematic, in the clean-clone CI run of 2026-12-20 at commit 37c09d9 (`signoff run
+  with the SGU and switch schematic, in the clean-clone CI run of 2026-12-20 at commit c35315c (`signoff run
   signoff/truss.toml` and the blocks' own configurations, recorded in the README);
 - model: the start-up model on block figures that its bench simulates on the same netlists, in the same
   CI run (`model` and `agreement` benches);
