@@ -79,8 +79,9 @@ Row names are those of signoff/truss.toml and its included limits.
      - strobe bench, vint_mismatch
    * - DIS is not at 0 V before the strobe, because MP1 conducts forward and VINT rests near VIN
      - minor
-     - DIS has no effect at 0.4 V or less and stops the ring at 0.6 V or more; coldstart and ramp tie DIS to
-       VINT through 1 Mohm
+     - DIS has no effect at 0.4 V or less at tt, ss_cold and ff_hot (its threshold falls below 0.4 V at
+       0 C with typical or fast transistors) and stops the ring at 0.6 V or more; coldstart and ramp tie
+       DIS to VINT through 1 Mohm
      - coldstart and ramp benches
    * - Charging CS through the pump and booster takes about nine times the charge stored, leaving the 3 uA
        budget nothing for overheads

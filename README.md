@@ -53,7 +53,7 @@ same netlists and prints the minimum start voltage and the time to strobe at 200
 | strobe_time (0.2 V) | 5 ms or less | 0.94 ms | none | 0.20 ms | 1.04, 19.3, 0.22 ms | | open |
 | strobe_periods (0.2 V) | 300 or fewer | 55 | none | 105 | | 57 (tt) | open |
 | vint_after_strobe (0.2, 0.3, 0.4 V) | 0.6 to 1.95 V | 1.05 to 1.25 V | none, 1.00, 1.15 V | 1.11 to 1.23 V | | 1.04 to 1.25 V (tt) | open |
-| vint_mismatch (0.2 V, 20 samples) | 0.6 to 1.95 V | 1.118 to 1.184 V | | | | | met |
+| vint_mismatch (0.2 V, 20 samples) | 0.6 to 1.95 V | 1.118 to 1.184 V on the strobe bench, whose CS starts precharged to 0.45 V and trips higher than a cold start, so a cold start under mismatch gives a lower VINT | | | 0.87 V (tt, VINT at the trip less 3 sigma) | | met |
 | booster_ratio (0.15 V) | 1.6 or more | 1.79 | 1.85 | no clock | | 1.74, 1.84, no clock | open |
 | booster_ratio_mismatch (0.15 V, 20 samples) | 1.6 or more | 1.735 to 1.817 | | | | | met |
 | coldstart_current (0.2 V) | 6 uA or less | 0.91 uA | | | | 1.01 uA (tt) | met |
@@ -106,15 +106,16 @@ At tt every locked row on transistors is met, and the model starts from 129 mV. 
 closed. At ss_cold the oscillator runs at 2.84 kHz from 200 mV (3.42 kHz on the schematic) against about
 15 kHz for the present pump, so no strobe comes from a 200 mV generator within 8 ms, and the model finds
 the strobe at the detector's trip less 3 sigma too weak for 0.6 V on VINT at any voltage up to 300 mV.
-At ff_hot the CK driver does not follow the ring at 150 mV, so the model starts only from 188 mV. Two
-attempts at a driver whose gates swing beyond its rails are recorded in the design notes, neither
-clocking at ff_hot, and the pump of Cp 4 pF that the ss_cold strobe needs waits for that driver and for
-a detector that holds its trip on the faster ramps (a slope limiter tried for it was not kept). Each
-open row is listed in signoff/pending with its reason, its best figure and the attempts made. The
-planted faults (the DIS gating device left out of the ring, and a missing contact on the booster's
-feedback gate) are caught by disabled_no_clock and by LVS. Half the pump capacitance is not caught: the
-model's time to strobe stays inside the 5 ms row at tt and ff_hot and the row already fails at ss_cold,
-and it is listed as a miss.
+The CK driver gives no clock at 150 mV with fast transistors, at 0 and 27 C as well as at ff_hot, so the
+booster and a start from 150 mV fail at all three. Of these only ff_hot is among the corners that CI
+runs, and there the model starts only from 188 mV. Two attempts at a driver whose gates swing beyond its
+rails are recorded in the design notes, neither clocking at ff_hot, and the pump of Cp 4 pF that the
+ss_cold strobe needs waits for that driver and for a detector that holds its trip on the faster ramps (a
+slope limiter tried for it was not kept). Each open row is listed in signoff/pending with its reason, its
+best figure and the attempts made. The planted faults (the DIS gating device left out of the ring, and a
+missing contact on the booster's feedback gate) are caught by disabled_no_clock and by LVS. Half the pump
+capacitance is not caught: the model's time to strobe stays inside the 5 ms row at tt and ff_hot and the
+row already fails at ss_cold, and it is listed as a miss.
 
 ## Set-up
 

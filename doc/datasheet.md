@@ -35,7 +35,7 @@ about 0.55 V, below where the kit's standard cells are characterised, so there i
 | VSS | supply | Generator return and substrate |
 | SW | inout | Inductor node, MN0 drain and MP1 source |
 | VINT | output | CINT (150 pF at tt), the main converter's first supply |
-| DIS | input | VINT-domain disable. No effect at 0.4 V or less, stops the oscillator and holds VPULSE low at 0.6 V or more. A weak pull-down holds it low when open |
+| DIS | input | VINT-domain disable. No effect at 0.4 V or less at tt, ss_cold and ff_hot. The threshold is a leakage ratio of nfets, so it follows temperature and the nfet corner, and at 0 C with typical or fast transistors it falls below 0.4 V. Stops the oscillator and holds VPULSE low at 0.6 V or more. A weak pull-down holds it low when open |
 
 ## Operating conditions
 
@@ -69,13 +69,14 @@ source says where a figure comes from:
 | Model against transistors | 200 mV, nominal trip | | 4.5 | | % | model and extracted |
 | Oscillator periods to strobe | 200 mV step | 55 (tt) | 55 | 105 (ff_hot), none (ss_cold) | periods | extracted |
 | VINT after the strobe | 0.2 to 0.4 V | 1.00 (ss_cold, 0.3 V) | 1.05 to 1.25 | 1.25 (tt, 0.4 V) | V | extracted |
-| VINT after the strobe, 20 samples | 200 mV | 1.118 | | 1.184 | V | extracted, tt |
+| VINT after the strobe, 20 samples | 200 mV, strobe bench with CS precharged to 0.45 V, which trips higher than a cold start, so a cold start under mismatch gives a lower VINT | 1.118 | | 1.184 | V | extracted, tt |
+| VINT after the strobe at the trip less 3 sigma | 200 mV | | 0.87 | | V | model |
 | Mean generator current to the strobe | 200 mV | | 0.91 | | uA | extracted |
 | Generator current, DIS asserted | 0.4 V | 0.009 (ss_cold) | 0.101 | 1.48 (ff_hot) | uA | extracted |
 | VINT current, DIS asserted | 0.4 V | 0.000001 (ss_cold) | 0.001 | 0.171 (ff_hot) | uA | extracted |
 | Ring frequency | 200 mV | 2.84 (ss_cold) | 63.7 | 558 (ff_hot) | kHz | extracted |
 | CK swing over VIN, first ten periods | 150 mV, into the booster | 0.55 (tt) | 0.55 | 0.75 (ss_cold), no clock at ff_hot | | extracted |
-| Booster ratio | 150 mV | 1.79 (tt) | 1.79 | 1.85 (ss_cold), no clock at ff_hot | | extracted |
+| Booster ratio | 150 mV | 1.79 (tt) | 1.79 | 1.85 (ss_cold); no clock at ff_hot, nor with fast transistors at 0 and 27 C | | extracted |
 | Pump open-circuit voltage | 150 mV, CS only | 0.989 (ss_cold) | 1.014 | no clock at ff_hot | V | extracted |
 | Detector trip | slow VCP ramp | 0.514 (ss_cold) | 0.536 | 0.580 (ff_hot) | V | extracted |
 | Detector trip spread, untrimmed (1 sigma, 12 seeds) | slow VCP ramp | 26.6 (ff_hot) | 32.2 | 40.5 (ss_cold) | mV | model |
@@ -170,7 +171,8 @@ writes.
 
 Every row not met is listed with its reason in signoff/pending. The corners are not closed: at ss_cold
 the oscillator is too slow for a strobe within 5 ms from 200 mV and the weakest strobe is too weak for
-0.6 V, and at ff_hot the CK driver does not follow the ring at 150 mV. The CK driver's gates swing only
+0.6 V, and the CK driver gives no clock at 150 mV with fast transistors, at 0 and 27 C as well as at
+ff_hot. Only ff_hot of these is among the corners that CI runs. The CK driver's gates swing only
 from 0 to VIN, so CK and CKB reach 0.55 to 0.82 of VIN in the first ten periods where it runs (driver
 rows on the booster bench). A pump of Cp 4 pF, which the ss_cold strobe needs, waits for a driver whose
 gates swing beyond its rails and for a detector that holds its trip on the faster VCP ramps it brings.
